@@ -1,0 +1,70 @@
+# ============================================================================
+# Makefile  Build, benches and records of ilro8
+# ============================================================================
+
+SHELL     := /bin/bash
+BUILD     := build
+SIGNOFF   := signoff
+CONFIG    := signoff/ilro8.toml
+PYTHON    ?= python3
+KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+
+.PHONY: all check test top sweep clean
+
+RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
+       rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
+
+all: $(BUILD)/lo_ctrl.vvp bench/dac_codes.inc
+
+# ----------------------------------------------------------------------------
+# Logic for d_cosim
+# ----------------------------------------------------------------------------
+$(BUILD)/lo_ctrl.vvp: $(RTL)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -s lo_ctrl -o $@ $(RTL)
+
+# ----------------------------------------------------------------------------
+# Generated bench inputs
+# ----------------------------------------------------------------------------
+bench/dac_codes.inc: tools/dac_codes.py
+	$(PYTHON) tools/dac_codes.py $@
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+test: all
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'
+	$(MAKE) check
+
+top: all
+	$(SIGNOFF) sim $(CONFIG) top --corner tt
+
+# ----------------------------------------------------------------------------
+# Starve-current sweep, with and without the phase network
+# ----------------------------------------------------------------------------
+SWEEP_RUNS := tt_net tt_nonet ff_net ff_nonet
+
+sweep: doc/starve_sweep.md
+
+doc/starve_sweep.md: bench/sweep_starve.sp ip/delay_cell.sp ip/phase_net.sp ip/phase_buffer.sp ip/pa_slice.sp tools/sweep_record.py
+	mkdir -p $(BUILD)/sweep
+	for run in $(SWEEP_RUNS); do \
+	  corner=$${run%_*}; net=$${run#*_}; \
+	  vdd=1.8; temp=27; [ $$corner = ff ] && vdd=1.98 && temp=70; \
+	  sed -e "s#^\.lib .*#.lib $(KIT_LIB) $$corner#" \
+	      -e "s#\.\./ip/#$(CURDIR)/ip/#" \
+	      -e "s#^\.param vdd .*#.param vdd = $$vdd\n.option temp = $$temp#" \
+	      $$( [ $$net = nonet ] && echo "-e /^xnet/d" ) \
+	      bench/sweep_starve.sp > $(BUILD)/sweep/$$run.sp; \
+	  ngspice -b $(BUILD)/sweep/$$run.sp > $(BUILD)/sweep/$$run.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/sweep_record.py $@ $(addprefix $(BUILD)/sweep/,$(addsuffix .log,$(SWEEP_RUNS)))
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,70 @@
+* ilro8 frequency steps at the DAC's major carry transitions
+* ============================================================================
+* dac.sp  Frequency step at each thermometer carry
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/delay_cell.sp
+.include ../ip/phase_net.sp
+.include ../ip/ring_core.sp
+.include ../ip/starve_dac.sp
+.include ../ip/pulse_slimmer.sp
+.include ../ip/phase_buffer.sp
+.include ../ip/prescaler.sp
+.include ../ip/tap_dummy.sp
+.include ../ip/ilro8.sp
+.include ../ip/pa_slice.sp
+
+.param vdd = 1.8
+.include harness.inc
+.include controls.inc
+
+* Ring started from one side of the twist, injection off
+.include dac_codes.inc
+
+.ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+* Each code is held 100 ns. Its frequency is taken over the whole lo0 cycles
+* between 40 and 100 ns of its dwell, after the bias has settled.
+.control
+set num_threads=1
+save lo0
+tran 20p 3u 0 50p
+let dwell    = 100n
+let step_min = 1e3
+let step_max = -1e3
+let k = 0
+while k < 15
+  let index = 0
+  while index < 2
+    let from = (2*k + index)*dwell + 40n
+    meas tran edge_a when v(lo0)=0.9 rise=1  td=$&from
+    meas tran edge_b when v(lo0)=0.9 rise=21 td=$&from
+    if index = 0
+      let f_below = 20e-6/(edge_b-edge_a)
+    else
+      let f_above = 20e-6/(edge_b-edge_a)
+    end
+    let index = index + 1
+  end
+  let carry = f_above - f_below
+  echo "carry $&k: $&f_below to $&f_above MHz, step $&carry"
+  if carry < step_min
+    let step_min = carry
+  end
+  if carry > step_max
+    let step_max = carry
+  end
+  let k = k + 1
+end
+echo "step_min_mhz = $&step_min"
+echo "step_max_mhz = $&step_max"
+.endc
+
+.end

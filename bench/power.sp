@@ -1,0 +1,64 @@
+* ilro8 core power when locked at the typical corner
+* ============================================================================
+* power.sp  Locked power of ring, network, DAC and buffers
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/delay_cell.sp
+.include ../ip/phase_net.sp
+.include ../ip/ring_core.sp
+.include ../ip/starve_dac.sp
+.include ../ip/pulse_slimmer.sp
+.include ../ip/phase_buffer.sp
+.include ../ip/prescaler.sp
+.include ../ip/tap_dummy.sp
+.include ../ip/ilro8.sp
+.include ../ip/pa_slice.sp
+
+.param vdd = 1.8
+.include harness.inc
+.include controls.inc
+.include code.inc
+
+* Ring started from one side of the twist, injection off
+
+.ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+* Trimmed, then locked from 1.5 reference periods in. Power is the average of
+* the vdda and vddb currents over the last four whole reference periods, so
+* the injection and the sawtooth are counted in full. vdda also carries the
+* 10 uA reference.
+.control
+set num_threads=1
+save lo0 vvdda#branch vvddb#branch
+set trim_from = 60n
+set trim_stop = 150n
+.include trim.inc
+let tinj  = 20n + 1.5/12.61e6
+let tstop = 20n + 15/12.61e6
+set tinj = $&tinj
+set tstop = $&tstop
+alterparam code = $code_trim
+alterparam injon = 1
+alterparam tinj = $tinj
+reset
+tran 20p $tstop 0 50p
+let from = 20n + 11/12.61e6
+meas tran supply find v(vdda) at=$&from
+meas tran idda avg vvdda#branch from=$&from to=$tstop
+meas tran iddb avg vvddb#branch from=$&from to=$tstop
+meas tran edge_a when v(lo0)=0.9 rise=1   td=$&from
+meas tran edge_b when v(lo0)=0.9 rise=129 td=$&from
+let f_locked = 128e-6/(edge_b-edge_a)
+let core_mw  = -(idda + iddb)*supply*1e3
+echo "f_locked_mhz = $&f_locked"
+echo "core_mw = $&core_mw"
+.endc
+
+.end

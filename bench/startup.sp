@@ -1,0 +1,91 @@
+* ilro8 start-up from latched, all-equal, power-up and sleep states
+* ============================================================================
+* startup.sp  Start-up time from the worst initial states
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/delay_cell.sp
+.include ../ip/phase_net.sp
+.include ../ip/ring_core.sp
+.include ../ip/starve_dac.sp
+.include ../ip/pulse_slimmer.sp
+.include ../ip/phase_buffer.sp
+.include ../ip/prescaler.sp
+.include ../ip/tap_dummy.sp
+.include ../ip/ilro8.sp
+.include ../ip/pa_slice.sp
+
+.param vdd = 1.8
+.include harness.inc
+.include controls.inc
+.include code.inc
+
+* ----------------------------------------------------------------------------
+* Initial states
+* ----------------------------------------------------------------------------
+* The .ic values hold the ring nodes through the operating point and are
+* released at t = 0. low_side sets ph0 to ph3 and high_side ph4 to ph7, as
+* fractions of the supply.
+.param low_side  = 0
+.param high_side = 1
+.ic v(xdut.ph0)={vdd*low_side}  v(xdut.ph1)={vdd*low_side}  v(xdut.ph2)={vdd*low_side}  v(xdut.ph3)={vdd*low_side}
+.ic v(xdut.ph4)={vdd*high_side} v(xdut.ph5)={vdd*high_side} v(xdut.ph6)={vdd*high_side} v(xdut.ph7)={vdd*high_side}
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+* t_osc is taken from the start event to the second rising crossing of ph0
+* through three quarters of the supply, so a ring that only drifts out of a
+* latched state does not count as oscillating.
+.control
+set num_threads=1
+save xdut.ph0 vdda
+
+* latched: every cell holds its outputs apart
+alterparam low_side = 0
+alterparam high_side = 1
+reset
+tran 20p 150n 0 50p
+meas tran supply find v(vdda) at=150n
+let threshold = 0.75*supply
+set threshold = $&threshold
+meas tran latched when v(xdut.ph0)=$threshold rise=2
+let t_latched = latched*1e6
+echo "t_osc_us = $&t_latched"
+
+* all equal at mid-rail
+alterparam low_side = 0.5
+alterparam high_side = 0.5
+reset
+tran 20p 150n 0 50p
+meas tran equal when v(xdut.ph0)=$threshold rise=2
+let t_equal = equal*1e6
+echo "t_osc_us = $&t_equal"
+
+* power-up with en high, supplies from 0 at 10 ns
+alterparam low_side = 0
+alterparam high_side = 0
+alterparam supply0 = 0
+alterparam tsupply = 10n
+reset
+tran 20p 600n 0 50p
+meas tran powerup when v(xdut.ph0)=$threshold rise=2 td=30n
+let t_powerup = (powerup-30n)*1e6
+echo "t_osc_us = $&t_powerup"
+
+* wake from sleep at 50 ns
+alterparam supply0 = 1
+alterparam tsupply = 0
+alterparam en0 = 0
+alterparam ten = 50n
+reset
+tran 20p 600n 0 50p
+meas tran wake when v(xdut.ph0)=$threshold rise=2 td=50n
+let t_wake = (wake-50n)*1e6
+echo "t_osc_us = $&t_wake"
+.endc
+
+.end

@@ -1,0 +1,33 @@
+* ============================================================================
+* delay_cell.sp  Current-starved pseudo-differential delay cell
+* ============================================================================
+
+.subckt delay_cell inp inn outp outn vbp vbn injp injn vdd vss
+
+* starve devices
+xmps vtop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5  ad=10.4  as=10.4  pd=72.6 ps=72.6  $ 6x the vbp diode of starve_dac, centres 403.5 MHz near code 360
+xmns vbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=9   l=0.5  ad=2.61  as=2.61  pd=19.2 ps=19.2  $ 6x the vbn diode of starve_dac
+
+* main inverters
+xmp1 outn inp vtop vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ unstarved ring above 540 MHz at ss, so the starve sets f
+xmn1 outn inp vbot vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xmp2 outp inn vtop vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
+xmn2 outp inn vbot vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+
+* cross-coupled latch
+* The latch hangs between the starved rails, so it can only take a share of
+* the starve current and never holds the cell against the main inverters.
+xmp3 outn outp vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 7% of the main pair
+xmn3 outn outp vbot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp4 outp outn vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn4 outp outn vbot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* injection pair and its mirror dummies
+* Each output carries one NMOS and one PMOS of equal size, so both sides load
+* alike whether the pair is driven (cell 0) or held off (cells 1 to 3).
+xmn5 outp injp vss  vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ sets the lock range
+xmp5 outn injn vdd  vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
+xmn6 outn vss  vss  vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ dummy
+xmp6 outp vdd  vdd  vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ dummy
+
+.ends delay_cell
