@@ -24,6 +24,9 @@ dac_dc starve_dac static transfer at codes 0, 512, 1023 and the major carries
 
 vdd      vdd   0     {vdd}
 
+* senses the DAC's own supply current
+vdac     vdd   vdd_dac 0
+
 * off-chip reference with its output resistance
 iref     vdd   iref  {iref}
 rref     vdd   iref  10meg
@@ -82,21 +85,21 @@ vss      vss   0     0
 * ----------------------------------------------------------------------------
 
 xdac iref en dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 dac_t7 dac_t8 dac_t9 dac_t10 dac_t11 dac_t12 dac_t13 dac_t14
-+    dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5 vbp vbn vdd vss starve_dac
++    dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5 vbp vbn vdd_dac vss starve_dac
 
 * ----------------------------------------------------------------------------
 * Load
 * ----------------------------------------------------------------------------
 
 * starve gates of the four ring cells, channels tied to their own rail
-xloadn0 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48  as=3.48  pd=24.58 ps=24.58
-xloadn1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48  as=3.48  pd=24.58 ps=24.58
-xloadn2 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48  as=3.48  pd=24.58 ps=24.58
-xloadn3 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48  as=3.48  pd=24.58 ps=24.58
-xloadp0 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xloadp1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xloadp2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xloadp3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadn0 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=18  l=0.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
+xloadn1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=18  l=0.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
+xloadn2 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=18  l=0.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
+xloadn3 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=18  l=0.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
+xloadp0 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xloadp1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xloadp2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xloadp3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * ----------------------------------------------------------------------------
 * Control
@@ -104,7 +107,7 @@ xloadp3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=
 
 .control
 set num_threads=1
-save vdd#branch vbn vbp
+save vdd#branch vdac#branch vbn vbp
 
 * codes 0, 512, 1023, then 64k-1 and 64k for k = 1 to 15
 let codes = vector(33)
@@ -138,7 +141,7 @@ while n < 33
     let j = j + 1
   end
   op
-  let iout[n]  = @m.xdac.xmndiode.msky130_fd_pr__nfet_01v8[id]
+  let iout[n]  = 2*@m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id]
   let power[n] = -vhigh*i(vdd)
   let n = n + 1
 end
@@ -156,8 +159,16 @@ while j < 6
 end
 op
 let headroom_i0_mv   = 1e3*(@m.xdac.xmpi0.msky130_fd_pr__pfet_01v8[vds] - @m.xdac.xmpi0.msky130_fd_pr__pfet_01v8[vdsat])
-let headroom_unit_mv = 1e3*(@m.xdac.xmpt14.msky130_fd_pr__pfet_01v8[vds] - @m.xdac.xmpt14.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom_unit_mv = 1e3*(@m.xdac.xmpt14a.msky130_fd_pr__pfet_01v8[vds] - @m.xdac.xmpt14a.msky130_fd_pr__pfet_01v8[vdsat])
 let ivbp_code1023_ua = 1e6*@m.xdac.xmpdiode.msky130_fd_pr__pfet_01v8[id]
+
+* sleep, with iref still driven
+alter ven dc = 0
+op
+let sleep_current_na = 1e9*i(vdac)
+let sleep_vbn_mv     = 1e3*v(vbn)
+let sleep_vbp_mv     = 1e3*v(vbp)
+alter ven dc = $&vhigh
 
 * figures
 let lsb = (iout[2] - iout[0])/1023
@@ -179,6 +190,7 @@ print iout_code0_ua iout_code512_ua iout_code1023_ua lsb_na
 print step_min_lsb step_max_lsb
 print power_code512_uw power_code1023_uw
 print headroom_i0_mv headroom_unit_mv ivbp_code1023_ua
+print sleep_current_na sleep_vbn_mv sleep_vbp_mv
 let k = 1
 while k <= 15
   let below = iout[2*k+1]*1e6

@@ -38,7 +38,7 @@
 set num_threads=1
 save lo0
 set trim_from = 60n
-set trim_stop = 150n
+set trim_stop = 170n
 .include trim.inc
 
 let tref    = 1/12.61e6

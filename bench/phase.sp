@@ -42,7 +42,7 @@ set num_threads=1
 save lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
 +    xdut.ph0 xdut.ph1 xdut.ph2 xdut.ph3 xdut.ph4 xdut.ph5 xdut.ph6 xdut.ph7
 set trim_from = 60n
-set trim_stop = 150n
+set trim_stop = 170n
 .include trim.inc
 let tinj  = 20n + 1.5/12.61e6
 let tstop = 20n + 13.1/12.61e6

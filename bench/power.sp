@@ -38,7 +38,7 @@
 set num_threads=1
 save lo0 vvdda#branch vvddb#branch
 set trim_from = 60n
-set trim_stop = 150n
+set trim_stop = 170n
 .include trim.inc
 let tinj  = 20n + 1.5/12.61e6
 let tstop = 20n + 15/12.61e6
@@ -54,8 +54,8 @@ meas tran supply find v(vdda) at=$&from
 meas tran idda avg vvdda#branch from=$&from to=$tstop
 meas tran iddb avg vvddb#branch from=$&from to=$tstop
 meas tran edge_a when v(lo0)=0.9 rise=1   td=$&from
-meas tran edge_b when v(lo0)=0.9 rise=129 td=$&from
-let f_locked = 128e-6/(edge_b-edge_a)
+meas tran edge_b when v(lo0)=0.9 rise=121 td=$&from
+let f_locked = 120e-6/(edge_b-edge_a)
 let core_mw  = -(idda + iddb)*supply*1e3
 echo "f_locked_mhz = $&f_locked"
 echo "core_mw = $&core_mw"

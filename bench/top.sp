@@ -123,6 +123,11 @@ xb5  b5_a 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__buf_2
 * cycles from the first rise after each reference edge.
 .control
 set num_threads=1
+
+* XSPICE devices drop trtol to 1 for the whole circuit, which triples the
+* time points of the analog part. xtrtol keeps the default of the other
+* benches.
+set xtrtol=7
 save lo0 en inj_en
 set trim_from = 0.6u
 set trim_stop = 0.7u

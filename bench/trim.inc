@@ -8,7 +8,7 @@
 * (its estimated frequency) and slope (MHz per code) for the deck. Values are
 * kept in variables because a vector dies with the plot of its run.
 set target = 403.52
-set code_one = 360
+set code_one = 512
 alterparam code = $code_one
 reset
 tran 20p $trim_stop 0 50p

@@ -1,0 +1,105 @@
+# ilro8
+
+ilro8 is an eight-phase local-oscillator hard macro for a 401 to 406 MHz
+(MICS) implant transmitter on SKY130. A four-stage pseudo-differential ring of
+current-starved delay cells is locked to the 32nd sub-harmonic of a 12.61 MHz
+reference, so it runs at 403.52 MHz and gives eight phases 45 degrees apart.
+Each phase node is tied to its two neighbours through a res_high_po resistor
+of about 9 kOhm, which averages the stage delays and filters mismatch. A
+10-bit segmented current-steering DAC sets the starve current, inverter phase
+buffers drive a 40 fF power-amplifier slice each, and a divide-by-32
+prescaler feeds the calibration logic lo_ctrl, which finds the code whose
+free-running frequency is nearest 403.52 MHz.
+
+```
+                      en                     inj_en
+ iref ──► starve_dac ──vbp/vbn──┐              │
+            ▲ dac_t[14:0]       ▼              ▼
+            │ dac_b[5:0]  ┌───────────┐   ┌─────────────┐
+            │             │ ring_core │◄──┤pulse_slimmer├◄── ref 12.61 MHz
+            │             │ 4 cells + │inj└─────────────┘
+            │             │ phase_net │
+            │             └─────┬─────┘ ph[7:0]
+            │                   ▼
+            │             phase_buffer x8 ──► lo[7:0] ──► PA slices (40 fF)
+            │                   │ tap of lo[0]'s buffer
+            │                   ▼
+            │             prescaler /32 (2 TSPC + 3 static)
+            │                   │ div 12.6 MHz
+            └──── lo_ctrl ◄─────┘   (SAR, window timer, edge counter,
+                                     thermometer decoder, clocked by ref)
+```
+
+## 1 Results
+
+RESULTS_TABLE
+
+## 2 Use
+
+Two commands are needed. The first runs the whole-circuit bench at the
+typical corner, the second runs every test as CI does.
+
+```
+make top
+make test
+```
+
+The project needs the `signoff` command of this machine, ngspice 45 with
+XSPICE d_cosim and Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
+`make test` builds lo_ctrl for d_cosim, runs the unit tests of the record
+generators and then `signoff run` on every configuration in `signoff/`. The
+last line of signoff is its verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list of open
+items in `signoff/pending`, which CI prints.
+
+## 3 Ports
+
+The analog macro has the ports below. Digital inputs come from kit standard
+cells on vddd.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda | supply | Ring, network and DAC, 1.62 to 1.98 V |
+| vddb | supply | Phase buffers |
+| vddd | supply | Slimmer and prescaler |
+| vss | ground | Common ground |
+| iref | input | Reference current, 10 uA into the macro |
+| ref | input | 12.61 MHz reference clock |
+| en | input | Ring and DAC enable, low in sleep |
+| inj_en | input | Injection enable, low during calibration |
+| dac_t[14:0] | input | Thermometer MSBs from lo_ctrl |
+| dac_b[5:0] | input | Binary LSBs from lo_ctrl |
+| lo[7:0] | output | Buffered phases, lo[k] at k x 45 deg |
+| div | output | Prescaler output to lo_ctrl |
+
+lo_ctrl has the ports below. Tracking on wake is needed whenever vdda or the
+temperature may have moved since calibration by more than the drift that a
+held code tolerates (see the datasheet, not built yet). ready tells the
+transmitter that the LO is locked.
+
+| Port | Direction | Description |
+|---|---|---|
+| ref | input | 12.61 MHz reference, the logic clock (ref_clk in the RTL) |
+| rst_n | input | Asynchronous reset, low active |
+| cal_start | input | Start the SAR calibration |
+| wake, sleep | input | Leave and enter sleep |
+| track | input | Sampled at wake: count and correct the code before injection |
+| manual, code_manual[9:0] | input | Force a code onto the DAC |
+| div | input | Prescaler output |
+| code[9:0] | output | Code held for the DAC |
+| cal_done, cal_fail | output | End of calibration, or div missing during a window |
+| en, inj_en | output | Macro enable and injection enable |
+| ready | output | 32 reference periods after inj_en |
+| dac_t[14:0], dac_b[5:0] | output | Decoded code |
+
+## 4 Files
+
+| Folder | Contents |
+|---|---|
+| ip/ | One SPICE subcircuit a block, and ilro8.sp, the analog top |
+| rtl/ | lo_ctrl and its modules in SystemVerilog |
+| bench/ | ngspice testbenches and their shared includes |
+| signoff/ | Sign-off configuration, locked limits and open items |
+| doc/ | Design review, design notes and records |
+| tests/ | Unit tests, test cases and planted faults |
+| tools/ | Generators of bench inputs and records |

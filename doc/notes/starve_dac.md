@@ -1,0 +1,64 @@
+# starve_dac design notes
+
+Three failures were met on the way to the present DAC. Each is recorded with its cause and fix.
+
+## Wake time
+
+### Failure
+
+In the first cut every current source took its gate from vpb, about 22,000 um2 of gate (150 pF), and that line was driven only by a diode-connected replica fed with 1.05 uA. In sleep vpb was pulled to vdd, so on wake it had to slew about 1 V down with 1 uA and then settle with a time constant of several microseconds. The macro must run at full swing within 0.5 us of en and be inside its lock range about 1.5 us after en, so the DAC missed by more than an order of magnitude.
+
+### Cause
+
+The gate area came from sources at low overdrive (W=64 L=20 for 64 LSB). At that bias the current mismatch per unit area is poor, so matching was bought with area, and the area ended on the one line that sets the wake time.
+
+### Fix
+
+The sources now run at about 0.3 V of overdrive. Every source except the fixed part is made of one device, W=2 L=20: a unit is two of them in parallel, b5 is one, and b4, b3 and the b2 to b0 group are series stacks, the last split eight ways. The gate line falls to about 12 pF. An NMOS follower, biased at 17.5 uA and steered by a replica of four source devices, drives vpb. A lead zero (res_high_po) in the loop compensation keeps its capacitor small. vpb rests at vss in sleep and the sources are cut at their output and dump ends, so the follower only pulls vpb up. A clamp from vpb to vss, gated by the replica drain, removes the kick that a supply ramp with en high puts on vpb.
+
+### Results
+
+The wake figures below come from bench/dac_wake.sp at code 512 with the ring gate load, measured from the en edge.
+
+| Corner | Case | 1 % (us) | 0.1 % (us) |
+|---|---|---|---|
+| tt | wake from sleep | 0.32 | 0.82 |
+| ss | wake from sleep | 0.37 | 0.77 |
+| ff | wake from sleep | 0.36 | 0.86 |
+| tt | power-up, en high | 0.48 | 2.04 |
+| ss | power-up, en high | 0.70 | 2.31 |
+| ff | power-up, en high | 0.42 | 1.84 |
+
+Wake from sleep meets 0.4 us and 1.5 us at every corner. Power-up with en high does not yet. The loop is close to final by about 0.6 us, but Iout then drifts by 0.1 to 0.2 % over a few microseconds while vpb stays within 0.1 mV, so the drift appears to come from inside the source devices rather than from the bias loop. This is still open.
+
+### Cost
+
+The follower bias raises DAC and bias power from 120 uW to 152 uW at code 512 (tt). The carry-step sigma rises from 0.28 LSB to 0.36 LSB, inside the budget, because the carry step is now centred at 1.4 LSB.
+
+## Output current moved with the corner
+
+### Failure
+
+With iref fixed at 10 uA, the LSB read 9.37 nA at ss and 10.71 nA at ff against 10.0 nA at tt. The ring's free-running frequency at a given code then moved by the same 7 %, which left f(1023) at 411.8 MHz at ss, short of 412 MHz.
+
+### Cause
+
+The 1:8 reference mirror was one W=16 L=4 diode against one W=2 L=4 device. The model's narrow-width terms differ between the two widths and move with the corner, so the ratio was 8.6 at ss and 7.6 at ff rather than 8.
+
+### Fix
+
+The diode is now eight copies of the W=2 L=4 mirror device, and the replica devices are the same W=2 L=20 device as the sources, so every current ratio in the DAC is a count of equal devices. With bench/dac_dc.sp, Iout at code 0 is 21.45, 21.43 and 21.71 uA and at code 1023 32.11, 32.08 and 32.41 uA at tt, ss and ff (run by hand on the tt, ss and ff copies of the bench, 1.80, 1.62 and 1.98 V).
+
+## Sources left saturation at full scale at ss
+
+### Failure
+
+Once the corner spread was removed, the carry steps at ss fell from 1.45 LSB at low codes to 0.01 LSB at the last carry.
+
+### Cause
+
+At ss, 0 C and 32 uA the vbn diode (one W=1.5 L=0.5 device) sat near 0.95 V. The output switches and the unit sources share the 0.67 V left below 1.62 V, and the top units left saturation.
+
+### Fix
+
+The vbn diode and its 1:1 mirror are each two W=1.5 L=0.5 halves, which lowers vbn by about 70 mV at ss. The ring's starve NMOS grew with it and is now 5.75 times the pair (W=17.25), a ratio set from the freerun range at tt, ss and ff. The carry steps are now 1.40 to 1.42 LSB at tt, ss and ff.
