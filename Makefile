@@ -9,7 +9,7 @@ CONFIG    := signoff/ilro8.toml
 PYTHON    ?= python3
 KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test top sweep clean
+.PHONY: all check test top sweep cpu-record clean
 
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
@@ -65,6 +65,12 @@ doc/starve_sweep.md: bench/sweep_starve.sp ip/delay_cell.sp ip/phase_net.sp ip/p
 	  ngspice -b $(BUILD)/sweep/$$run.sp > $(BUILD)/sweep/$$run.log 2>&1 & \
 	done; wait
 	$(PYTHON) tools/sweep_record.py $@ $(addprefix $(BUILD)/sweep/,$(addsuffix .log,$(SWEEP_RUNS)))
+
+# ----------------------------------------------------------------------------
+# CPU time of the last sign-off run
+# ----------------------------------------------------------------------------
+cpu-record:
+	$(PYTHON) tools/cpu_time.py table $(BUILD)/signoff/ilro8 doc/cpu_time.md
 
 clean:
 	rm -rf $(BUILD)

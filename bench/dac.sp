@@ -65,6 +65,9 @@ while k < 15
 end
 echo "step_min_mhz = $&step_min"
 echo "step_max_mhz = $&step_max"
+
+* run time for the CPU record
+rusage everything
 .endc
 
 .end

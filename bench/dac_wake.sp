@@ -83,9 +83,9 @@ while run < 2
   end
 
   * reset drops the save list, so it is given again each run
-  save en vdd @m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id]
+  save en vdd @m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
   tran 0.5n 4.2u
-  let iout = 2*@m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id]
+  let iout = @m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
   let vhalf = 0.5*v(vdd)[length(v(vdd))-1]
 
   * en edge and final current

@@ -53,6 +53,10 @@ foreach setting 0 1023
   end
   echo "div_cycles = $&cycles"
 end
+
+* run time for the CPU record
+echo "simulated_us = 0.66"
+rusage everything
 .endc
 
 .end

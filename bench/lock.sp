@@ -32,8 +32,10 @@
 * degrees of the locked period, so it is read once per reference period at
 * the same ring cycle and the sawtooth of sub-harmonic locking never enters.
 * settle_us runs from inj_en to the first sample after the last one more than
-* 2 deg from the final phase. Injection starts 1.5 reference periods in,
-* so the sample before it gives the free-running phase.
+* 2 deg from the final phase, the phase 1.3 us after inj_en. A run whose last
+* four samples spread by more than 0.5 deg reports 99, not settled, which is
+* stricter than the 2 us row. Injection starts 1.5 reference periods in, so
+* the sample before it gives the free-running phase.
 .control
 set num_threads=1
 save lo0
@@ -43,7 +45,7 @@ set trim_stop = 170n
 
 let tref    = 1/12.61e6
 let tinj    = 5n + 1.5*tref
-let tstop   = tinj + 2.1u
+let tstop   = tinj + 1.3u
 let last    = floor((tstop - 5n - tref/32)/tref)
 let code_hi = $code_trim + ceil(($target + 0.3 - $f_trim) / $slope) + 1
 let code_lo = $code_trim - ceil(($f_trim - $target + 0.3) / $slope) - 1
@@ -91,6 +93,20 @@ foreach code_now $code_hi $code_lo
       let index = index + 1
     end
     let settle_us = ($tfirst + (bad + 1) * $tref - $tinj)*1e6
+
+    * A phase still moving over the last three samples has no final value
+    * inside this run, so the run counts as not settled.
+    let index = $last - 3
+    while index < $last
+      let tsample = $tfirst + index * $tref
+      meas tran edge when v(lo0)=0.9 rise=1 td=$&tsample
+      let error = (edge - tsample)/tring*360 - final
+      let error = error - 360*floor((error + 180)/360)
+      if abs(error) > 0.5
+        let settle_us = 99
+      end
+      let index = index + 1
+    end
     echo "code $code_now start $start: before $&before deg, final $&final deg"
     echo "settle_us = $&settle_us"
 
@@ -103,6 +119,9 @@ foreach code_now $code_hi $code_lo
     set shift = $&shift
   end
 end
+
+* run time for the CPU record
+rusage everything
 .endc
 
 .end

@@ -108,6 +108,9 @@ foreach node lo xdut.ph
   let first_pass = 0
 end
 echo "trimmed_code = $code_trim"
+
+* run time for the CPU record
+rusage everything
 .endc
 
 .end

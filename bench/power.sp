@@ -59,6 +59,9 @@ let f_locked = 120e-6/(edge_b-edge_a)
 let core_mw  = -(idda + iddb)*supply*1e3
 echo "f_locked_mhz = $&f_locked"
 echo "core_mw = $&core_mw"
+
+* run time for the CPU record
+rusage everything
 .endc
 
 .end

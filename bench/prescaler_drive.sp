@@ -104,6 +104,9 @@ end
 
 echo "div_ok = $div_ok"
 echo "fmax_mhz = $fmax_mhz"
+
+* run time for the CPU record
+rusage everything
 .endc
 
 .end

@@ -86,6 +86,9 @@ tran 20p 600n 0 50p
 meas tran wake when v(xdut.ph0)=$threshold rise=2 td=50n
 let t_wake = (wake-50n)*1e6
 echo "t_osc_us = $&t_wake"
+
+* run time for the CPU record
+rusage everything
 .endc
 
 .end

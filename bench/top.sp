@@ -25,13 +25,18 @@
 * ----------------------------------------------------------------------------
 .param code  = 512
 .param twake = 50n
+.param calon = 0
 
 vrst  rstsrc  0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rstsrc  rstin 200
 xrst  rstin   0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
-vwake wakesrc 0 pwl(0 0 {twake} 0 {twake+100p} {vdd})
+vwake wakesrc 0 pwl(0 0 {twake} 0 {twake+100p} {vdd*(1-calon)})
 rwake wakesrc wakein 200
 xwake wakein  0 0 vddd vddd wake sky130_fd_sc_hd__buf_2
+
+vcal calsrc 0 pwl(0 0 {twake} 0 {twake+100p} {vdd*calon})
+rcal calsrc calin 200
+xcal calin 0 0 vddd vddd cal_start sky130_fd_sc_hd__buf_2
 
 * manual code, static levels behind 1 kohm
 vcm0 cmsrc0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
@@ -63,8 +68,8 @@ rcm9 cmsrc9 code_manual9 1k
 .model bridge_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 .model bridge_out dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
-* cal_start, sleep and track low, manual high
-ain [ref rst_n 0 wake 0 vddd 0
+* sleep and track low, manual high
+ain [ref rst_n cal_start wake 0 vddd 0
 +    code_manual9 code_manual8 code_manual7 code_manual6 code_manual5 code_manual4 code_manual3 code_manual2 code_manual1 code_manual0
 +    div]
 +   [ref_d rst_n_d cal_start_d wake_d sleep_d manual_d track_d
@@ -116,9 +121,10 @@ xb5  b5_a 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* The trim runs wake the macro at 50 ns and read the free-running frequency
-* before lo_ctrl raises inj_en, eight reference periods after en. The main run
-* wakes with the trimmed code and locks. lock_err_ppm is the worst error of
+* The trim runs start a calibration at 50 ns in place of the wake. In manual
+* mode the DAC keeps code_manual while lo_ctrl holds inj_en low through its
+* 320 us windows, so the free-running frequency is read once the bias has
+* settled. The main run wakes with the trimmed code and locks. lock_err_ppm is the worst error of
 * lo0 over each of the last four whole reference periods, counted as 32 lo0
 * cycles from the first rise after each reference edge.
 .control
@@ -129,10 +135,12 @@ set num_threads=1
 * benches.
 set xtrtol=7
 save lo0 en inj_en
-set trim_from = 0.6u
-set trim_stop = 0.7u
+set trim_from = 1.0u
+set trim_stop = 1.1u
+alterparam calon = 1
 .include trim.inc
 alterparam code = $code_trim
+alterparam calon = 0
 reset
 tran 20p 3.5u 0 50p
 let tref  = 1/12.61e6
@@ -156,6 +164,9 @@ let inj_after_en = (inj_rise - en_rise)/tref
 echo "inj_en_after_en_cycles = $&inj_after_en"
 let lock_err_ppm = abs(worst)
 echo "lock_err_ppm = $&lock_err_ppm"
+
+* run time for the CPU record
+rusage everything
 .endc
 
 .end

@@ -15,17 +15,18 @@
 * reference mirror
 * The diode is eight copies of the mirror device, so the 1:8 ratio holds
 * over corners. One W=16 device read 7 % off the ratio at ss and ff through
-* its narrow-width effect.
-xmnref0     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=4     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth of 10 uA, long L for matching
-xmnref1     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=4     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref2     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=4     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref3     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=4     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref4     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=4     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref5     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=4     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref6     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=4     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref7     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=4     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnrep      vrep     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=4     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ 1:8, about 1.1 uA into the replica
-xmnpull     vpb      iref     vss      vss   sky130_fd_pr__nfet_01v8     w=28      l=4     ad=8.12     as=8.12     pd=56.58    ps=56.58    $ 17.5 uA follower bias, saturated at vpb = 0.28 V (ss)
+* its narrow-width effect. L=16 puts the pair in strong inversion, where the
+* ratio matches to about 1 % and sets every absolute current of the DAC.
+xmnref0     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth of 10 uA, W/L of 1/8 for 0.28 V of overdrive
+xmnref1     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
+xmnref2     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
+xmnref3     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
+xmnref4     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
+xmnref5     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
+xmnref6     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
+xmnref7     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
+xmnrep      vrep     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ 1:8, 1.25 uA into the replica, 1 % sigma
+xmnpull     vpb      iref     vss      vss   sky130_fd_pr__nfet_01v8     w=7       l=4     ad=2.03     as=2.03     pd=14.58    ps=14.58    $ about 17 uA follower bias, short L to stay saturated at vpb = 0.28 V (ss)
 
 * replica of four source devices
 xmprep0     vrep     vpb      vdds     vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ same device as the sources, ILSB = 10 nA

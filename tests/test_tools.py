@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+import cpu_time  # noqa: E402
 import dac_codes  # noqa: E402
 import sweep_record  # noqa: E402
 
@@ -63,6 +64,37 @@ class DacCodesTest(unittest.TestCase):
             self.assertIn(f"dac_t{index} 1k", text)
         for index in range(6):
             self.assertIn(f"dac_b{index} 1k", text)
+
+
+class CpuTimeTest(unittest.TestCase):
+    LOG = "noise\nsimulated_us = 0.5\nTotal elapsed time (seconds) = 10.0 \nTotal elapsed time (seconds) = 120.0 \n"
+
+    def test_rate_uses_the_last_total(self):
+        self.assertAlmostEqual(cpu_time.rate(self.LOG), 240.0)
+
+    def test_rate_is_seconds_over_microseconds(self):
+        log = "simulated_us = 2\nTotal elapsed time (seconds) = 100\n"
+        self.assertAlmostEqual(cpu_time.rate(log), 50.0)
+
+    def test_missing_or_garbled_times_fail(self):
+        for text in ("simulated_us = 0.5\n", "Total elapsed time (seconds) = 10\n",
+                     "simulated_us = x\nTotal elapsed time (seconds) = 10\n",
+                     "simulated_us = 0\nTotal elapsed time (seconds) = 10\n"):
+            with self.assertRaises(SystemExit):
+                cpu_time.rate(text)
+
+    def test_table_sums_each_bench_and_sorts_the_largest_first(self):
+        rows = [("lock", "tt", 300.0), ("freerun", "tt", 100.0), ("freerun", "ss", 50.0), ("lock", "ss", 10.0)]
+        text = cpu_time.table(rows, "build/signoff/ilro8")
+        self.assertIn("| lock | 2 | 310 |", text)
+        self.assertIn("| freerun | 2 | 150 |", text)
+        self.assertLess(text.index("| lock | 2"), text.index("| freerun | 2"))
+        self.assertIn("460 CPU seconds", text)
+
+    def test_table_without_runs_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SystemExit):
+                cpu_time.runs(folder)
 
 
 if __name__ == "__main__":
