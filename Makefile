@@ -52,13 +52,14 @@ SWEEP_RUNS := tt_net tt_nonet ff_net ff_nonet
 
 sweep: doc/starve_sweep.md
 
-doc/starve_sweep.md: bench/sweep_starve.sp ip/delay_cell.sp ip/phase_net.sp ip/phase_buffer.sp ip/pa_slice.sp tools/sweep_record.py
+doc/starve_sweep.md: bench/sweep_starve.sp bench/pa_slice.sp ip/delay_cell.sp ip/phase_net.sp ip/phase_buffer.sp tools/sweep_record.py
 	mkdir -p $(BUILD)/sweep
 	for run in $(SWEEP_RUNS); do \
 	  corner=$${run%_*}; net=$${run#*_}; \
 	  vdd=1.8; temp=27; [ $$corner = ff ] && vdd=1.98 && temp=70; \
 	  sed -e "s#^\.lib .*#.lib $(KIT_LIB) $$corner#" \
 	      -e "s#\.\./ip/#$(CURDIR)/ip/#" \
+	      -e "s#^\.include pa_slice#.include $(CURDIR)/bench/pa_slice#" \
 	      -e "s#^\.param vdd .*#.param vdd = $$vdd\n.option temp = $$temp#" \
 	      $$( [ $$net = nonet ] && echo "-e /^xnet/d" ) \
 	      bench/sweep_starve.sp > $(BUILD)/sweep/$$run.sp; \

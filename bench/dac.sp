@@ -16,7 +16,7 @@
 .include ../ip/prescaler.sp
 .include ../ip/tap_dummy.sp
 .include ../ip/ilro8.sp
-.include ../ip/pa_slice.sp
+.include pa_slice.sp
 
 .param vdd = 1.8
 .include harness.inc

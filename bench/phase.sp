@@ -16,7 +16,7 @@
 .include ../ip/prescaler.sp
 .include ../ip/tap_dummy.sp
 .include ../ip/ilro8.sp
-.include ../ip/pa_slice.sp
+.include pa_slice.sp
 
 .param vdd = 1.8
 .include harness.inc
@@ -32,7 +32,7 @@
 * Control
 * ----------------------------------------------------------------------------
 * One mismatch sample: trimmed, then locked from 1.5 reference periods in,
-* and measured over the 13th whole reference period. Each phase's time is the
+* and measured over the 10th whole reference period. Each phase's time is the
 * mean of its 32 rising crossings at mid-supply in that period, so the
 * sawtooth and the disturbed injected cycle are averaged as the transmitter
 * sees them. A step is the time from phase k to phase k+1 in degrees of the
@@ -45,7 +45,7 @@ set trim_from = 60n
 set trim_stop = 170n
 .include trim.inc
 let tinj  = 20n + 1.5/12.61e6
-let tstop = 20n + 13.1/12.61e6
+let tstop = 20n + 10.1/12.61e6
 set tinj = $&tinj
 set tstop = $&tstop
 alterparam code = $code_trim
@@ -55,7 +55,7 @@ reset
 tran 20p $tstop 0 50p
 let tref  = 1/12.61e6
 let tring = tref/32
-let from  = 20n + 12*tref
+let from  = 20n + 9*tref
 meas tran supply find v(vddb) at=$&from
 let middle = supply/2
 

@@ -16,7 +16,7 @@
 .include ../ip/prescaler.sp
 .include ../ip/tap_dummy.sp
 .include ../ip/ilro8.sp
-.include ../ip/pa_slice.sp
+.include pa_slice.sp
 
 .param vdd = 1.8
 .include harness.inc
@@ -33,7 +33,8 @@
 * Trimmed, then locked from 1.5 reference periods in. Power is the average of
 * the vdda and vddb currents over the last four whole reference periods, so
 * the injection and the sawtooth are counted in full. vdda also carries the
-* 10 uA reference.
+* 10 uA reference. f_locked_mhz is taken over three whole reference periods,
+* over which a locked ring gives exactly 403.52 MHz.
 .control
 set num_threads=1
 save lo0 vvdda#branch vvddb#branch
@@ -54,8 +55,8 @@ meas tran supply find v(vdda) at=$&from
 meas tran idda avg vvdda#branch from=$&from to=$tstop
 meas tran iddb avg vvddb#branch from=$&from to=$tstop
 meas tran edge_a when v(lo0)=0.9 rise=1   td=$&from
-meas tran edge_b when v(lo0)=0.9 rise=121 td=$&from
-let f_locked = 120e-6/(edge_b-edge_a)
+meas tran edge_b when v(lo0)=0.9 rise=97 td=$&from
+let f_locked = 96e-6/(edge_b-edge_a)
 let core_mw  = -(idda + iddb)*supply*1e3
 echo "f_locked_mhz = $&f_locked"
 echo "core_mw = $&core_mw"

@@ -10,7 +10,7 @@
 .include ../ip/delay_cell.sp
 .include ../ip/phase_net.sp
 .include ../ip/phase_buffer.sp
-.include ../ip/pa_slice.sp
+.include pa_slice.sp
 
 * ----------------------------------------------------------------------------
 * Parameters

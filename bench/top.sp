@@ -16,16 +16,18 @@
 .include ../ip/prescaler.sp
 .include ../ip/tap_dummy.sp
 .include ../ip/ilro8.sp
-.include ../ip/pa_slice.sp
+.include pa_slice.sp
 
 .param vdd = 1.8
 .include harness.inc
 * ----------------------------------------------------------------------------
 * Control inputs of lo_ctrl
 * ----------------------------------------------------------------------------
-.param code  = 512
-.param twake = 50n
-.param calon = 0
+.param code_a  = 384
+.param code_b  = 512
+.param tswitch = 1.10u
+.param twake   = 50n
+.param calon   = 0
 
 vrst  rstsrc  0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rstsrc  rstin 200
@@ -38,26 +40,26 @@ vcal calsrc 0 pwl(0 0 {twake} 0 {twake+100p} {vdd*calon})
 rcal calsrc calin 200
 xcal calin 0 0 vddd vddd cal_start sky130_fd_sc_hd__buf_2
 
-* manual code, static levels behind 1 kohm
-vcm0 cmsrc0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+* manual code, code_a then code_b from tswitch, behind 1 kohm
+vcm0 cmsrc0 0 pwl(0 {vdd*(floor(code_a/1) - 2*floor(code_a/2))} {tswitch} {vdd*(floor(code_a/1) - 2*floor(code_a/2))} {tswitch+100p} {vdd*(floor(code_b/1) - 2*floor(code_b/2))})
 rcm0 cmsrc0 code_manual0 1k
-vcm1 cmsrc1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcm1 cmsrc1 0 pwl(0 {vdd*(floor(code_a/2) - 2*floor(code_a/4))} {tswitch} {vdd*(floor(code_a/2) - 2*floor(code_a/4))} {tswitch+100p} {vdd*(floor(code_b/2) - 2*floor(code_b/4))})
 rcm1 cmsrc1 code_manual1 1k
-vcm2 cmsrc2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcm2 cmsrc2 0 pwl(0 {vdd*(floor(code_a/4) - 2*floor(code_a/8))} {tswitch} {vdd*(floor(code_a/4) - 2*floor(code_a/8))} {tswitch+100p} {vdd*(floor(code_b/4) - 2*floor(code_b/8))})
 rcm2 cmsrc2 code_manual2 1k
-vcm3 cmsrc3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcm3 cmsrc3 0 pwl(0 {vdd*(floor(code_a/8) - 2*floor(code_a/16))} {tswitch} {vdd*(floor(code_a/8) - 2*floor(code_a/16))} {tswitch+100p} {vdd*(floor(code_b/8) - 2*floor(code_b/16))})
 rcm3 cmsrc3 code_manual3 1k
-vcm4 cmsrc4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcm4 cmsrc4 0 pwl(0 {vdd*(floor(code_a/16) - 2*floor(code_a/32))} {tswitch} {vdd*(floor(code_a/16) - 2*floor(code_a/32))} {tswitch+100p} {vdd*(floor(code_b/16) - 2*floor(code_b/32))})
 rcm4 cmsrc4 code_manual4 1k
-vcm5 cmsrc5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vcm5 cmsrc5 0 pwl(0 {vdd*(floor(code_a/32) - 2*floor(code_a/64))} {tswitch} {vdd*(floor(code_a/32) - 2*floor(code_a/64))} {tswitch+100p} {vdd*(floor(code_b/32) - 2*floor(code_b/64))})
 rcm5 cmsrc5 code_manual5 1k
-vcm6 cmsrc6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+vcm6 cmsrc6 0 pwl(0 {vdd*(floor(code_a/64) - 2*floor(code_a/128))} {tswitch} {vdd*(floor(code_a/64) - 2*floor(code_a/128))} {tswitch+100p} {vdd*(floor(code_b/64) - 2*floor(code_b/128))})
 rcm6 cmsrc6 code_manual6 1k
-vcm7 cmsrc7 0 {vdd*(floor(code/128) - 2*floor(code/256))}
+vcm7 cmsrc7 0 pwl(0 {vdd*(floor(code_a/128) - 2*floor(code_a/256))} {tswitch} {vdd*(floor(code_a/128) - 2*floor(code_a/256))} {tswitch+100p} {vdd*(floor(code_b/128) - 2*floor(code_b/256))})
 rcm7 cmsrc7 code_manual7 1k
-vcm8 cmsrc8 0 {vdd*(floor(code/256) - 2*floor(code/512))}
+vcm8 cmsrc8 0 pwl(0 {vdd*(floor(code_a/256) - 2*floor(code_a/512))} {tswitch} {vdd*(floor(code_a/256) - 2*floor(code_a/512))} {tswitch+100p} {vdd*(floor(code_b/256) - 2*floor(code_b/512))})
 rcm8 cmsrc8 code_manual8 1k
-vcm9 cmsrc9 0 {vdd*(floor(code/512) - 2*floor(code/1024))}
+vcm9 cmsrc9 0 pwl(0 {vdd*(floor(code_a/512) - 2*floor(code_a/1024))} {tswitch} {vdd*(floor(code_a/512) - 2*floor(code_a/1024))} {tswitch+100p} {vdd*(floor(code_b/512) - 2*floor(code_b/1024))})
 rcm9 cmsrc9 code_manual9 1k
 
 * ----------------------------------------------------------------------------
@@ -121,12 +123,14 @@ xb5  b5_a 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* The trim runs start a calibration at 50 ns in place of the wake. In manual
-* mode the DAC keeps code_manual while lo_ctrl holds inj_en low through its
-* 320 us windows, so the free-running frequency is read once the bias has
-* settled. The main run wakes with the trimmed code and locks. lock_err_ppm is the worst error of
-* lo0 over each of the last four whole reference periods, counted as 32 lo0
-* cycles from the first rise after each reference edge.
+* The trim run starts a calibration in place of the wake. In manual mode the
+* DAC keeps code_manual while lo_ctrl holds inj_en low through its 320 us
+* windows, so the free-running frequency is read at code_a once the bias has
+* settled and at code_b after tswitch, and the code for 403.52 MHz is
+* interpolated. The main run wakes with that code and track low, and locks.
+* lock_err_ppm is the worst error of lo0 over each of the last four whole
+* reference periods, counted as 32 lo0 cycles from the first rise after each
+* reference edge.
 .control
 set num_threads=1
 
@@ -135,16 +139,38 @@ set num_threads=1
 * benches.
 set xtrtol=7
 save lo0 en inj_en
-set trim_from = 1.0u
-set trim_stop = 1.1u
+
+* free-running trim
 alterparam calon = 1
-.include trim.inc
-alterparam code = $code_trim
-alterparam calon = 0
+alterparam twake = 5n
 reset
-tran 20p 3.5u 0 50p
+tran 20p 1.26u 0 50p
+meas tran trim_a when v(lo0)=0.9 rise=1  td=1.0u
+meas tran trim_b when v(lo0)=0.9 rise=31 td=1.0u
+meas tran trim_c when v(lo0)=0.9 rise=1  td=1.16u
+meas tran trim_d when v(lo0)=0.9 rise=31 td=1.16u
+let f_a       = 30e-6/(trim_b-trim_a)
+let f_b       = 30e-6/(trim_d-trim_c)
+let slope     = (f_b - f_a)/128
+let code_trim = 384 + floor((403.52 - f_a)/slope + 0.5)
+if code_trim > 1023
+  let code_trim = 1023
+end
+if code_trim < 0
+  let code_trim = 0
+end
+set code_trim = $&code_trim
+echo "trim code $code_trim from $&f_a and $&f_b MHz at codes 384 and 512"
+
+* wake and lock
+alterparam calon = 0
+alterparam twake = 50n
+alterparam code_a = $code_trim
+alterparam code_b = $code_trim
+reset
+tran 20p 2.4u 0 50p
 let tref  = 1/12.61e6
-let tstop = 3.5u
+let tstop = 2.4u
 meas tran en_rise  when v(en)=0.9 rise=1
 meas tran inj_rise when v(inj_en)=0.9 rise=1
 let last  = floor((tstop - 20n - 2*tref)/tref)

@@ -11,6 +11,11 @@
 xdac iref en dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 dac_t7 dac_t8 dac_t9 dac_t10 dac_t11 dac_t12 dac_t13 dac_t14
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5 vbp vbn vdda vss starve_dac
 
+* bias wires
+* About 150 um of met2 each from the DAC to the four cells, at 0.1 fF/um.
+cwbp vbp vss 15f
+cwbn vbn vss 15f
+
 * ring
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vbn injp injn vdda vss ring_core
 

@@ -47,6 +47,9 @@ xccomp      vcomp    vss               sky130_fd_pr__cap_mim_m3_1  w=13      l=1
 * Current sources
 * ----------------------------------------------------------------------------
 
+* gate line wire, about 300 um of met1 along the source array at 0.1 fF/um
+cwpb vpb vss 30f
+
 * fixed part, 2046 LSB
 xmpi0       sum      vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=31.72   l=4     ad=9.1988   as=9.1988   pd=64.02    ps=64.02    $ short L for gate area, W trimmed to 2046 LSB at tt
 
