@@ -30,26 +30,29 @@
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* Each code is held 100 ns. Its frequency is taken over the whole lo0 cycles
-* between 40 and 100 ns of its dwell, after the bias has settled.
+* The code below a carry is held 170 ns after its 63 LSB jump and measured
+* over 20 lo0 cycles from 110 ns. The code above it follows a 1 LSB step, is
+* held 80 ns and measured over 16 cycles from 30 ns. A 100 ns dwell left a
+* slow tail of the jump in the reading (see the DAC design notes).
 .control
 set num_threads=1
 save lo0
-tran 20p 3u 0 50p
-let dwell    = 100n
+tran 20p 3.75u 0 50p
 let step_min = 1e3
 let step_max = -1e3
 let k = 0
 while k < 15
   let index = 0
   while index < 2
-    let from = (2*k + index)*dwell + 40n
-    meas tran edge_a when v(lo0)=0.9 rise=1  td=$&from
-    meas tran edge_b when v(lo0)=0.9 rise=21 td=$&from
+    let from = k*250n + 110n + index*90n
     if index = 0
+      meas tran edge_a when v(lo0)=0.9 rise=1  td=$&from
+      meas tran edge_b when v(lo0)=0.9 rise=21 td=$&from
       let f_below = 20e-6/(edge_b-edge_a)
     else
-      let f_above = 20e-6/(edge_b-edge_a)
+      meas tran edge_a when v(lo0)=0.9 rise=1  td=$&from
+      meas tran edge_b when v(lo0)=0.9 rise=17 td=$&from
+      let f_above = 16e-6/(edge_b-edge_a)
     end
     let index = index + 1
   end

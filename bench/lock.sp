@@ -32,7 +32,7 @@
 * degrees of the locked period, so it is read once per reference period at
 * the same ring cycle and the sawtooth of sub-harmonic locking never enters.
 * settle_us runs from inj_en to the first sample after the last one more than
-* 2 deg from the final phase, the phase 1.3 us after inj_en. A run whose last
+* 2 deg from the final phase, the phase 1.0 us after inj_en. A run whose last
 * four samples spread by more than 0.5 deg reports 99, not settled, which is
 * stricter than the 2 us row. Injection starts 1.5 reference periods in, so
 * the sample before it gives the free-running phase.
@@ -45,7 +45,7 @@ set trim_stop = 170n
 
 let tref    = 1/12.61e6
 let tinj    = 5n + 1.5*tref
-let tstop   = tinj + 1.3u
+let tstop   = tinj + 1.0u
 let last    = floor((tstop - 5n - tref/32)/tref)
 let code_hi = $code_trim + ceil(($target + 0.3 - $f_trim) / $slope) + 1
 let code_lo = $code_trim - ceil(($f_trim - $target + 0.3) / $slope) - 1

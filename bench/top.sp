@@ -127,7 +127,9 @@ xb5  b5_a 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__buf_2
 * DAC keeps code_manual while lo_ctrl holds inj_en low through its 320 us
 * windows, so the free-running frequency is read at code_a once the bias has
 * settled and at code_b after tswitch, and the code for 403.52 MHz is
-* interpolated. The main run wakes with that code and track low, and locks.
+* interpolated. cal_start and wake act on rising edges once rst_n is high,
+* so both come after its release at 20 ns. The main run wakes with that code
+* and locks.
 * lock_err_ppm is the worst error of lo0 over each of the last four whole
 * reference periods, counted as 32 lo0 cycles from the first rise after each
 * reference edge.
@@ -142,7 +144,7 @@ save lo0 en inj_en
 
 * free-running trim
 alterparam calon = 1
-alterparam twake = 5n
+alterparam twake = 40n
 reset
 tran 20p 1.26u 0 50p
 meas tran trim_a when v(lo0)=0.9 rise=1  td=1.0u

@@ -27,9 +27,11 @@ says what has been run against the fault so far.
      - Lean benches of about 100 us in all: carries stepped in one
        transient, one trim per mismatch sample, 20 samples, 4+6 DAC, only
        measured nodes saved.
-     - Every bench reports its CPU time. The CPU table in the CPU record
-       comes from the CI run.
-     - Open until the CI run fills the CPU record
+     - freerun prints ngspice's CPU seconds per simulated us, and every
+       bench ends with its run time. ``make cpu-record`` writes the CPU
+       record from the sign-off run.
+     - Run. The whole sign-off takes longer than 30 minutes on 8 cores (see
+       the CPU record)
    * - R2
      - A fan-out-4 first buffer stage has a threshold sigma near 23 mV,
        about 8 deg2 per step at ss against 2.25 deg2.
@@ -37,14 +39,16 @@ says what has been run against the fault so far.
      - First stage sized for matching (6 um2 of gate at L=0.5), tap and
        dummy moved behind it.
      - phase bench prints the steps at ph and at lo.
-     - Built, figures pending
+     - Run, row phase_sigma
    * - R3
      - With I0 at 2.3 times full scale and the target at code 512, an 18 %
        slow corner leaves f(1023) below 412 MHz.
      - Fatal
-     - I0 about twice full scale, span set from the measured f(code).
+     - I0 twice full scale (2046 LSB), the ring's starve ratio set from the
+       measured range at tt, ss and ff, and a DAC whose current no longer
+       moves with the corner.
      - freerun rows at tt, ss and ff.
-     - Built, see the freerun figures
+     - Run, rows range_low and range_high
    * - R4
      - At 25 fF and 9 kohm the network, not the starve current, sets the
        node, and the DAC moves the swing instead of the frequency.
@@ -58,10 +62,10 @@ says what has been run against the fault so far.
      - A weak injection (17 deg per edge) makes settling depend on the start
        phase, so one arbitrary start passes or fails by chance.
      - Serious
-     - Lock range of 1.0 MHz at the weakest corner.
+     - Stronger injection devices and a wider slimmer pulse.
      - lock bench runs each code from an arbitrary start and from 180 deg
        off the lock point, and prints the worst.
-     - Built, figures pending
+     - Run, row lock_settle
    * - R6
      - Clearing a bit at a count of 4035 gives errors to minus (LSB + 0.1
        MHz), and a 12-bit counter wraps above 4095.
@@ -84,9 +88,9 @@ says what has been run against the fault so far.
        so the cell stays latched or the latch sets the frequency.
      - Serious
      - Latch between the starved rails, sized by current.
-     - startup bench from forced latched and all-equal states at every
-       corner.
-     - Built, figures pending
+     - startup bench from forced latched and all-equal states, power-up and
+       wake at every corner.
+     - Run, row startup
    * - R9
      - At 0.3 MHz off the phase drifts 8.6 deg between injections, so a
        per-cycle reading never settles, and a one-cycle phase reading adds
@@ -95,7 +99,7 @@ says what has been run against the fault so far.
      - settle_us sampled once per reference period at the same ring cycle,
        phase steps and lock_err_ppm over whole reference periods.
      - lock, phase and top benches as defined.
-     - Built
+     - Run, rows lock_settle, phase_sigma and function
 
 2 Second review of the plan
 ===========================
@@ -131,8 +135,10 @@ below. None was simulated by the reviewers.
      - Serious
      - Matching of the 64-LSB units is budgeted in starve_dac, and the
        nominal carry step is centred in the allowed window.
-     - Row carry_mismatch on the DAC alone over 20 fixed-seed samples.
-     - See the DAC state in the pending list
+     - Rows carry_mismatch_monotonic and carry_mismatch_step on the DAC
+       alone over 20 fixed-seed samples at tt, ss and ff, scaled by the
+       largest ring slope.
+     - Fixed
    * - C3
      - A single proportional correction on wake can leave the ring 2.2 MHz
        off, outside the lock range, and inj_en then rises unlocked.
@@ -140,7 +146,7 @@ below. None was simulated by the reviewers.
      - lo_ctrl repeats the count and correction until a count lands within
        2 of 4035, and falls back to the full SAR after four windows.
      - Logic bench (not built yet, listed).
-     - Logic built, bench not built yet
+     - Logic built, its bench not built yet
    * - C4
      - Nothing at the ports selects the tracking window or reports the end
        of wake, so a user cannot tell a locked LO from a free-running one.

@@ -55,6 +55,12 @@ class DacCodesTest(unittest.TestCase):
         # 37 = 100101, so bit 0 and bit 5 differ from bit 1
         self.assertEqual([dac_codes.level(37, "b", index) for index in range(6)], [1, 0, 1, 0, 0, 1])
 
+    def test_pair_timing(self):
+        self.assertEqual(dac_codes.start(0), 0)
+        self.assertAlmostEqual(dac_codes.start(1), 170e-9)
+        self.assertAlmostEqual(dac_codes.start(2), 250e-9)
+        self.assertAlmostEqual(dac_codes.start(29), 14 * 250e-9 + 170e-9)
+
     def test_written_file_has_every_bit(self):
         with tempfile.TemporaryDirectory() as folder:
             output = Path(folder, "codes.inc")
