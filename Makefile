@@ -14,7 +14,7 @@ KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
 
-all: $(BUILD)/lo_ctrl.vvp bench/dac_codes.inc
+all: $(BUILD)/lo_ctrl.vvp $(BUILD)/lo_ctrl_cosim.so bench/dac_codes.inc
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
@@ -22,6 +22,14 @@ all: $(BUILD)/lo_ctrl.vvp bench/dac_codes.inc
 $(BUILD)/lo_ctrl.vvp: $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s lo_ctrl -o $@ $(RTL)
+
+# Verilator model for the whole-circuit benches. Unlike the Icarus one it
+# restarts at time 0 when ngspice resets the circuit between runs.
+$(BUILD)/lo_ctrl_cosim.so: rtl/lo_ctrl_cosim.v $(RTL)
+	rm -rf $(BUILD)/vlnggen && mkdir -p $(BUILD)/vlnggen
+	cd $(BUILD)/vlnggen && ngspice vlnggen $(abspath rtl/lo_ctrl_cosim.v $(RTL)) > vlnggen.log 2>&1
+	test -f $(BUILD)/vlnggen/lo_ctrl_cosim.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
+	cp $(BUILD)/vlnggen/lo_ctrl_cosim.so $@
 
 # ----------------------------------------------------------------------------
 # Generated bench inputs

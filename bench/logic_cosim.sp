@@ -66,7 +66,7 @@ ain [ref rst_n vss wake vss vddd vss
 * ----------------------------------------------------------------------------
 
 * Ports map in declaration order, inputs then outputs, each vector MSB first.
-.model lo_ctrl_cosim d_cosim (simulation="ivlng" sim_args=["$ROOT/build/lo_ctrl.vvp"] delay=50p)
+.model lo_ctrl_cosim d_cosim (simulation="$ROOT/build/lo_ctrl_cosim.so" delay=50p)
 
 alo_ctrl [ref_d rst_n_d cal_start_d wake_d sleep_d manual_d track_d
 +         cm9_d cm8_d cm7_d cm6_d cm5_d cm4_d cm3_d cm2_d cm1_d cm0_d

@@ -36,8 +36,9 @@
 * reference periods in, and measured over the 10th whole reference period.
 * Each phase's time is the mean of its 32 rising crossings at mid-supply in
 * that period, so the sawtooth and the disturbed injected cycle are averaged
-* as the transmitter sees them. A step is the time from phase k to phase k+1 in degrees of the
-* locked period, and dev_ms_deg2 is the mean of (step - 45)^2 over the eight.
+* as the transmitter sees them. A step is the time from phase k to phase k+1
+* in degrees of the locked period, and dev_ms_deg2 is the mean of
+* (step - 45)^2 over the eight.
 .control
 set num_threads=1
 save lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7

@@ -78,7 +78,7 @@ ain [ref rst_n cal_start wake 0 vddd 0
 +    cm9_d cm8_d cm7_d cm6_d cm5_d cm4_d cm3_d cm2_d cm1_d cm0_d
 +    div_d] bridge_in
 
-.model lo_ctrl_cosim d_cosim (simulation="ivlng" sim_args=["$ROOT/build/lo_ctrl.vvp"] delay=50p)
+.model lo_ctrl_cosim d_cosim (simulation="$ROOT/build/lo_ctrl_cosim.so" delay=50p)
 alo_ctrl [ref_d rst_n_d cal_start_d wake_d sleep_d manual_d track_d
 +         cm9_d cm8_d cm7_d cm6_d cm5_d cm4_d cm3_d cm2_d cm1_d cm0_d
 +         div_d]

@@ -182,7 +182,12 @@ xmpdiode    vbp      vbp      vdd      vdd   sky130_fd_pr__pfet_01v8     w=6    
 xinven      en       vss      vss      vdd   vdd   en_b   sky130_fd_sc_hd__inv_1
 xmpsumen0   sumen    en_b     sum      vdd   sky130_fd_pr__pfet_01v8_lvt w=40      l=0.35  ad=11.6     as=11.6     pd=80.58    ps=80.58    $ lvt for drop at ss, stacked for leakage at ff
 xmpsumen1   vbn      en_b     sumen    vdd   sky130_fd_pr__pfet_01v8_lvt w=40      l=0.35  ad=11.6     as=11.6     pd=80.58    ps=80.58    $ as xmpsumen0
-xmndumpen   dump     en       vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=0.15  ad=0.58     as=0.58     pd=4.58     ps=4.58     $ dump carries at most 10 uA
+* The dump ends in a diode pair like the vbn diode, so a steered source
+* moves its drain by a few hundred mV rather than to ground, and the kick
+* through its overlap capacitance onto the 12 pF gate line stays small.
+xmndump0    dump     dump     dumpen   vss   sky130_fd_pr__nfet_01v8     w=1.5     l=0.5   ad=0.435    as=0.435    pd=3.58     ps=3.58     $ as the vbn diode halves
+xmndump1    dump     dump     dumpen   vss   sky130_fd_pr__nfet_01v8     w=1.5     l=0.5   ad=0.435    as=0.435    pd=3.58     ps=3.58     $ as the vbn diode halves
+xmndumpen   dumpen   en       vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=0.15  ad=0.58     as=0.58     pd=4.58     ps=4.58     $ dump carries at most 10 uA
 xmnrefoff   iref     en_b     vss      vss   sky130_fd_pr__nfet_01v8     w=1       l=0.15  ad=0.29     as=0.29     pd=2.58     ps=2.58     $ shunts iref to vss
 xmnvpboff   vpb      en_b     vss      vss   sky130_fd_pr__nfet_01v8     w=1       l=0.15  ad=0.29     as=0.29     pd=2.58     ps=2.58     $ source gates to vss
 xmnrepoff   vrep     en_b     vss      vss   sky130_fd_pr__nfet_01v8     w=1       l=0.15  ad=0.29     as=0.29     pd=2.58     ps=2.58     $ follower off
