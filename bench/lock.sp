@@ -32,10 +32,12 @@
 * degrees of the locked period, so it is read once per reference period at
 * the same ring cycle and the sawtooth of sub-harmonic locking never enters.
 * settle_us runs from inj_en to the first sample after the last one more than
-* 2 deg from the final phase, the phase 1.0 us after inj_en. A run whose last
-* four samples spread by more than 0.5 deg reports 99, not settled, which is
-* stricter than the 2 us row. Injection starts 1.5 reference periods in, so
-* the sample before it gives the free-running phase.
+* 2 deg from the final phase, the mean of the four samples that end the run
+* 1.0 us after inj_en. The samples carry about 1 deg of numerical scatter.
+* A run whose last four samples are not all within 2 deg of their mean
+* reports 99, not settled, which is stricter than the 2 us row. Injection
+* starts 1.5 reference periods in, so the sample before it gives the
+* free-running phase.
 .control
 set num_threads=1
 save lo0
@@ -71,10 +73,23 @@ foreach code_now $code_hi $code_lo
     tran 20p $tstop 0 50p
     let tring = $tref / 32
 
-    * final phase, then the free-running phase before injection
+    * final phase, the mean of the last four samples, each unwrapped
+    * against the last one
     let tsample = $tfirst + $last * $tref
     meas tran edge when v(lo0)=0.9 rise=1 td=$&tsample
-    let final = (edge - tsample)/tring*360
+    let reference = (edge - tsample)/tring*360
+    let final = 0
+    let index = $last - 3
+    while index <= $last
+      let tsample = $tfirst + index * $tref
+      meas tran edge when v(lo0)=0.9 rise=1 td=$&tsample
+      let error = (edge - tsample)/tring*360 - reference
+      let error = error - 360*floor((error + 180)/360)
+      let final = final + (reference + error)/4
+      let index = index + 1
+    end
+
+    * free-running phase before injection
     let tsample = $tfirst + $tref
     meas tran edge when v(lo0)=0.9 rise=1 td=$&tsample
     let before = (edge - tsample)/tring*360
@@ -82,7 +97,7 @@ foreach code_now $code_hi $code_lo
     * last sample outside 2 deg of final
     let bad = 1
     let index = 2
-    while index < $last
+    while index <= $last
       let tsample = $tfirst + index * $tref
       meas tran edge when v(lo0)=0.9 rise=1 td=$&tsample
       let error = (edge - tsample)/tring*360 - final
@@ -94,18 +109,10 @@ foreach code_now $code_hi $code_lo
     end
     let settle_us = ($tfirst + (bad + 1) * $tref - $tinj)*1e6
 
-    * A phase still moving over the last three samples has no final value
-    * inside this run, so the run counts as not settled.
-    let index = $last - 3
-    while index < $last
-      let tsample = $tfirst + index * $tref
-      meas tran edge when v(lo0)=0.9 rise=1 td=$&tsample
-      let error = (edge - tsample)/tring*360 - final
-      let error = error - 360*floor((error + 180)/360)
-      if abs(error) > 0.5
-        let settle_us = 99
-      end
-      let index = index + 1
+    * A sample among the last four outside 2 deg of their own mean means the
+    * phase has no final value inside this run, so it counts as not settled.
+    if bad > $last - 4
+      let settle_us = 99
     end
     echo "code $code_now start $start: before $&before deg, final $&final deg"
     echo "settle_us = $&settle_us"

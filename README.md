@@ -44,13 +44,20 @@ make top
 make test
 ```
 
-The project needs the `signoff` command of this machine, ngspice 45 with
-XSPICE d_cosim and Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
+The project needs the `signoff` command of this machine as its sign-off
+tool, ngspice 45 with XSPICE d_cosim, Verilator (lo_ctrl in the
+whole-circuit bench), Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
 `make test` builds lo_ctrl for d_cosim, runs the unit tests of the record
-generators and then `signoff run` on every configuration in `signoff/`. The
-last line of signoff is its verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the list of open
-items in `signoff/pending`, which CI prints.
+generators and of the phase measure, prints the open items, and then runs
+`signoff run` on every configuration in `signoff/`. The last line of signoff
+is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the list of open items in
+`signoff/pending`, and the work is not signed off.
+
+`make sweep` records ring frequency and swing against starve current, with
+and without the phase network, at tt and ff (doc/starve_sweep.md).
+`make cpu-record` writes the CPU time of the last sign-off run
+(doc/cpu_time.md).
 
 ## 3 Ports
 

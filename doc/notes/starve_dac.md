@@ -62,3 +62,17 @@ At ss, 0 C and 32 uA the vbn diode (one W=1.5 L=0.5 device) sat near 0.95 V. The
 ### Fix
 
 The vbn diode and its 1:1 mirror are each two W=1.5 L=0.5 halves, which lowers vbn by about 70 mV at ss. The ring's starve NMOS grew with it and is now 5.75 times the pair (W=17.25), a ratio set from the freerun range at tt, ss and ff. The carry steps are now 1.40 to 1.42 LSB at tt, ss and ff.
+
+## Carry steps read wrong in the transient bench
+
+### Failure
+
+The dac bench, which steps the code through the carries in one transient, read carry steps of 0.03 MHz at tt and down to -0.03 MHz at ff, while the DAC alone gives 1.4 LSB (about 0.18 MHz) at every carry.
+
+### Cause
+
+An off source was steered into a dump node held at ground, so each steering switch moved its source's drain by about 1 V. By estimate, the overlap capacitance of the sources then kicks the 12 pF gate line by some tens of microvolts, a few hundredths of a percent of every source current, which the follower loop removes only slowly, so the 63 LSB jump before each carry left a tail in both readings. The kick itself was not simulated apart from the whole bench.
+
+### Fix
+
+The dump now ends in a diode pair like the vbn diode, above the enable switch, so a steered drain moves by a few hundred millivolts only. The bench also holds the code below each carry for 170 ns after its jump. The same change removed the slow tail of power-up with en high (0.1 % in 0.64 us at tt and 0.86 us at ss, against 2.0 and 2.2 us before, bench/dac_wake.sp run by hand).
