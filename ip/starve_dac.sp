@@ -40,7 +40,7 @@ xmprephead  vdds     en_b     vdd      vdd   sky130_fd_pr__pfet_01v8     w=1    
 * xccomp small enough for a fast wake without ringing.
 xmnfol      vdd      vrep     vpb      vss   sky130_fd_pr__nfet_01v8_lvt w=10      l=0.5   ad=2.9      as=2.9      pd=20.58    ps=20.58    $ lvt for headroom at ss, near weak inversion
 xmpclamp    vss      vrep     vpb      vpb   sky130_fd_pr__pfet_01v8_lvt w=4       l=0.35  ad=1.16     as=1.16     pd=8.58     ps=8.58     $ own well, pulls vpb down when vdd ramps with en high
-xrzero      vrep     vcomp    vss      sky130_fd_pr__res_high_po_0p35 l=40    $ lead zero, set with xccomp for the fastest wake at ss
+xrzero      vrep     vcomp    vss      sky130_fd_pr__res_high_po_0p35 l=40    $ left-half-plane zero, set with xccomp for the fastest wake at ss
 xccomp      vcomp    vss               sky130_fd_pr__cap_mim_m3_1  w=13      l=13    $ about 0.35 pF
 
 * ----------------------------------------------------------------------------

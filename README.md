@@ -105,7 +105,7 @@ transmitter that the LO is locked.
 |---|---|
 | ip/ | One SPICE subcircuit a block, and ilro8.sp, the analog top |
 | rtl/ | lo_ctrl and its modules in SystemVerilog |
-| bench/ | ngspice testbenches and their shared includes |
+| bench/ | ngspice testbenches and their common includes |
 | signoff/ | Sign-off configuration, locked limits and open items |
 | doc/ | Design review, design notes and records |
 | tests/ | Unit tests, test cases and planted faults |

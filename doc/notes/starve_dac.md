@@ -14,7 +14,7 @@ The gate area came from sources at low overdrive (W=64 L=20 for 64 LSB). At that
 
 ### Fix
 
-The sources now run at about 0.3 V of overdrive. Every source except the fixed part is made of one device, W=2 L=20: a unit is two of them in parallel, b5 is one, and b4, b3 and the b2 to b0 group are series stacks, the last split eight ways. The gate line falls to about 12 pF. An NMOS follower, biased at 17.5 uA and steered by a replica of four source devices, drives vpb. A lead zero (res_high_po) in the loop compensation keeps its capacitor small. vpb rests at vss in sleep and the sources are cut at their output and dump ends, so the follower only pulls vpb up. A clamp from vpb to vss, gated by the replica drain, removes the kick that a supply ramp with en high puts on vpb.
+The sources now run at about 0.3 V of overdrive. Every source except the fixed part is made of one device, W=2 L=20: a unit is two of them in parallel, b5 is one, and b4, b3 and the b2 to b0 group are series stacks, the last split eight ways. The gate line falls to about 12 pF. An NMOS follower, biased at about 17 uA and steered by a replica of four source devices, drives vpb. A left-half-plane zero (res_high_po) in the loop compensation keeps its capacitor small. vpb rests at vss in sleep and the sources are cut at their output and dump ends, so the follower only pulls vpb up. A clamp from vpb to vss, gated by the replica drain, removes the kick that a supply ramp with en high puts on vpb.
 
 ### Results
 
