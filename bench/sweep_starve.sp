@@ -93,12 +93,12 @@ while index < length(currents)
   let current = currents[index]
   alterparam istarve = $&current
   reset
-  tran 5p 90n uic
+  tran 5p 120n uic
   meas tran first when v(ph0)=0.9 rise=1 td=40n
   meas tran last  when v(ph0)=0.9 rise=11 td=40n
-  meas tran high  max v(ph0) from=40n to=90n
-  meas tran low   min v(ph0) from=40n to=90n
-  meas tran idd   avg vdda#branch from=40n to=90n
+  meas tran high  max v(ph0) from=40n to=120n
+  meas tran low   min v(ph0) from=40n to=120n
+  meas tran idd   avg vdda#branch from=40n to=120n
   let starve_ua = current*5.75e6
   let f_mhz     = 10/(last-first)/1e6
   let swing_v   = high-low

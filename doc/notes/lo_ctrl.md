@@ -17,3 +17,10 @@ The first cut had the two faults below, and both are fixed in the RTL.
 |---|---|---|
 | inj_en and cal_done rose one cycle before code showed the last SAR decision | code and the DAC outputs are registered from the SAR register, so they lag it by one ref cycle | The sequencer passes through one extra state after the tenth decision, so code, dac_t, dac_b, cal_done and inj_en change on the same ref edge |
 | The reference port could not be named ref | ref is a reserved word in SystemVerilog, and both Icarus (-g2012) and slang reject it | The port is named ref_clk. d_cosim maps ports by position, so the SPICE net keeps the name ref |
+
+## 3 Failures met in the whole-circuit bench
+
+| Fault | Cause | Fix |
+|---|---|---|
+| In the top bench the second run (after the trim run) started with lo_ctrl in the state where the first run had left it, so cal_start had no effect and the code never moved | The Icarus model under d_cosim keeps its own time and state when ngspice resets the circuit between two `tran` runs | The top bench uses a Verilator model of lo_ctrl (rtl/lo_ctrl_cosim.v, built by `ngspice vlnggen` in the Makefile), which starts again at time 0 after each reset. The Icarus build is kept for the logic bench |
+| lock_err_ppm at ss read 112 ppm, and 40 ppm at tt and ff, with the ring locked | The error was read over one reference period with the default time step, so the timing scatter of two edge crossings (a few ps) was divided by 79 ns | The error is read over four whole reference periods (128 lo[0] cycles) with a 20 ps step limit; see the results table for the figures of that run |
