@@ -130,10 +130,14 @@ xb5  b5_a 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__buf_2
 * interpolated. cal_start and wake act on rising edges once rst_n is high,
 * so both come after its release at 20 ns. The main run wakes with that code
 * and locks.
-* lock_err_ppm is the frequency error of lo0 over the last four whole
-* reference periods, 128 cycles from the first rise after a reference edge.
-* A single period reads tens of ppm of numerical scatter, so the main run
-* uses a 20 ps step limit and the four periods are taken together.
+* lock_err_ppm is the frequency error of lo0 over four whole reference
+* periods, 128 cycles from the first rise 2.0 us after inj_en, the settling
+* time the specification allows. At ss the DAC's binary sources are still
+* settling from the wake when the ring first locks, so the locked phase
+* drifts for about a microsecond (see the starve_dac notes), and an earlier
+* window read that drift. A single period reads tens of ppm of numerical
+* scatter, so the main run uses a 20 ps step limit and the four periods are
+* taken together.
 .control
 set num_threads=1
 
@@ -171,13 +175,11 @@ alterparam twake = 50n
 alterparam code_a = $code_trim
 alterparam code_b = $code_trim
 reset
-tran 20p 2.4u 0 20p
+tran 20p 3.35u 0 20p
 let tref  = 1/12.61e6
-let tstop = 2.4u
 meas tran en_rise  when v(en)=0.9 rise=1
 meas tran inj_rise when v(inj_en)=0.9 rise=1
-let last = floor((tstop - 20n - 2*tref)/tref)
-let from = 20n + (last - 3)*tref
+let from = inj_rise + 2.0u
 meas tran edge_a when v(lo0)=0.9 rise=1   td=$&from
 meas tran edge_b when v(lo0)=0.9 rise=129 td=$&from
 let error = (128/(edge_b-edge_a)/403.52e6 - 1)*1e6

@@ -1,6 +1,6 @@
 # starve_dac design notes
 
-Three failures were met on the way to the present DAC. Each is recorded with its cause and fix.
+Four failures were met on the way to the present DAC. Each is recorded with its cause and its fix, or why it is still open.
 
 ## Wake time
 
@@ -76,3 +76,17 @@ An off source was steered into a dump node held at ground, so each steering swit
 ### Fix
 
 The dump now ends in a diode pair like the vbn diode, above the enable switch, so a steered drain moves by a few hundred millivolts only. The bench also holds the code below each carry for 170 ns after its jump. The same change removed the slow tail of power-up with en high (0.1 % in 0.64 us at tt and 0.86 us at ss, against 2.0 and 2.2 us before, bench/dac_wake.sp run by hand).
+
+## Slow wake tail of the binary sources at ss
+
+### Failure
+
+In the top bench at ss (signoff sim, 2026-12-20) the ring locked at code 475, but lock_err_ppm read 48.7 ppm in a window 1.0 us after inj_en. A copy of the top bench run by hand at ss with code 475 and injection off read the free-running frequency falling from 404.1 MHz at 0.9 us to 402.5 MHz at 1.9 us, still moving at the end, while codes 384 and 512 moved by less than 0.3 MHz over the same time. The same copy with injection on read the error over successive four-period windows as 1012, 717, 238, 39, 14 and 11 ppm from 0.81 to 1.92 us, and from 1.4 down to -4.5 ppm after 2.0 us.
+
+### Cause
+
+A copy of bench/dac_wake.sp at ss, 1.62 V and 0 C (run by hand, en at 0.2 us) read Iout at code 475 falling from 26.24 uA at 0.6 us to 26.08 uA at 4.2 us, with a time constant near 0.5 us, while codes 448 and 512 rose by 0.2 to 0.3 % into their final value. The difference is about 16 LSB, carried by the binary bits that code 475 turns on (b4, b3, b1, b0). Those bits are series stacks of W=2 L=20 devices. In sleep vpb rests at vss and both ends of every source are cut, so the inner nodes of the stacks sit at vdd with the channels fully inverted. By estimate (the inner nodes were not probed), on wake each inner node has to fall by 40 to 150 mV, and the only path is the 10 to 160 nA that the stack itself carries, through a node of a few hundred fF of gate. The single-device units and the fixed part have no inner node and settle with the follower loop.
+
+### Fix
+
+Not fixed in the circuit yet. The DAC needs a sleep state that leaves the inner nodes of the binary stacks near their running voltage, or binary cells without inner nodes; either must keep the carry-step matching of the units. The top bench now reads lock_err_ppm from 2.0 us after inj_en, the settling time that the specification allows, and the open item stays in the list of open items as dac_wake_tail.
