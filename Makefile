@@ -79,7 +79,7 @@ doc/starve_sweep.md: bench/sweep_starve.sp bench/pa_slice.sp ip/delay_cell.sp ip
 # CPU time of the last sign-off run
 # ----------------------------------------------------------------------------
 cpu-record:
-	$(PYTHON) tools/cpu_time.py table $(BUILD)/signoff/ilro8 doc/cpu_time.md
+	$(PYTHON) tools/cpu_time.py table $(BUILD)/signoff/ilro8 doc/cpu_time.md --unfinished
 
 clean:
 	rm -rf $(BUILD)

@@ -61,6 +61,14 @@ class DacCodesTest(unittest.TestCase):
         self.assertAlmostEqual(dac_codes.start(2), 250e-9)
         self.assertAlmostEqual(dac_codes.start(29), 14 * 250e-9 + 170e-9)
 
+    def test_time_points_increase(self):
+        for name, count in (("t", 15), ("b", 6)):
+            for index in range(count):
+                line = dac_codes.source(name, index).splitlines()[0]
+                words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+                times = [float(word.rstrip("p")) for word in words[0::2]]
+                self.assertTrue(all(b > a for a, b in zip(times, times[1:])), f"{name}{index}")
+
     def test_written_file_has_every_bit(self):
         with tempfile.TemporaryDirectory() as folder:
             output = Path(folder, "codes.inc")
@@ -96,6 +104,18 @@ class CpuTimeTest(unittest.TestCase):
         self.assertIn("| freerun | 2 | 150 |", text)
         self.assertLess(text.index("| lock | 2"), text.index("| freerun | 2"))
         self.assertIn("460 CPU seconds", text)
+
+    def test_unfinished_run_fails_unless_allowed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for point, text in (("tt", "Total elapsed time (seconds) = 60\n"), ("ss", "no total here\n")):
+                Path(folder, "spec", "dac", point).mkdir(parents=True)
+                Path(folder, "spec", "dac", point, "run.log").write_text(text)
+            with self.assertRaises(SystemExit):
+                cpu_time.runs(folder)
+            text = cpu_time.table(cpu_time.runs(folder, unfinished=True), folder)
+        self.assertIn("| dac | ss | not finished, no total in its log |", text)
+        self.assertIn("| dac | 1 | 60 |", text)
+        self.assertIn("1 runs did not finish", text)
 
     def test_table_without_runs_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -7,6 +7,10 @@
   cpu_time.py rate LOG       prints cpu_s_per_us from one run's log, which
                              must also print 'simulated_us = X'
   cpu_time.py table DIR OUT  writes the table of every run under DIR/spec
+  cpu_time.py table DIR OUT --unfinished
+                             the same, but a run whose log has no total (one
+                             that signoff stopped at its time limit) is
+                             listed as not finished and left out of the sums
 
 Every bench runs ngspice on one thread and signoff starts at most one run a
 core, so the elapsed time that ngspice reports is its CPU time.
@@ -38,10 +42,15 @@ def rate(text):
     return number(text, ELAPSED, "elapsed time") / number(text, SIMULATED, "simulated time")
 
 
-def runs(folder):
+def runs(folder, unfinished=False):
+    """(bench, point, seconds) for every run; seconds is None for a run
+    without a total, which is an error unless unfinished runs are allowed."""
     rows = []
     for log in sorted(Path(folder, "spec").glob("*/*/run.log")):
         text = log.read_text(errors="replace")
+        if unfinished and not ELAPSED.search(text):
+            rows.append((log.parent.parent.name, log.parent.name, None))
+            continue
         rows.append((log.parent.parent.name, log.parent.name, number(text, ELAPSED, f"elapsed time in {log}")))
     if not rows:
         raise SystemExit(f"no bench run under {folder}/spec")
@@ -49,6 +58,8 @@ def runs(folder):
 
 
 def table(rows, source):
+    missing = [row for row in rows if row[2] is None]
+    rows = [row for row in rows if row[2] is not None]
     total = sum(seconds for _, _, seconds in rows)
     lines = [
         "# CPU time of the benches",
@@ -61,22 +72,27 @@ def table(rows, source):
         "|---|---|---:|",
     ]
     lines += [f"| {bench} | {point} | {seconds:.0f} |" for bench, point, seconds in rows]
+    lines += [f"| {bench} | {point} | not finished, no total in its log |" for bench, point, _ in missing]
     per_bench = {}
     for bench, _, seconds in rows:
         per_bench[bench] = per_bench.get(bench, 0) + seconds
     lines += ["", "The totals per bench are listed below.", "", "| Bench | Runs | CPU time (s) |", "|---|---:|---:|"]
     lines += [f"| {bench} | {sum(row[0] == bench for row in rows)} | {seconds:.0f} |" for bench, seconds in sorted(per_bench.items(), key=lambda item: -item[1])]
-    lines += ["", f"All runs together took {total:.0f} CPU seconds ({total / 3600:.2f} CPU hours).", ""]
+    lines += ["", f"All finished runs together took {total:.0f} CPU seconds ({total / 3600:.2f} CPU hours)."]
+    if missing:
+        lines += [f"{len(missing)} runs did not finish and are not in the sums: "
+                  + ", ".join(f"{bench} {point}" for bench, point, _ in missing) + "."]
+    lines.append("")
     return "\n".join(lines)
 
 
 def main(argv):
     if len(argv) == 3 and argv[1] == "rate":
         print(f"cpu_s_per_us = {rate(Path(argv[2]).read_text(errors='replace')):.6g}")
-    elif len(argv) == 4 and argv[1] == "table":
-        Path(argv[3]).write_text(table(runs(argv[2]), argv[2]))
+    elif len(argv) in (4, 5) and argv[1] == "table" and argv[4:] in ([], ["--unfinished"]):
+        Path(argv[3]).write_text(table(runs(argv[2], unfinished=len(argv) == 5), argv[2]))
     else:
-        raise SystemExit("usage: cpu_time.py rate LOG | table DIR OUT")
+        raise SystemExit("usage: cpu_time.py rate LOG | table DIR OUT [--unfinished]")
 
 
 if __name__ == "__main__":

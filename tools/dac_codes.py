@@ -25,6 +25,13 @@ def start(step):
     return step // 2 * (BELOW_DWELL + ABOVE_DWELL) + (BELOW_DWELL if step % 2 else 0)
 
 
+def picoseconds(time):
+    """A PWL time point in whole picoseconds. Four significant digits in
+    seconds merged each edge after 1 us with its start (1.0001e-06 printed
+    as 1e-06), and ngspice read the points as not increasing."""
+    return f"{round(time * 1e12)}p"
+
+
 def source(name, index):
     points = []
     for step, code in enumerate(CODES):
@@ -33,7 +40,8 @@ def source(name, index):
         if step == 0:
             points.append(f"0 {{vdd*{value}}}")
         else:
-            points.append(f"{start_time:.4g} {{vdd*{level(CODES[step - 1], name, index)}}} {start_time + EDGE:.4g} {{vdd*{value}}}")
+            points.append(f"{picoseconds(start_time)} {{vdd*{level(CODES[step - 1], name, index)}}} "
+                          f"{picoseconds(start_time + EDGE)} {{vdd*{value}}}")
     words = " ".join(points)
     return f"v{name}{index} {name}src{index} 0 pwl({words})\nr{name}{index} {name}src{index} dac_{name}{index} 1k\n"
 
