@@ -30,8 +30,10 @@ says what has been run against the fault so far.
      - freerun prints ngspice's CPU seconds per simulated us, and every
        bench ends with its run time. ``make cpu-record`` writes the CPU
        record from the sign-off run.
-     - Run. The whole sign-off takes longer than 30 minutes on 8 cores (see
-       the CPU record)
+     - Run, not met: one CI run on a clean clone (commit 1b18aa2,
+       2026-12-20) took 2 h 13 min on 8 cores and 12 CPU hours for the
+       finished runs; the 40 phase samples cost 59 %, the top bench 19 %
+       and the lock bench 13 % (doc/cpu_time.md)
    * - R2
      - A fan-out-4 first buffer stage has a threshold sigma near 23 mV,
        about 8 deg2 per step at ss against 2.25 deg2.
@@ -39,7 +41,8 @@ says what has been run against the fault so far.
      - First stage sized for matching (6 um2 of gate at L=0.5), tap and
        dummy moved behind it.
      - phase bench prints the steps at ph and at lo.
-     - Run, row phase_sigma
+     - Run, row phase_sigma met: mean 0.57 deg2 at 0 C and 0.51 deg2 at
+       70 C (CI run of 1b18aa2)
    * - R3
      - With I0 at 2.3 times full scale and the target at code 512, an 18 %
        slow corner leaves f(1023) below 412 MHz.
@@ -48,7 +51,8 @@ says what has been run against the fault so far.
        measured range at tt, ss and ff, and a DAC whose current no longer
        moves with the corner.
      - freerun rows at tt, ss and ff.
-     - Run, rows range_low and range_high
+     - Run, rows met: f(0) at most 359.2 MHz, f(1023) at least 453.8 MHz
+       (CI run of 1b18aa2)
    * - R4
      - At 25 fF and 9 kohm the network, not the starve current, sets the
        node, and the DAC moves the swing instead of the frequency.
@@ -57,7 +61,7 @@ says what has been run against the fault so far.
        cell.
      - ``make sweep`` records frequency and swing against starve current,
        with and without phase_net, at tt and ff.
-     - Run, recorded in the starve sweep record
+     - Run, recorded in doc/starve_sweep.md (``make sweep``, 2026-12-20)
    * - R5
      - A weak injection (17 deg per edge) makes settling depend on the start
        phase, so one arbitrary start passes or fails by chance.
@@ -65,7 +69,7 @@ says what has been run against the fault so far.
      - Stronger injection devices and a wider slimmer pulse.
      - lock bench runs each code from an arbitrary start and from 180 deg
        off the lock point, and prints the worst.
-     - Run, row lock_settle
+     - Run, row lock_settle met: worst 0.52 us (CI run of 1b18aa2)
    * - R6
      - Clearing a bit at a count of 4035 gives errors to minus (LSB + 0.1
        MHz), and a 12-bit counter wraps above 4095.
@@ -90,7 +94,7 @@ says what has been run against the fault so far.
      - Latch between the starved rails, sized by current.
      - startup bench from forced latched and all-equal states, power-up and
        wake at every corner.
-     - Run, row startup
+     - Run, row startup met: worst 0.18 us at ss (CI run of 1b18aa2)
    * - R9
      - At 0.3 MHz off the phase drifts 8.6 deg between injections, so a
        per-cycle reading never settles, and a one-cycle phase reading adds
@@ -99,7 +103,8 @@ says what has been run against the fault so far.
      - settle_us sampled once per reference period at the same ring cycle,
        phase steps and lock_err_ppm over whole reference periods.
      - lock, phase and top benches as defined.
-     - Run, rows lock_settle, phase_sigma and function
+     - Run, rows met; function worst 7.7 ppm at ss with the error read
+       from 2.0 us after inj_en (CI run of 1b18aa2)
 
 2 Second review of the plan
 ===========================
@@ -127,7 +132,8 @@ below. None was simulated by the reviewers.
      - Row prescaler_ratio (lo0 cycles between div edges at codes 0 and
        1023, every corner), row prescaler_margin (driven bench), and the
        planted fault prescaler_extra_stage.
-     - Fixed
+     - Fixed: both rows met and the planted fault caught (CI run of
+       1b18aa2)
    * - C2
      - Without mismatch each 64-LSB unit beats the binary sum by one LSB,
        so the carry rows pass at any device size. A unit 2 % off gives a
@@ -138,7 +144,8 @@ below. None was simulated by the reviewers.
      - Rows carry_mismatch_monotonic and carry_mismatch_step on the DAC
        alone over 20 fixed-seed samples at tt, ss and ff, scaled by the
        largest ring slope.
-     - Fixed
+     - Fixed: worst steps 0.052 and 0.281 MHz over 60 samples (CI run
+       of 1b18aa2)
    * - C3
      - A single proportional correction on wake can leave the ring 2.2 MHz
        off, outside the lock range, and inj_en then rises unlocked.

@@ -32,7 +32,48 @@ free-running frequency is nearest 403.52 MHz.
 
 ## 1 Results
 
-RESULTS_TABLE
+The figures below come from the schematic (every block as transistors, kit
+cells for the logic interface, estimated wire loads), from one `.ci/run` on a
+clean clone of commit 1b18aa2, 2026-12-20, unless the row names another run.
+That run ended SIGNOFF FAIL: at every corner the dac bench ran past signoff's
+default limit of 30 minutes beside the 40 phase samples, so monotonic and
+carry_step gave no value. The bench now has 90 minutes, and those two rows
+come from `signoff sim signoff/ilro8.toml dac --corner tt,ss,ff` on commit
+79a700f, 2026-12-20, 27 to 30 minutes a corner. The whole CI has not been
+run again since, so no clean-clone run has yet ended in SIGNOFF OPEN. Worst
+values are over the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C) and ff
+(1.98 V, 70 C).
+
+| Row | Limit | Worst figure | Corner | State |
+|---|---|---|---|---|
+| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.569 deg2 (worst sample 1.20) | ss, 0 C | met |
+| phase_sigma_stretch | at most 1.0 deg2 | 0.569 deg2 | ss, 0 C | met (stretch) |
+| range_low | f(0) at most 395 MHz | 359.2 MHz | ff | met |
+| range_high | f(1023) at least 412 MHz | 453.8 MHz | ss | met |
+| monotonic | smallest carry step at least 0 | 0.073 MHz | ss (dac run of 79a700f) | met |
+| carry_step | largest carry step at most 0.3 MHz | 0.189 MHz | ff (dac run of 79a700f) | met |
+| lock_settle | at most 2.0 us | 0.518 us | tt | met |
+| startup | at most 0.5 us | 0.183 us | ss | met |
+| function_tt | lock error at most 20 ppm | 1.78 ppm | tt | met |
+| function | lock error at most 20 ppm, every corner | 7.68 ppm | ss | met |
+| power | at most 3.0 mW | 1.776 mW | tt | met |
+| power_stretch | at most 1.8 mW | 1.776 mW | tt | met (stretch) |
+| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.993 to 32.003 | ff | met |
+| prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | met |
+| carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.052 MHz | ss | met |
+| carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.281 MHz | ss | met |
+| model_agree, cal_error, cal_time | model bench | not built | | open, listed |
+| logic_bench, logic_reset | logic bench | not built | | open, listed |
+| flow_slack, flow_clean | OpenROAD flow | not built | | open, listed |
+
+The planted fault tests/faults/prescaler_extra_stage.patch (a divider with one
+stage too many) was caught by signoff's faults check in the same run. The open
+items, with their reasons, are in `signoff/pending`, which `make test` prints.
+The CPU time of every run is in doc/cpu_time.md (`make cpu-record` on the logs
+of that run): 12.05 CPU hours for the finished runs (the three dac runs
+stopped at 30 minutes are not in it), 2 h 13 min on 8 cores,
+far over the 30-minute aim. The 40 phase samples take 59 % of it, the
+whole-circuit bench 19 % and the lock bench 13 %.
 
 ## 2 Use
 

@@ -90,3 +90,19 @@ A copy of bench/dac_wake.sp at ss, 1.62 V and 0 C (run by hand, en at 0.2 us) re
 ### Fix
 
 Not fixed in the circuit yet. The DAC needs a sleep state that leaves the inner nodes of the binary stacks near their running voltage, or binary cells without inner nodes; either must keep the carry-step matching of the units. The top bench now reads lock_err_ppm from 2.0 us after inj_en, the settling time that the specification allows, and the open item stays in the list of open items as dac_wake_tail.
+
+The hand-run copies above ran without the ngspice start-up file that signoff writes (it sets ngbehavior=hsa among others). At code 384 and 1.0 us they read 391.6 MHz where the signoff run read 394.4 MHz, so their figures show the shape and time constant of the tail, not sign-off values.
+
+## The dac bench in the CI run
+
+### Failure
+
+In the CI run of commit 1b18aa2 (2026-12-20) the dac bench gave no figure at any corner: signoff stopped each run at its default limit of 30 minutes, and the log showed ngspice warning that every code source had non-increasing PWL time points.
+
+### Cause
+
+The bench simulates 3.75 us, and beside the 40 phase samples on eight cores it needed more than 30 minutes of wall time. Apart from that, tools/dac_codes.py wrote the PWL times with four significant digits, so from 1 us on each 100 ps edge was printed with the same time as its start (1.0001e-06 as 1e-06), and ngspice read the points as not increasing.
+
+### Fix
+
+The bench has a limit of 90 minutes in signoff/ilro8.toml. The generator writes whole picoseconds, and a unit test checks that the time points of every source increase. The figures after the fix are in the README's results table.
