@@ -48,10 +48,9 @@ def runs(folder, unfinished=False):
     rows = []
     for log in sorted(Path(folder, "spec").glob("*/*/run.log")):
         text = log.read_text(errors="replace")
-        if unfinished and not ELAPSED.search(text):
-            rows.append((log.parent.parent.name, log.parent.name, None))
-            continue
-        rows.append((log.parent.parent.name, log.parent.name, number(text, ELAPSED, f"elapsed time in {log}")))
+        finished = not unfinished or ELAPSED.search(text)
+        seconds = number(text, ELAPSED, f"elapsed time in {log}") if finished else None
+        rows.append((log.parent.parent.name, log.parent.name, seconds))
     if not rows:
         raise SystemExit(f"no bench run under {folder}/spec")
     return rows
