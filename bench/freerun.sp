@@ -15,16 +15,18 @@
 .include ../ip/phase_buffer.sp
 .include ../ip/prescaler.sp
 .include ../ip/tap_dummy.sp
+.include ../ip/lo_core.sp
 .include ../ip/ilro8.sp
 .include pa_slice.sp
 
 .param vdd = 1.8
 .include harness.inc
+.include dut_ilro8.inc
 .include controls.inc
 .include code.inc
 
 * Ring started from one side of the twist, injection off
-.ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+.ic v(xdut.xcore.ph0)=0 v(xdut.xcore.ph4)={vdd}
 
 * ----------------------------------------------------------------------------
 * Control

@@ -30,13 +30,8 @@ rrefsrc refsrc refin 200
 xrefbuf refin 0 0 vddd vddd ref sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Device under test and its loads
+* Loads
 * ----------------------------------------------------------------------------
-xdut vdda vddb vddd 0 iref ref en inj_en
-+ dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 dac_t7 dac_t8 dac_t9 dac_t10 dac_t11 dac_t12 dac_t13 dac_t14
-+ dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5
-+ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 div ilro8
-
 * PA slices on their own supply, so their current stays out of the core
 vpa vddpa 0 {vdd}
 xpa0 lo0 vddpa 0 pa_slice
@@ -47,7 +42,3 @@ xpa4 lo4 vddpa 0 pa_slice
 xpa5 lo5 vddpa 0 pa_slice
 xpa6 lo6 vddpa 0 pa_slice
 xpa7 lo7 vddpa 0 pa_slice
-
-* div drives one kit input, as lo_ctrl's synchroniser does
-xdivload div 0 0 vddd vddd divb sky130_fd_sc_hd__inv_1
-cdivb divb 0 2f

@@ -13,13 +13,13 @@
 .include ../ip/starve_dac.sp
 .include ../ip/pulse_slimmer.sp
 .include ../ip/phase_buffer.sp
-.include ../ip/prescaler.sp
 .include ../ip/tap_dummy.sp
-.include ../ip/ilro8.sp
+.include ../ip/lo_core.sp
 .include pa_slice.sp
 
 .param vdd = 1.8
 .include harness.inc
+.include dut_lo_core.inc
 .include controls.inc
 .include code.inc
 

@@ -15,11 +15,13 @@
 .include ../ip/phase_buffer.sp
 .include ../ip/prescaler.sp
 .include ../ip/tap_dummy.sp
+.include ../ip/lo_core.sp
 .include ../ip/ilro8.sp
 .include pa_slice.sp
 
 .param vdd = 1.8
 .include harness.inc
+.include dut_ilro8.inc
 * ----------------------------------------------------------------------------
 * Control inputs of lo_ctrl
 * ----------------------------------------------------------------------------
@@ -118,7 +120,7 @@ xb3  b3_a 0 0 vddd vddd dac_b3 sky130_fd_sc_hd__buf_2
 xb4  b4_a 0 0 vddd vddd dac_b4 sky130_fd_sc_hd__buf_2
 xb5  b5_a 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__buf_2
 
-.ic v(xdut.ph0)=0 v(xdut.ph4)=0
+.ic v(xdut.xcore.ph0)=0 v(xdut.xcore.ph4)=0
 
 * ----------------------------------------------------------------------------
 * Control
