@@ -9,12 +9,12 @@ CONFIG    := signoff/ilro8.toml
 PYTHON    ?= python3
 KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test top sweep cpu-record clean
+.PHONY: all check test top sweep crossed cpu-record clean
 
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
 
-all: $(BUILD)/lo_ctrl.vvp $(BUILD)/lo_ctrl_cosim.so bench/dac_codes.inc
+all: $(BUILD)/lo_ctrl.vvp $(BUILD)/lo_ctrl_cosim.so
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
@@ -30,12 +30,6 @@ $(BUILD)/lo_ctrl_cosim.so: rtl/lo_ctrl_cosim.v $(RTL)
 	cd $(BUILD)/vlnggen && ngspice vlnggen $(abspath rtl/lo_ctrl_cosim.v $(RTL)) > vlnggen.log 2>&1
 	test -f $(BUILD)/vlnggen/lo_ctrl_cosim.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
 	cp $(BUILD)/vlnggen/lo_ctrl_cosim.so $@
-
-# ----------------------------------------------------------------------------
-# Generated bench inputs
-# ----------------------------------------------------------------------------
-bench/dac_codes.inc: tools/dac_codes.py
-	$(PYTHON) tools/dac_codes.py $@
 
 # ----------------------------------------------------------------------------
 # Sign-off
@@ -74,6 +68,18 @@ doc/starve_sweep.md: bench/sweep_starve.sp bench/pa_slice.sp ip/delay_cell.sp ip
 	  ngspice -b $(BUILD)/sweep/$$run.sp > $(BUILD)/sweep/$$run.log 2>&1 & \
 	done; wait
 	$(PYTHON) tools/sweep_record.py $@ $(addprefix $(BUILD)/sweep/,$(addsuffix .log,$(SWEEP_RUNS)))
+
+# ----------------------------------------------------------------------------
+# Crossed corners, each block's shortest bench once, outside CI
+# ----------------------------------------------------------------------------
+CROSSED         := ss_hot,ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSED_BENCHES := freerun startup prescaler dac_unit dac_loop lock_range
+
+crossed: all
+	status=0; for bench in $(CROSSED_BENCHES); do \
+	  $(SIGNOFF) sim bench/crossed/crossed.toml $$bench --corner $(CROSSED) --out $(BUILD)/crossed/$$bench \
+	    > $(BUILD)/crossed/$$bench.log 2>&1 || status=1; \
+	  cat $(BUILD)/crossed/$$bench.log; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # CPU time of the last sign-off run

@@ -21,53 +21,77 @@
 .include harness.inc
 .include dut_lo_core.inc
 .include controls.inc
+.include code.inc
 
 * Ring started from one side of the twist, injection off
-.include dac_codes.inc
-
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
 
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* The code below a carry is held 170 ns after its 63 LSB jump and measured
-* over 20 lo0 cycles from 110 ns. The code above it follows a 1 LSB step, is
-* held 80 ns and measured over 16 cycles from 30 ns. A 100 ns dwell left a
-* slow tail of the jump in the reading (see the DAC design notes).
+* Each step is the DAC's output change at a carry, from two operating points,
+* times the ring's gain in MHz per uA. The gain is the largest of three
+* spans (codes 0 to 128, 128 to 512, 512 to 1023) from four short
+* free-running runs, so a step is never read smaller than the ring makes it
+* and a negative step keeps its sign. The DAC output is the current of the
+* vbn diode pair that ends it.
 .control
 set num_threads=1
-save lo0
-tran 20p 3.75u 0 50p
-let step_min = 1e3
-let step_max = -1e3
+save lo0 @m.xdut.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
+
+* ring gain
+* Vectors die with the plot of their run, so values are carried in lists.
+set gain_mhz = ( )
+set gain_ua = ( )
+foreach setting 0 128 512 1023
+  alterparam code = $setting
+  reset
+  tran 20p 100n 0 50p
+  meas tran supply find v(vdda) at=90n
+  let middle = supply/2
+  meas tran edge_a when v(lo0)=$&middle rise=1  td=30n
+  meas tran edge_b when v(lo0)=$&middle rise=21 td=30n
+  let iout  = @m.xdut.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
+  let f_mhz = 20e-6/(edge_b - edge_a)
+  let i_ua  = iout*1e6
+  set gain_mhz = ( $gain_mhz $&f_mhz )
+  set gain_ua = ( $gain_ua $&i_ua )
+  echo "code $setting: $&i_ua uA, $&f_mhz MHz"
+end
+let mhz_per_ua = 0
+let n = 1
+while n < 4
+  let m = n + 1
+  let span = ($gain_mhz[$&m] - $gain_mhz[$&n])/($gain_ua[$&m] - $gain_ua[$&n])
+  if span > mhz_per_ua
+    let mhz_per_ua = span
+  end
+  let n = n + 1
+end
+set mhz_per_ua = $&mhz_per_ua
+echo "ring_mhz_per_ua = $mhz_per_ua"
+
+* DAC output at every major carry
+set iout_list = ( )
+foreach setting 63 64 127 128 191 192 255 256 319 320 383 384 447 448 511 512 575 576 639 640 703 704 767 768 831 832 895 896 959 960
+  alterparam code = $setting
+  reset
+  op
+  let iout = @m.xdut.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
+  set iout_list = ( $iout_list $&iout )
+end
+let iout_below = vector(15)
+let iout_above = vector(15)
 let k = 0
 while k < 15
-  let index = 0
-  while index < 2
-    let from = k*250n + 110n + index*90n
-    if index = 0
-      meas tran edge_a when v(lo0)=0.9 rise=1  td=$&from
-      meas tran edge_b when v(lo0)=0.9 rise=21 td=$&from
-      let f_below = 20e-6/(edge_b-edge_a)
-    else
-      meas tran edge_a when v(lo0)=0.9 rise=1  td=$&from
-      meas tran edge_b when v(lo0)=0.9 rise=17 td=$&from
-      let f_above = 16e-6/(edge_b-edge_a)
-    end
-    let index = index + 1
-  end
-  let carry = f_above - f_below
-  echo "carry $&k: $&f_below to $&f_above MHz, step $&carry"
-  if carry < step_min
-    let step_min = carry
-  end
-  if carry > step_max
-    let step_max = carry
-  end
+  let below = 2*k + 1
+  let above = 2*k + 2
+  let iout_below[k] = $iout_list[$&below]
+  let iout_above[k] = $iout_list[$&above]
   let k = k + 1
 end
-echo "step_min_mhz = $&step_min"
-echo "step_max_mhz = $&step_max"
+let mhz_per_ua = $mhz_per_ua
+.include measure_carry.inc
 
 * run time for the CPU record
 rusage everything

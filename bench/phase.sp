@@ -24,16 +24,21 @@
 .include code.inc
 
 * Ring started from one side of the twist, injection off
-
-
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
 
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* One mismatch sample: trimmed by one free-running run with the ss slope of
-* 0.094 MHz per code (trim of the lock bench at ss), locked from 1.5
-* reference periods in, and measured over the 10th whole reference period.
+* One mismatch sample, trimmed as the SAR would trim it by two free-running
+* runs (trim.inc), because a sample left near the edge of its lock range
+* carries a larger injection disturbance than a calibrated part. The last
+* trim run also gives the lo0 edge times and the slimmer's pulse centre
+* after a reference edge. The main run starts from the same state at the
+* trimmed code, so its lo0 edges are those of the trim run scaled by the
+* frequency ratio. The first reference edge is placed so that lo0 then rises
+* lock_lead after the pulse centre, as it does once locked, and the steps
+* are read over the reference period that starts lock_periods after the
+* first injection. Started this way a sample needs no full lock transient.
 * Each phase's time is the mean of its 32 rising crossings at mid-supply in
 * that period, so the sawtooth and the disturbed injected cycle are averaged
 * as the transmitter sees them. A step is the time from phase k to phase k+1
@@ -41,38 +46,56 @@
 * (step - 45)^2 over the eight.
 .control
 set num_threads=1
-save lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
+
+* lo0 rises about 192 deg of the ring period after the pulse centre once
+* locked (eight reference periods into trimmed runs at ss, two samples each
+* at 0 and 70 C, read 190.6, 190.1, 190.0 and 205.5 deg)
+set lock_lead = 192
+set lock_periods = 3
+save lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ref xdut.xslim.refdb
 +    xdut.ph0 xdut.ph1 xdut.ph2 xdut.ph3 xdut.ph4 xdut.ph5 xdut.ph6 xdut.ph7
-* one free-running trim: code 512, then the slope measured at ss
-alterparam code = 512
-reset
-tran 20p 170n 0 50p
-meas tran trim_a when v(lo0)=0.9 rise=1  td=60n
-meas tran trim_b when v(lo0)=0.9 rise=31 td=60n
-let f_free    = 30e-6/(trim_b-trim_a)
-let code_trim = 512 + floor((403.52 - f_free)/0.094 + 0.5)
-if code_trim > 1023
-  let code_trim = 1023
-end
-if code_trim < 0
-  let code_trim = 0
-end
-set code_trim = $&code_trim
-echo "trim code $code_trim from $&f_free MHz at code 512"
-let tinj  = 20n + 1.5/12.61e6
-let tstop = 20n + 10.1/12.61e6
-set tinj = $&tinj
+
+* free-running trim
+set trim_from = 30n
+set trim_stop = 110n
+.include trim.inc
+meas tran supply find v(vddb) at=100n
+let middle = supply/2
+meas tran lo0_edge when v(lo0)=$&middle rise=1 td=30n
+meas tran ref_rise when v(ref)=$&middle rise=1
+meas tran dly_fall when v(xdut.xslim.refdb)=$&middle fall=1
+
+* reference phase for a start near lock
+let tref     = 1/12.61e6
+let centre   = (ref_rise + dly_fall)/2 - 20n
+let lo0_next = lo0_edge*f_two/$f_trim
+let period   = 1e-6/$f_trim
+let target   = lo0_next - centre - $lock_lead*period/360
+let turns    = ceil((40n - target)/period)
+let tfirst   = target + turns*period
+let from     = tfirst + $lock_periods*tref
+let tstop    = from + 1.1*tref
+set tfirst = $&tfirst
+set from = $&from
 set tstop = $&tstop
+set centre = $&centre
+
+* locked run
 alterparam code = $code_trim
 alterparam injon = 1
-alterparam tinj = $tinj
+alterparam tinj = 30n
+alterparam tref0 = $tfirst
 reset
 tran 20p $tstop 0 50p
 let tref  = 1/12.61e6
 let tring = tref/32
-let from  = 20n + 9*tref
+let from  = $from
 meas tran supply find v(vddb) at=$&from
 let middle = supply/2
+meas tran lead_edge when v(lo0)=$&middle rise=1 td=$&from
+let lead = (lead_edge - $from - $centre)/tring*360
+let lead = lead - 360*floor(lead/360)
+echo "lock_lead_deg = $&lead"
 
 .include measure_phase.inc
 echo "trimmed_code = $code_trim"

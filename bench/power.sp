@@ -30,19 +30,20 @@
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* Trimmed, then locked from 1.5 reference periods in. Power is the average of
-* the vdda and vddb currents over the last four whole reference periods, so
-* the injection and the sawtooth are counted in full. vdda also carries the
-* 10 uA reference. f_locked_mhz is taken over three whole reference periods,
-* over which a locked ring gives exactly 403.52 MHz.
+* Trimmed, then injected from half a reference period in. Power is the
+* average of the vdda and vddb currents over four whole reference periods
+* from the third injection, so the injection and the sawtooth are counted in
+* full and the residual of the lock transient moves the frequency by far
+* less than 0.1 %. vdda also carries the 10 uA reference. f_locked_mhz is
+* taken over three whole reference periods.
 .control
 set num_threads=1
 save lo0 vvdda#branch vvddb#branch
-set trim_from = 60n
-set trim_stop = 170n
+set trim_from = 30n
+set trim_stop = 110n
 .include trim.inc
-let tinj  = 20n + 1.5/12.61e6
-let tstop = 20n + 15/12.61e6
+let tinj  = 20n + 0.5/12.61e6
+let tstop = 20n + 7/12.61e6
 set tinj = $&tinj
 set tstop = $&tstop
 alterparam code = $code_trim
@@ -50,7 +51,7 @@ alterparam injon = 1
 alterparam tinj = $tinj
 reset
 tran 20p $tstop 0 50p
-let from = 20n + 11/12.61e6
+let from = 20n + 3/12.61e6
 meas tran supply find v(vdda) at=$&from
 meas tran idda avg vvdda#branch from=$&from to=$tstop
 meas tran iddb avg vvddb#branch from=$&from to=$tstop

@@ -4,7 +4,7 @@
 
 * One secant step on the manual code, injection off, two free-running runs.
 * The deck sets the variables trim_from and trim_stop, the start of a window
-* of 30 lo0 cycles and the run length. Leaves the variables code_trim, f_trim
+* of 20 lo0 cycles and the run length. Leaves the variables code_trim, f_trim
 * (its estimated frequency) and slope (MHz per code) for the deck. Values are
 * kept in variables because a vector dies with the plot of its run.
 set target = 403.52
@@ -13,8 +13,8 @@ alterparam code = $code_one
 reset
 tran 20p $trim_stop 0 50p
 meas tran trim_a when v(lo0)=0.9 rise=1  td=$trim_from
-meas tran trim_b when v(lo0)=0.9 rise=31 td=$trim_from
-let f_one = 30e-6/(trim_b-trim_a)
+meas tran trim_b when v(lo0)=0.9 rise=21 td=$trim_from
+let f_one = 20e-6/(trim_b-trim_a)
 set f_one = $&f_one
 
 * 0.12 MHz per code is the typical slope, good enough for the second point
@@ -33,8 +33,8 @@ alterparam code = $code_two
 reset
 tran 20p $trim_stop 0 50p
 meas tran trim_a when v(lo0)=0.9 rise=1  td=$trim_from
-meas tran trim_b when v(lo0)=0.9 rise=31 td=$trim_from
-let f_two = 30e-6/(trim_b-trim_a)
+meas tran trim_b when v(lo0)=0.9 rise=21 td=$trim_from
+let f_two = 20e-6/(trim_b-trim_a)
 
 let slope     = (f_two - $f_one)/($code_two - $code_one)
 let code_trim = $code_two + floor(($target - f_two)/slope + 0.5)

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_measure.py  Known-answer tests of the phase measure
+# test_measure.py  Known-answer tests of the bench measures
 # ============================================================================
 
 import re
@@ -12,20 +12,29 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "measure_phase.sp"
 
 
-def measure(**offsets):
-    """Runs the phase case with the given offsets (deg) and returns its printed figures and errors."""
-    text = CASE.read_text().replace("../../bench/", f"{ROOT}/bench/")
-    for name, value in offsets.items():
-        text, count = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", text)
-        if count != 1:
-            raise KeyError(name)
+def run_case(case, params=None, lists=None):
+    """Runs a case deck with some .param or set lines replaced, and returns
+    its printed figures and every error line."""
+    text = (ROOT / "tests" / "cases" / case).read_text().replace("../../bench/", f"{ROOT}/bench/")
+    for pattern, values in ((r"\.param {} = .*", params or {}), (r"set {} = .*", lists or {})):
+        for name, value in values.items():
+            line = pattern.replace(r"\.", ".").replace(" = .*", " = ").format(name)
+            text, count = re.subn(rf"(?m)^{pattern.format(name)}$", line + str(value), text)
+            if count != 1:
+                raise KeyError(name)
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder, "case.sp")
         deck.write_text(text)
         done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=folder)
     output = done.stdout + done.stderr
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
-    return figures, re.findall(r"(?m)^Error: measure.*$", output)
+    return figures, re.findall(r"(?m)^Error.*$", output)
+
+
+def measure(**offsets):
+    """Runs the phase case with the given offsets (deg)."""
+    figures, errors = run_case("measure_phase.sp", params=offsets)
+    return figures, [error for error in errors if error.startswith("Error: measure")]
 
 
 class PhaseMeasureTest(unittest.TestCase):
@@ -64,6 +73,136 @@ class PhaseMeasureTest(unittest.TestCase):
             deck.write_text(text.replace("../../bench/", f"{ROOT}/bench/").replace("vlo5 lo5 0 pulse(0 1.8", "vlo5 lo5 0 pulse(0 0"))
             done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=folder)
         self.assertRegex(done.stdout + done.stderr, r"(?m)^Error: measure  edge .*out of interval")
+
+
+
+def listed(values):
+    return "( " + " ".join(str(value) for value in values) + " )"
+
+
+class CarryMeasureTest(unittest.TestCase):
+    BELOW = [1.0e-6 + 0.1e-6*k for k in range(15)]
+
+    def above(self, changes):
+        return [below + changes.get(carry, 10e-9) for carry, below in enumerate(self.BELOW, 1)]
+
+    def test_known_steps(self):
+        # 10 nA at 10 MHz/uA is 0.1 MHz; carry 4 is 0.3 MHz and carry 9 -0.05 MHz
+        figures, errors = run_case("measure_carry.sp")
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["step_min_mhz"], -0.05, places=6)
+        self.assertAlmostEqual(figures["step_max_mhz"], 0.3, places=6)
+
+    def test_extremes_in_the_other_order(self):
+        above = self.above({4: -5e-9, 9: 30e-9})
+        figures, errors = run_case("measure_carry.sp", lists={"below": listed(self.BELOW), "above": listed(above)})
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["step_min_mhz"], -0.05, places=6)
+        self.assertAlmostEqual(figures["step_max_mhz"], 0.3, places=6)
+
+    def test_gain_scales_the_steps(self):
+        figures, errors = run_case("measure_carry.sp", lists={"gain": 20})
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["step_max_mhz"], 0.6, places=6)
+        self.assertAlmostEqual(figures["step_min_mhz"], -0.1, places=6)
+
+    def test_bad_inputs_fail(self):
+        for lists in ({"above": listed(self.above({3: -2e-6}))}, {"gain": 0}, {"below": "( )"}):
+            figures, errors = run_case("measure_carry.sp", lists=lists)
+            self.assertNotEqual(errors, [], lists)
+            self.assertNotIn("step_max_mhz", figures, lists)
+
+
+class SettleMeasureTest(unittest.TestCase):
+    SAMPLES = [100, 80, 65, 57, 53, 51.5, 50.5, 50.2, 49.9, 50.1, 50.0, 49.9]
+
+    def test_known_settling(self):
+        # settled from sample 5: 30 ns + 5 x 79.3 ns - 69.65 ns
+        figures, errors = run_case("measure_settle.sp")
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["final_deg"], 49.975, places=4)
+        self.assertAlmostEqual(figures["spread_deg"], 0.125, places=4)
+        self.assertAlmostEqual(figures["settle_us"], 0.35685, places=5)
+
+    def test_settling_from_below(self):
+        samples = [100 - value for value in self.SAMPLES]
+        figures, errors = run_case("measure_settle.sp", lists={"phases": listed(samples)})
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["settle_us"], 0.35685, places=5)
+        self.assertAlmostEqual(figures["final_deg"], 50.025, places=4)
+
+    def test_a_whole_turn_is_no_error(self):
+        samples = list(self.SAMPLES)
+        samples[6] += 360
+        figures, errors = run_case("measure_settle.sp", lists={"phases": listed(samples)})
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["settle_us"], 0.35685, places=5)
+
+    def test_late_excursion_moves_the_time(self):
+        samples = list(self.SAMPLES)
+        samples[7] = 47.0
+        figures, errors = run_case("measure_settle.sp", lists={"phases": listed(samples)})
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["settle_us"], (30e-9 + 8*79.3e-9 - 69.65e-9)*1e6, places=5)
+
+    def test_unsettled_end_reports_99(self):
+        for index in (10, 11):
+            samples = list(self.SAMPLES)
+            samples[index] = 53
+            figures, errors = run_case("measure_settle.sp", lists={"phases": listed(samples)})
+            self.assertEqual(errors, [])
+            self.assertEqual(figures["settle_us"], 99)
+
+    def test_short_sample_list_fails(self):
+        figures, errors = run_case("measure_settle.sp", lists={"last": 20})
+        self.assertNotEqual(errors, [])
+        self.assertNotIn("settle_us", figures)
+
+
+class TrimMeasureTest(unittest.TestCase):
+    def test_known_code(self):
+        # 350 + 0.1 x code MHz reaches 403.52 MHz at code 535.2
+        figures, errors = run_case("measure_trim.sp")
+        self.assertEqual([error for error in errors if "measure" in error], [])
+        self.assertEqual(figures["code_trim"], 535)
+        self.assertAlmostEqual(figures["slope"], 0.1, places=3)
+
+    def test_double_gain_halves_the_distance(self):
+        figures, errors = run_case("measure_trim.sp", params={"gain": 0.2})
+        self.assertEqual(figures["code_trim"], 268)
+        self.assertAlmostEqual(figures["slope"], 0.2, places=3)
+
+    def test_high_base_moves_the_code_down(self):
+        figures, errors = run_case("measure_trim.sp", params={"base": 420})
+        self.assertEqual(figures["code_trim"], 0)
+        figures, errors = run_case("measure_trim.sp", params={"base": 380})
+        self.assertEqual(figures["code_trim"], 235)
+
+    def test_dead_oscillator_fails(self):
+        figures, errors = run_case("measure_trim.sp", params={"base": 1, "gain": 0})
+        self.assertTrue(any("measure" in error for error in errors))
+        self.assertNotIn("code_trim", figures)
+
+
+
+class LockErrorMeasureTest(unittest.TestCase):
+    def test_known_error_both_signs(self):
+        # 100 ppm is 1.152 deg of drift per reference period, 4.608 over four
+        for ppm in (100, -100):
+            figures, errors = run_case("measure_lock_error.sp", params={"ppm": ppm})
+            self.assertEqual(errors, [])
+            self.assertAlmostEqual(figures["lock_err_ppm"], 100, delta=0.1)
+            self.assertAlmostEqual(figures["phase_drift_deg"], 4.608, delta=0.05)
+
+    def test_small_error(self):
+        figures, errors = run_case("measure_lock_error.sp")
+        self.assertAlmostEqual(figures["lock_err_ppm"], 10, delta=0.05)
+        self.assertAlmostEqual(figures["phase_drift_deg"], 0.4608, delta=0.01)
+
+    def test_window_past_the_run_fails(self):
+        figures, errors = run_case("measure_lock_error.sp", lists={"periods": 8})
+        self.assertNotEqual(errors, [])
+        self.assertNotIn("lock_err_ppm", figures)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import cpu_time  # noqa: E402
-import dac_codes  # noqa: E402
 import sweep_record  # noqa: E402
 
 
@@ -35,49 +34,6 @@ class SweepRecordTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(FileNotFoundError):
                 sweep_record.main(["sweep_record.py", str(Path(folder, "out.md")), str(Path(folder, "absent.log"))])
-
-
-class DacCodesTest(unittest.TestCase):
-    def test_carry_pairs(self):
-        self.assertEqual(dac_codes.CODES[:4], [63, 64, 127, 128])
-        self.assertEqual(dac_codes.CODES[-1], 960)
-        self.assertEqual(len(dac_codes.CODES), 30)
-
-    def test_levels_below_and_above_a_carry(self):
-        below = [dac_codes.level(127, "t", index) for index in range(15)]
-        above = [dac_codes.level(128, "t", index) for index in range(15)]
-        self.assertEqual(sum(below), 1)
-        self.assertEqual(sum(above), 2)
-        self.assertEqual([dac_codes.level(127, "b", index) for index in range(6)], [1] * 6)
-        self.assertEqual([dac_codes.level(128, "b", index) for index in range(6)], [0] * 6)
-
-    def test_binary_bit_order(self):
-        # 37 = 100101, so bit 0 and bit 5 differ from bit 1
-        self.assertEqual([dac_codes.level(37, "b", index) for index in range(6)], [1, 0, 1, 0, 0, 1])
-
-    def test_pair_timing(self):
-        self.assertEqual(dac_codes.start(0), 0)
-        self.assertAlmostEqual(dac_codes.start(1), 170e-9)
-        self.assertAlmostEqual(dac_codes.start(2), 250e-9)
-        self.assertAlmostEqual(dac_codes.start(29), 14 * 250e-9 + 170e-9)
-
-    def test_time_points_increase(self):
-        for name, count in (("t", 15), ("b", 6)):
-            for index in range(count):
-                line = dac_codes.source(name, index).splitlines()[0]
-                words = line[line.index("pwl(") + 4:line.rindex(")")].split()
-                times = [float(word.rstrip("p")) for word in words[0::2]]
-                self.assertTrue(all(b > a for a, b in zip(times, times[1:])), f"{name}{index}")
-
-    def test_written_file_has_every_bit(self):
-        with tempfile.TemporaryDirectory() as folder:
-            output = Path(folder, "codes.inc")
-            dac_codes.main(["dac_codes.py", str(output)])
-            text = output.read_text()
-        for index in range(15):
-            self.assertIn(f"dac_t{index} 1k", text)
-        for index in range(6):
-            self.assertIn(f"dac_b{index} 1k", text)
 
 
 class CpuTimeTest(unittest.TestCase):
