@@ -85,7 +85,7 @@ crossed: all
 # CPU time of the last sign-off run
 # ----------------------------------------------------------------------------
 cpu-record:
-	$(PYTHON) tools/cpu_time.py table $(BUILD)/signoff/ilro8 doc/cpu_time.md --unfinished
+	$(PYTHON) tools/cpu_time.py table $(BUILD)/signoff/ilro8 doc/cpu_time.md --unfinished --changes doc/bench_changes.md
 
 clean:
 	rm -rf $(BUILD)

@@ -73,6 +73,28 @@ class CpuTimeTest(unittest.TestCase):
         self.assertIn("| dac | 1 | 60 |", text)
         self.assertIn("1 runs did not finish", text)
 
+    def test_fault_runs_are_named_by_their_fault(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for parts, seconds in ((("spec", "prescaler", "tt"), 40), (("faults", "extra_stage", "spec", "prescaler", "tt"), 30)):
+                Path(folder, *parts).mkdir(parents=True)
+                Path(folder, *parts, "run.log").write_text(f"Total elapsed time (seconds) = {seconds}\n")
+            rows = cpu_time.runs(folder)
+        self.assertIn(("prescaler", "tt", 40.0), rows)
+        self.assertIn(("extra_stage: prescaler", "tt", 30.0), rows)
+
+    def test_changes_are_appended_and_a_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "spec", "power", "tt").mkdir(parents=True)
+            Path(folder, "spec", "power", "tt", "run.log").write_text("Total elapsed time (seconds) = 12\n")
+            Path(folder, "changes.md").write_text("## Bench changes\n\npower before 1.77 mW\n")
+            out = Path(folder, "cpu.md")
+            cpu_time.main(["cpu_time.py", "table", folder, str(out), "--changes", str(Path(folder, "changes.md"))])
+            self.assertTrue(out.read_text().endswith("power before 1.77 mW\n"))
+            with self.assertRaises(FileNotFoundError):
+                cpu_time.main(["cpu_time.py", "table", folder, str(out), "--changes", str(Path(folder, "absent.md"))])
+            with self.assertRaises(SystemExit):
+                cpu_time.main(["cpu_time.py", "table", folder, str(out), "--other"])
+
     def test_table_without_runs_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(SystemExit):

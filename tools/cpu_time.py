@@ -11,6 +11,12 @@
                              the same, but a run whose log has no total (one
                              that signoff stopped at its time limit) is
                              listed as not finished and left out of the sums
+  cpu_time.py table DIR OUT [--unfinished] --changes FILE
+                             appends FILE, the hand-written record of the
+                             figures of changed benches before and after
+
+The runs of planted faults (DIR/faults/NAME/spec) are listed with the fault's
+name before the bench.
 
 Every bench runs ngspice on one thread and signoff starts at most one run a
 core, so the elapsed time that ngspice reports is its CPU time.
@@ -46,11 +52,13 @@ def runs(folder, unfinished=False):
     """(bench, point, seconds) for every run; seconds is None for a run
     without a total, which is an error unless unfinished runs are allowed."""
     rows = []
-    for log in sorted(Path(folder, "spec").glob("*/*/run.log")):
+    logs = [(log, "") for log in sorted(Path(folder, "spec").glob("*/*/run.log"))]
+    logs += [(log, f"{log.parents[3].name}: ") for log in sorted(Path(folder, "faults").glob("*/spec/*/*/run.log"))]
+    for log, fault in logs:
         text = log.read_text(errors="replace")
         finished = not unfinished or ELAPSED.search(text)
         seconds = number(text, ELAPSED, f"elapsed time in {log}") if finished else None
-        rows.append((log.parent.parent.name, log.parent.name, seconds))
+        rows.append((fault + log.parent.parent.name, log.parent.name, seconds))
     if not rows:
         raise SystemExit(f"no bench run under {folder}/spec")
     return rows
@@ -86,12 +94,25 @@ def table(rows, source):
 
 
 def main(argv):
+    usage = "usage: cpu_time.py rate LOG | table DIR OUT [--unfinished] [--changes FILE]"
     if len(argv) == 3 and argv[1] == "rate":
         print(f"cpu_s_per_us = {rate(Path(argv[2]).read_text(errors='replace')):.6g}")
-    elif len(argv) in (4, 5) and argv[1] == "table" and argv[4:] in ([], ["--unfinished"]):
-        Path(argv[3]).write_text(table(runs(argv[2], unfinished=len(argv) == 5), argv[2]))
-    else:
-        raise SystemExit("usage: cpu_time.py rate LOG | table DIR OUT [--unfinished]")
+        return
+    if len(argv) < 4 or argv[1] != "table":
+        raise SystemExit(usage)
+    options = argv[4:]
+    unfinished = "--unfinished" in options
+    if unfinished:
+        options.remove("--unfinished")
+    changes = ""
+    if options[:1] == ["--changes"] and len(options) == 2:
+        changes = Path(options[1]).read_text()
+    elif options:
+        raise SystemExit(usage)
+    text = table(runs(argv[2], unfinished=unfinished), argv[2])
+    if changes:
+        text += "\n" + changes
+    Path(argv[3]).write_text(text)
 
 
 if __name__ == "__main__":
