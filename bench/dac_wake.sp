@@ -33,23 +33,65 @@ vss      vss        0     0
 iref     vdd        iref  {iref}
 rref     vdd        iref  10meg
 
-* en and code 512
+* en
 ven      en_in      0     pwl(0 0 {ten} 0 {ten+tedge} {vdd})
-vhigh    high_in    0     {vdd}
-vlow     low_in     0     0
+
+* code levels, set per run in the control loop from the level of vlevel
+vlevel   level      0     {vdd}
+rlevel   level      0     1meg
+vt0      dac_t0_in  0     0
+vt1      dac_t1_in  0     0
+vt2      dac_t2_in  0     0
+vt3      dac_t3_in  0     0
+vt4      dac_t4_in  0     0
+vt5      dac_t5_in  0     0
+vt6      dac_t6_in  0     0
+vt7      dac_t7_in  0     0
+vt8      dac_t8_in  0     0
+vt9      dac_t9_in  0     0
+vt10     dac_t10_in 0     0
+vt11     dac_t11_in 0     0
+vt12     dac_t12_in 0     0
+vt13     dac_t13_in 0     0
+vt14     dac_t14_in 0     0
+vb0      dac_b0_in  0     0
+vb1      dac_b1_in  0     0
+vb2      dac_b2_in  0     0
+vb3      dac_b3_in  0     0
+vb4      dac_b4_in  0     0
+vb5      dac_b5_in  0     0
 
 * input drivers
 xbufen   en_in      vss vss vdd vdd en       sky130_fd_sc_hd__buf_1
-xbufhi   high_in    vss vss vdd vdd code_hi  sky130_fd_sc_hd__buf_1
-xbuflo   low_in     vss vss vdd vdd code_lo  sky130_fd_sc_hd__buf_1
+xbuft0   dac_t0_in  vss vss vdd vdd dac_t0   sky130_fd_sc_hd__buf_1
+xbuft1   dac_t1_in  vss vss vdd vdd dac_t1   sky130_fd_sc_hd__buf_1
+xbuft2   dac_t2_in  vss vss vdd vdd dac_t2   sky130_fd_sc_hd__buf_1
+xbuft3   dac_t3_in  vss vss vdd vdd dac_t3   sky130_fd_sc_hd__buf_1
+xbuft4   dac_t4_in  vss vss vdd vdd dac_t4   sky130_fd_sc_hd__buf_1
+xbuft5   dac_t5_in  vss vss vdd vdd dac_t5   sky130_fd_sc_hd__buf_1
+xbuft6   dac_t6_in  vss vss vdd vdd dac_t6   sky130_fd_sc_hd__buf_1
+xbuft7   dac_t7_in  vss vss vdd vdd dac_t7   sky130_fd_sc_hd__buf_1
+xbuft8   dac_t8_in  vss vss vdd vdd dac_t8   sky130_fd_sc_hd__buf_1
+xbuft9   dac_t9_in  vss vss vdd vdd dac_t9   sky130_fd_sc_hd__buf_1
+xbuft10  dac_t10_in vss vss vdd vdd dac_t10  sky130_fd_sc_hd__buf_1
+xbuft11  dac_t11_in vss vss vdd vdd dac_t11  sky130_fd_sc_hd__buf_1
+xbuft12  dac_t12_in vss vss vdd vdd dac_t12  sky130_fd_sc_hd__buf_1
+xbuft13  dac_t13_in vss vss vdd vdd dac_t13  sky130_fd_sc_hd__buf_1
+xbuft14  dac_t14_in vss vss vdd vdd dac_t14  sky130_fd_sc_hd__buf_1
+xbufb0   dac_b0_in  vss vss vdd vdd dac_b0   sky130_fd_sc_hd__buf_1
+xbufb1   dac_b1_in  vss vss vdd vdd dac_b1   sky130_fd_sc_hd__buf_1
+xbufb2   dac_b2_in  vss vss vdd vdd dac_b2   sky130_fd_sc_hd__buf_1
+xbufb3   dac_b3_in  vss vss vdd vdd dac_b3   sky130_fd_sc_hd__buf_1
+xbufb4   dac_b4_in  vss vss vdd vdd dac_b4   sky130_fd_sc_hd__buf_1
+xbufb5   dac_b5_in  vss vss vdd vdd dac_b5   sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
 
-xdac iref en code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+    code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+    code_lo code_lo code_lo code_lo code_lo code_lo vbp vbn vdd vss starve_dac
+xdac iref en dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 dac_t7
++    dac_t8 dac_t9 dac_t10 dac_t11 dac_t12 dac_t13 dac_t14
++    dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5 vbp vbn vdd vss starve_dac
 
 * ----------------------------------------------------------------------------
 * Load
@@ -72,27 +114,60 @@ xloadp3  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5 ad=10.44 as=10.44 p
 .control
 set num_threads=1
 
-* wake from sleep, then power-up with en high
+* Wake from sleep at four codes, then power-up with en high at code 512.
+* The tail is the peak-to-peak Iout from 1.5 to 2.5 us after en, the span
+* in which the locked ring must hold its phase. The drift is the change of
+* Iout from the first SAR window, 1.27 us after en, to the end of the run.
+compose codes values 448 475 512 1023 512
+let vhigh = @vlevel[dc]
 let run = 0
-while run < 2
-  if run = 1
+while run < 5
+  * power-up runs longer, to read the drift against a settled end, and
+  * reset discards altered values, so the code is set after it
+  let tstop = 2.8u
+  if run = 4
     alterparam vstart = 0
     alterparam ten    = 1p
     alterparam tedge  = 20n
     reset
+    let tstop = 4.2u
+  end
+
+  let code   = codes[run]
+  let therm  = floor(code/64)
+  let binary = code - 64*therm
+  let j = 0
+  while j < 15
+    let level = vhigh*(j lt therm)
+    alter vt$&j dc = $&level
+    let j = j + 1
+  end
+  let j = 0
+  while j < 6
+    let level = vhigh*(floor(binary/2^j) - 2*floor(binary/2^(j+1)))
+    alter vb$&j dc = $&level
+    let j = j + 1
   end
 
   * reset drops the save list, so it is given again each run
   save en vdd @m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
-  tran 0.5n 4.2u
-  let iout = @m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
+  tran 0.5n $&tstop
+  let iout  = @m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
   let vhalf = 0.5*v(vdd)[length(v(vdd))-1]
 
   * en edge and final current
   let t_en = -1
-  let ifinal = -1
   meas tran t_en when v(en)=vhalf rise=1
-  meas tran ifinal avg iout from=4.0u to=4.2u
+  let t_sar  = t_en + 1.27u
+  let t_from = t_en + 1.5u
+  let t_to   = t_en + 2.5u
+  let t_end  = tstop - 0.1u
+  let ifinal = -1
+  let isar   = -1
+  let tail   = -1
+  meas tran ifinal avg iout from=$&t_end to=$&tstop
+  meas tran isar   find iout at=$&t_sar
+  meas tran tail   pp iout from=$&t_from to=$&t_to
 
   * last exit from the 1 % and 0.1 % bands
   let err1  = abs(iout - ifinal) - 0.01*ifinal
@@ -102,17 +177,29 @@ while run < 2
   meas tran t1  when err1=0  fall=last
   meas tran t01 when err01=0 fall=last
 
-  let iout_final_ua  = 1e6*ifinal
-  let wake_1pct_us   = 1e6*(t1 - t_en)
-  let wake_0p1pct_us = 1e6*(t01 - t_en)
-  if run = 0
-    echo wake from sleep
+  let settle_1pct    = 1e6*(t1 - t_en)
+  let settle_0p1pct  = 1e6*(t01 - t_en)
+  let final_ua       = 1e6*ifinal
+  let tail_na        = 1e9*tail
+  let drift_pct      = 100*(ifinal - isar)/ifinal
+  let code_label     = code
+  if run < 4
+    echo iout_final_ua_code$&code_label = $&final_ua
+    echo wake_1pct_us_code$&code_label = $&settle_1pct
+    echo wake_0p1pct_us_code$&code_label = $&settle_0p1pct
+    echo tail_na_code$&code_label = $&tail_na
+    echo wake_drift_pct_code$&code_label = $&drift_pct
   else
-    echo power-up with en high
+    echo powerup_iout_final_ua = $&final_ua
+    echo powerup_1pct_us = $&settle_1pct
+    echo powerup_0p1pct_us = $&settle_0p1pct
+    echo powerup_drift_pct = $&drift_pct
   end
-  print iout_final_ua wake_1pct_us wake_0p1pct_us
   let run = run + 1
 end
+
+* run time for the CPU record
+rusage everything
 .endc
 
 .end

@@ -40,8 +40,8 @@ xmprephead  vdds     en_b     vdd      vdd   sky130_fd_pr__pfet_01v8     w=1    
 * xccomp small enough for a fast wake without ringing.
 xmnfol      vdd      vrep     vpb      vss   sky130_fd_pr__nfet_01v8_lvt w=10      l=0.5   ad=2.9      as=2.9      pd=20.58    ps=20.58    $ lvt for headroom at ss, near weak inversion
 xmpclamp    vss      vrep     vpb      vpb   sky130_fd_pr__pfet_01v8_lvt w=4       l=0.35  ad=1.16     as=1.16     pd=8.58     ps=8.58     $ own well, pulls vpb down when vdd ramps with en high
-xrzero      vrep     vcomp    vss      sky130_fd_pr__res_high_po_0p35 l=40    $ left-half-plane zero, set with xccomp for the fastest wake at ss
-xccomp      vcomp    vss               sky130_fd_pr__cap_mim_m3_1  w=13      l=13    $ about 0.35 pF
+xrzero      vrep     vcomp    vss      sky130_fd_pr__res_high_po_0p35 l=40    $ left-half-plane zero near 1.4 MHz
+xccomp      vcomp    vss               sky130_fd_pr__cap_mim_m3_1  w=16      l=16    $ about 0.5 pF, 52 deg of margin at ff
 
 * ----------------------------------------------------------------------------
 * Current sources
@@ -50,8 +50,8 @@ xccomp      vcomp    vss               sky130_fd_pr__cap_mim_m3_1  w=13      l=1
 * gate line wire, about 300 um of met1 along the source array at 0.1 fF/um
 cwpb vpb vss 30f
 
-* fixed part, 2046 LSB
-xmpi0       sum      vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=31.72   l=4     ad=9.1988   as=9.1988   pd=64.02    ps=64.02    $ short L for gate area, W trimmed to 2046 LSB at tt
+* fixed part, 1982 LSB here and 64 LSB from the binary split
+xmpi0       sum      vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=30.73   l=4     ad=8.9117   as=8.9117   pd=62.04    ps=62.04    $ short L for gate area, W trimmed to 1982 LSB at tt
 
 * Every other source is built from one device, W=2 L=20, at about 0.3 V of
 * overdrive, so the binary weights track the unit at every corner. A unit is
@@ -87,28 +87,149 @@ xmpt13b     st13     vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2    
 xmpt14a     st14     vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ half unit
 xmpt14b     st14     vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ half unit
 
-* binary cells, series stacks of the same device
-xmpb5       sb5      vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2.101   l=20    ad=0.6093   as=0.6093   pd=4.782    ps=4.782    $ W trimmed for a 1.4 LSB carry step at tt
-xmpb4_0     sb4_1    vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 2, 16 LSB
-xmpb4_1     sb4      vpb      sb4_1    vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 2, 16 LSB
-xmpb3_0     sb3_1    vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 4, 8 LSB
-xmpb3_1     sb3_2    vpb      sb3_1    vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 4, 8 LSB
-xmpb3_2     sb3_3    vpb      sb3_2    vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 4, 8 LSB
-xmpb3_3     sb3      vpb      sb3_3    vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 4, 8 LSB
+* binary feed
+* Four source devices feed 128 equal split devices. 63 of them carry the
+* binary weights, 64 go to sum as part of the fixed current and one is
+* dumped, so every split drain but one sits at sum and the share of the
+* binary bits does not move with the code. The split node settles through
+* the gm of the split devices. Series stacks of the source device, used
+* before, left inner nodes that took about 0.5 us to settle after a wake.
+xmpfeed0    ssplit   vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ quarter of 128 LSB
+xmpfeed1    ssplit   vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ quarter of 128 LSB
+xmpfeed2    ssplit   vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ quarter of 128 LSB
+xmpfeed3    ssplit   vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ quarter of 128 LSB
 
-* b2, b1 and b0 share one stack split eight ways
-xmpfeed0    sfeed1   vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 4 above the split
-xmpfeed1    sfeed2   vpb      sfeed1   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 4 above the split
-xmpfeed2    sfeed3   vpb      sfeed2   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 4 above the split
-xmpfeed3    ssplit   vpb      sfeed3   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ stack of 4 above the split
-xmpsplit0   sb2      vpb      ssplit   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth, about 1 LSB
-xmpsplit1   sb2      vpb      ssplit   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth, about 1 LSB
-xmpsplit2   sb2      vpb      ssplit   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth, about 1 LSB
-xmpsplit3   sb2      vpb      ssplit   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth, about 1 LSB
-xmpsplit4   sb1      vpb      ssplit   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth, about 1 LSB
-xmpsplit5   sb1      vpb      ssplit   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth, about 1 LSB
-xmpsplit6   sb0      vpb      ssplit   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth, about 1 LSB
-xmpsplit7   dump     vpb      ssplit   vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ spare eighth, always dumped
+* binary split
+* The split devices sit in an own well on ssplit, which removes their body
+* effect and keeps the feed devices saturated at ss.
+xmpsplit0   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit1   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit2   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit3   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit4   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit5   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit6   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit7   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit8   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit9   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit10  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit11  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit12  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit13  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit14  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit15  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit16  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit17  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit18  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit19  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit20  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit21  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit22  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit23  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit24  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit25  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit26  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit27  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit28  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit29  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit30  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit31  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit32  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit33  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit34  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit35  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit36  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit37  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit38  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit39  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit40  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit41  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit42  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit43  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit44  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit45  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit46  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit47  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit48  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit49  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit50  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit51  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit52  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit53  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit54  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit55  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit56  sb2      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit57  sb2      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit58  sb2      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit59  sb2      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit60  sb1      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit61  sb1      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit62  sb0      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
+xmpsplit63  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit64  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit65  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit66  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit67  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit68  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit69  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit70  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit71  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit72  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit73  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit74  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit75  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit76  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit77  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit78  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit79  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit80  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit81  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit82  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit83  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit84  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit85  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit86  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit87  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit88  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit89  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit90  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit91  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit92  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit93  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit94  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit95  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit96  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit97  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit98  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit99  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit100 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit101 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit102 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit103 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit104 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit105 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit106 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit107 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit108 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit109 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit110 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit111 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit112 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit113 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit114 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit115 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit116 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit117 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit118 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit119 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit120 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit121 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit122 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit123 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit124 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit125 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit126 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
+xmpsplit127 dump     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ spare, always dumped
 
 * ----------------------------------------------------------------------------
 * Steering switches

@@ -1,6 +1,6 @@
 # starve_dac design notes
 
-Four failures were met on the way to the present DAC. Each is recorded with its cause and its fix, or why it is still open.
+Seven failures were met on the way to the present DAC. Each is recorded with its cause and its fix, or why it is still open.
 
 ## Wake time
 
@@ -89,9 +89,11 @@ A copy of bench/dac_wake.sp at ss, 1.62 V and 0 C (run by hand, en at 0.2 us) re
 
 ### Fix
 
-Not fixed in the circuit yet. The DAC needs a sleep state that leaves the inner nodes of the binary stacks near their running voltage, or binary cells without inner nodes; either must keep the carry-step matching of the units. The top bench now reads lock_err_ppm from 2.0 us after inj_en, the settling time that the specification allows, and the open item stays in the list of open items as dac_wake_tail.
+The binary cells no longer use series stacks. Four source devices (W=2 L=20, the unit device) feed a node ssplit, which is split 128 ways by equal W=1 L=8 devices: 32 for b5, 16 for b4 and so on down to one for b0, 64 that go to sum as part of the fixed current, and one spare that is always dumped. The fixed part xmpi0 is 64 LSB smaller (W=30.73). The split node settles through the gm of the split devices rather than through the channel of a long stack. Because every split drain except the spare sits at sum, the binary share does not move when a carry steers 63 devices to the dump. A first try with 63 used and 65 dumped split devices moved the carry step by 0.17 LSB across the code range, through the different drain voltage of sum and dump. The split devices sit in an own well on ssplit, because with their bulk on vdd at L=8 the body effect pushed the feed devices towards triode and the carry step spread from 1.48 to 1.87 LSB over the corners.
 
-The hand-run copies above ran without the ngspice start-up file that signoff writes (it sets ngbehavior=hsa among others). At code 384 and 1.0 us they read 391.6 MHz where the signoff run read 394.4 MHz, so their figures show the shape and time constant of the tail, not sign-off values.
+With four feed devices the binary sum averages over four mismatch draws. One feed device split 32 ways, with b5 as a single device, raised the carry-step sigma from 0.257 to 0.28 LSB, and carry_mismatch_step failed at ss (0.306 MHz, sample 12).
+
+The wake tail, read by bench/dac_wake.sp as the peak-to-peak Iout from 1.5 to 2.5 us after en, is below 0.4 nA at every code and corner (see Results after the split). The top bench still reads lock_err_ppm from 2.0 us after inj_en, and it has not been rerun with this DAC.
 
 ## The dac bench in the CI run
 
@@ -106,3 +108,70 @@ The bench simulates 3.75 us, and beside the 40 phase samples on eight cores it n
 ### Fix
 
 The bench has a limit of 90 minutes in signoff/ilro8.toml. The generator writes whole picoseconds, and a unit test checks that the time points of every source increase. The figures after the fix are in the README's results table.
+
+## Bias loop margin at ff
+
+### Failure
+
+bench/dac_loop.sp read a phase margin of 38 deg at tt, 48 deg at ss and 29 deg at ff with xccomp at 13 x 13 um and xrzero at l=40 (signoff sim signoff/ilro8.toml dac_loop --corner tt,ss,ff, 2026-12-20). The wake step in the same bench overshot by 20 % at tt and 53 % at ff, and the 1 % wake time at ff was 0.59 us.
+
+### Cause
+
+The unity-gain frequency of the loop (3.3 to 3.6 MHz) sat close to the pole of the follower on the 12 pF source gate line.
+
+### Fix
+
+xccomp is now 16 x 16 um (about 0.5 pF) with xrzero unchanged. The unity-gain frequency falls to 1.8 to 2.2 MHz and the margin is 52 deg or more at every corner. A 19 x 19 um capacitor gave 65 deg or more but slowed the wake to 0.67 us at ss. Raising xrzero to l=80 added margin in the small-signal run but made the large-signal wake overshoot by 40 % or more, because the resistor lets vrep step ahead of the capacitor.
+
+## Drift after power-up
+
+### Failure
+
+With en high through a supply ramp, Iout drifted by 0.1 to 0.2 % over a few microseconds while vpb stayed within 0.1 mV (see Wake time).
+
+### Cause
+
+Probing the old DAC at ss after a wake with code 475 showed the unit and fixed sources rising by 0.08 % from 1.0 us to 4.1 us, while vpb fell by 0.12 mV and the replica drain vrep by 0.8 mV. At 0.3 V of overdrive, 0.12 mV of vpb is 0.08 % of current, so the drift is the slow end of the bias loop settling, not an effect inside the source devices. Its time constant was about 0.45 us, in line with the low phase margin found above. The inner node of the binary stacks added to it at the codes that use them.
+
+### Fix
+
+The compensation above removed most of it. The drift from 1.27 us after en (16 reference cycles, the start of the first SAR window) to the end of the run is given under Results after the split.
+
+## Power-up with en high is slower
+
+### Failure
+
+The split node ssplit starts at vss when the supply ramps with en high, and only the 1.3 uA of the four feed devices charges it and the gate and well capacitance of the 128 split devices. Until it has charged, the binary and the split part of the fixed current are short, so the 1 % settling time of power-up with en high grew from 0.45 to 0.61 us to 0.71 to 1.06 us. Wake from sleep is not affected, because ssplit rests at vdd in sleep and falls to its running voltage within the wake.
+
+### Status
+
+Open. A pull-up on ssplit that acts only while it is far below its running voltage would remove it, and has not been tried.
+
+## Results after the split
+
+The figures below come from signoff sim on this version of the DAC, 2026-12-20. Iout and power come from bench/dac_dc.sp without mismatch, the carry rows from the same bench with 20 fixed-seed samples a corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Iout at code 0 (uA) | 21.071 | 21.197 | 21.189 |
+| Iout at code 512 (uA) | 26.324 | 26.479 | 26.433 |
+| Iout at code 1023 (uA) | 31.563 | 31.745 | 31.664 |
+| Carry step, nominal (LSB) | 1.36 to 1.44 | 1.40 to 1.48 | 1.30 to 1.38 |
+| Power at code 512 (uW) | 157.4 | 140.0 | 174.7 |
+
+The carry rows read as follows over 60 samples: carry_mismatch_monotonic 0.053 MHz at worst (ss sample 2) and carry_mismatch_step 0.293 MHz at worst (ss sample 12).
+
+The wake and loop figures below come from bench/dac_wake.sp and bench/dac_loop.sp. Wake times are from the en edge to the last exit from the 1 % band. The tail is the peak-to-peak Iout from 1.5 to 2.5 us after en.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Wake to 1 %, codes 448, 475, 512 (us) | 0.32 | 0.37 | 0.30 |
+| Wake to 1 %, code 1023 (us) | 0.34 | 0.49 | 0.22 |
+| Tail, worst of the four codes (nA) | 0.33 | 0.31 | 0.23 |
+| Power-up to 1 % (us) | 0.96 | 1.06 | 0.71 |
+| Power-up drift from 1.27 us after en (%) | 0.011 | -0.018 | 0.008 |
+| Phase margin (deg) | 58.9 | 65.9 | 51.7 |
+| Unity-gain frequency (MHz) | 2.05 | 1.78 | 2.22 |
+| Wake step overshoot of vpb (%) | 0.9 | 0.2 | 18.9 |
+
+The overshoot agrees with the margins: 52 deg at ff gives a visible overshoot of vpb, while 59 and 66 deg give almost none.
