@@ -76,8 +76,9 @@ CROSSED         := ss_hot,ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high
 CROSSED_BENCHES := freerun startup prescaler dac_unit dac_loop lock_range
 
 crossed: all
+	mkdir -p $(BUILD)/crossed
 	status=0; for bench in $(CROSSED_BENCHES); do \
-	  $(SIGNOFF) sim bench/crossed/crossed.toml $$bench --corner $(CROSSED) --out $(BUILD)/crossed/$$bench \
+	  $(SIGNOFF) sim bench/crossed/crossed.toml $$bench --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed/$$bench \
 	    > $(BUILD)/crossed/$$bench.log 2>&1 || status=1; \
 	  cat $(BUILD)/crossed/$$bench.log; done; exit $$status
 

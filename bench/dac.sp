@@ -34,10 +34,11 @@
 * spans (codes 0 to 128, 128 to 512, 512 to 1023) from four short
 * free-running runs, so a step is never read smaller than the ring makes it
 * and a negative step keeps its sign. The DAC output is the current of the
-* vbn diode pair that ends it.
+* vbn diode pair that ends it, always from an operating point, because in a
+* running ring the starve pulses ripple it by about 0.5 %.
 .control
 set num_threads=1
-save lo0 @m.xdut.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
+save lo0
 
 * ring gain
 * Vectors die with the plot of their run, so values are carried in lists.
@@ -51,12 +52,13 @@ foreach setting 0 128 512 1023
   let middle = supply/2
   meas tran edge_a when v(lo0)=$&middle rise=1  td=30n
   meas tran edge_b when v(lo0)=$&middle rise=21 td=30n
-  let iout  = @m.xdut.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
   let f_mhz = 20e-6/(edge_b - edge_a)
-  let i_ua  = iout*1e6
-  set gain_mhz = ( $gain_mhz $&f_mhz )
+  set f_mhz = $&f_mhz
+  op
+  let i_ua = (@m.xdut.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id])*1e6
+  set gain_mhz = ( $gain_mhz $f_mhz )
   set gain_ua = ( $gain_ua $&i_ua )
-  echo "code $setting: $&i_ua uA, $&f_mhz MHz"
+  echo "code $setting: $&i_ua uA, $f_mhz MHz"
 end
 let mhz_per_ua = 0
 let n = 1

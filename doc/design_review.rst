@@ -162,3 +162,147 @@ below. None was simulated by the reviewers.
        periods after inj_en.
      - Logic bench (not built yet, listed).
      - Logic built, bench not built yet
+
+3 Review of the first cut
+=========================
+
+The whole macro was built at typical and run at tt, ss and ff. Its
+netlists, a free-running waveform at tt, the CI record and a few runs with
+fixed-seed mismatch were read as a designer reads them at a review. No limit
+was eased. The locked rows gained stability (D4), and the drawn core gained
+its own locked row, phase_symmetry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - D1
+     - CI on c42027b took 7,052 s of the 7,200 s limit and 13.5 CPU hours
+       (phase samples 59 %, top 19 %, lock 13 %, dac about 10 %), so any
+       further bench pushes it past the limit.
+     - Fatal
+     - lo_core without the prescaler for benches that never read div; the
+       dac bench from DC currents times the ring's gain; phase samples
+       started near their own lock point; lock runs sharing one final
+       phase; start-up runs that end at oscillation; the top bench trimmed
+       on direct drive and read by a fit over every lo0 rise.
+     - CPU record of the CI run (doc/cpu_time.md), at most 6 CPU hours and
+       60 minutes on 8 cores, with each changed bench's figure before and
+       after.
+     - STATE_D1
+   * - D2
+     - Eight mismatch samples at ss read f(0) from 334 to 379 MHz and
+       f(1023) from 434 to 477 MHz, a sigma near 3.5 %, from bias mirrors
+       of 1.5 um2.
+     - Serious
+     - Bias mirrors and the cells' starve devices sized for at most 1 %
+       sigma of free-running frequency.
+     - Project rows on f(1023) at ss and f(0) at ff with fixed-seed
+       mismatch, judged at mean less or plus 3 sigma.
+     - STATE_D2
+   * - D3
+     - After a wake the series-stacked binary sources settled with a tail
+       of about 16 LSB and 0.5 us at ss, so the locked phase drifted for
+       about 1 us.
+     - Serious
+     - Binary cells without series stacks, split from shared feed devices
+       (starve_dac notes).
+     - The top bench reads from 1.0 us after inj_en and prints the lo0
+       phase drift to its end, project row phase_drift (at most 2 deg).
+     - STATE_D3
+   * - D4
+     - The replica and follower loop on the 12 pF source gate line is a
+       feedback amplifier with no stability run.
+     - Serious
+     - Loop-gain bench, compensation resized.
+     - Row stability (dac_loop, phase margin at least 45 deg at every
+       corner), wake step as cross-check.
+     - STATE_D4
+   * - D5
+     - With en high through a supply ramp the DAC output drifted 0.1 to
+       0.2 % over a few microseconds.
+     - Moderate
+     - The cause was the poorly damped bias loop settling slowly (vpb moved
+       0.12 mV), not the sources. The new compensation removed it.
+     - bench/dac_wake.sp, drift from 1.27 us after en (the start of the
+       first SAR window) to the end of the run.
+     - STATE_D5
+   * - D6
+     - Start-up ran without mismatch, the slimmer's lock range had no run,
+       and the crossed corners had not been run.
+     - Serious
+     - Start-up under mismatch, a lock-range bench and row, the crossed
+       corners run once.
+     - Row startup_mismatch (5 samples at ss and ff), row lock_range,
+       ``make crossed`` recorded in doc/crossed_corners.md.
+     - STATE_D6
+   * - D7
+     - phase_net used res_high_po at w=1, not one of the kit's widths.
+     - Moderate
+     - A kit width with the length set again for about 9 kohm.
+     - The drawn core's LVS and phase_symmetry, with the freerun and phase
+       rows meanwhile.
+     - STATE_D7
+
+4 Review of the revised plan
+============================
+
+The revised plan was reviewed against its budgets by one reviewer who had
+only the specification and the plan, working each case by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - E1
+     - The first revision's budgets added up to 5.4 CPU hours against its
+       own ceiling of 5, and no ceiling that the rows can meet fits 120
+       minutes on a 2-core machine.
+     - Fatal
+     - Budgets recomputed from simulated time times the measured rate, a
+       ceiling of 6 CPU hours and 60 minutes on 8 cores. A 2-core machine
+       is out of reach and is not supported.
+     - CPU record of each CI run.
+     - STATE_E1
+   * - E2
+     - Forty phase samples at 0.46 us each need about 12,500 s at the
+       slow, cold rate.
+     - Fatal
+     - Each sample's first injection placed at its lock point from its own
+       trim, one process a sample.
+     - Phase figure at one corner before and after (doc/cpu_time.md).
+     - STATE_E2
+   * - E3
+     - A part about 2 sigma off at 1 % sigma could not reach 403.52 MHz
+       with a span set from the corners alone.
+     - Serious
+     - The range covers the corners plus 3 sigma of mismatch.
+     - Range rows under fixed-seed mismatch (D2).
+     - STATE_E3
+   * - E4
+     - Bracketing the lock range by codes needs long runs and resolves it
+       only to one LSB.
+     - Serious
+     - One run about 1.5 MHz off, where the phase slips through every
+       injection phase, read for the correction per injection.
+     - Row lock_range.
+     - STATE_E4
+   * - E5
+     - Four lock runs a corner from the worst start need about 2,600 s.
+     - Serious
+     - Budget 2,700 s, final phase read once the residual is well inside
+       2 deg.
+     - CPU record of the lock bench.
+     - STATE_E5
