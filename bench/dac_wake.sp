@@ -56,14 +56,14 @@ xdac iref en code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
 * ----------------------------------------------------------------------------
 
 * starve gates of the four ring cells, channels tied to their own rail
-xloadn0  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=18  l=0.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
-xloadn1  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=18  l=0.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
-xloadn2  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=18  l=0.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
-xloadn3  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=18  l=0.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
-xloadp0  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xloadp1  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xloadp2  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xloadp3  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xloadn0  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=33    l=1.5 ad=9.57  as=9.57  pd=66.58 ps=66.58
+xloadn1  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=33    l=1.5 ad=9.57  as=9.57  pd=66.58 ps=66.58
+xloadn2  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=33    l=1.5 ad=9.57  as=9.57  pd=66.58 ps=66.58
+xloadn3  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=33    l=1.5 ad=9.57  as=9.57  pd=66.58 ps=66.58
+xloadp0  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=66    l=1.5 ad=19.14 as=19.14 pd=133.6 ps=133.6
+xloadp1  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=66    l=1.5 ad=19.14 as=19.14 pd=133.6 ps=133.6
+xloadp2  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=66    l=1.5 ad=19.14 as=19.14 pd=133.6 ps=133.6
+xloadp3  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=66    l=1.5 ad=19.14 as=19.14 pd=133.6 ps=133.6
 
 * ----------------------------------------------------------------------------
 * Control

@@ -5,8 +5,8 @@
 .subckt delay_cell inp inn outp outn vbp vbn injp injn vdd vss
 
 * starve devices
-xmps vtop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=34.5 l=0.5 ad=10.0  as=10.0  pd=69.6 ps=69.6  $ 5.75x the vbp diode, equal range margins at ss and ff
-xmns vbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=17.25 l=0.5 ad=5.0  as=5.0   pd=35.1 ps=35.1  $ 5.75x the vbn diode pair of starve_dac
+xmps vtop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=66   l=1.5  ad=19.14 as=19.14 pd=133.6 ps=133.6 $ 3.67x the vbp diode, equal range margins at ss and ff
+xmns vbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=33   l=1.5  ad=9.57  as=9.57  pd=66.58 ps=66.58 $ 3.67x the vbn diode pair of starve_dac
 
 * main inverters
 xmp1 outn inp vtop vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ unstarved ring above 540 MHz at ss, so the starve sets f

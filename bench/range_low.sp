@@ -1,0 +1,58 @@
+* ilro8 free-running frequency at code 0, one mismatch sample
+* ============================================================================
+* range_low.sp  Free-running frequency at code 0
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/delay_cell.sp
+.include ../ip/phase_net.sp
+.include ../ip/ring_core.sp
+.include ../ip/starve_dac.sp
+.include ../ip/pulse_slimmer.sp
+.include ../ip/phase_buffer.sp
+.include ../ip/tap_dummy.sp
+.include ../ip/lo_core.sp
+.include pa_slice.sp
+
+.param vdd  = 1.8
+.include harness.inc
+.include dut_lo_core.inc
+.include controls.inc
+.include code.inc
+
+* Ring started from one side of the twist, injection off
+.ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+* The bias starts from its operating point, so the ring only has to start.
+* 60 ns covers that at every corner, then 30 lo0 cycles are timed.
+.control
+set num_threads=1
+alterparam code = 0
+reset
+save lo0
+let first = -1
+let last  = -1
+tran 20p 160n 0 50p
+meas tran first when v(lo0)=0.9 rise=1  td=60n
+meas tran last  when v(lo0)=0.9 rise=31 td=60n
+
+* A ring that stops or never starts leaves first and last at -1 and prints
+* no figure, which signoff takes as a failed run.
+if last > first
+  let f_mhz = 30e-6/(last-first)
+  echo "f_code0_mhz = $&f_mhz"
+else
+  echo "error: lo0 has fewer than 31 rising edges after 60 ns"
+end
+
+* run time for the CPU record
+rusage everything
+.endc
+
+.end
