@@ -29,8 +29,9 @@
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* The bias starts from its operating point, so the ring only has to start.
-* 60 ns covers that at every corner, then 30 lo0 cycles are timed.
+* The ring's start kicks vbp and vbn through the starve gates. At ff the
+* frequency is 0.35 % low 60 ns in and settled by 100 ns, so 20 lo0 cycles
+* are timed from there.
 .control
 set num_threads=1
 alterparam code = 0
@@ -38,17 +39,17 @@ reset
 save lo0
 let first = -1
 let last  = -1
-tran 20p 160n 0 50p
-meas tran first when v(lo0)=0.9 rise=1  td=60n
-meas tran last  when v(lo0)=0.9 rise=31 td=60n
+tran 20p 170n 0 50p
+meas tran first when v(lo0)=0.9 rise=1  td=100n
+meas tran last  when v(lo0)=0.9 rise=21 td=100n
 
 * A ring that stops or never starts leaves first and last at -1 and prints
 * no figure, which signoff takes as a failed run.
 if last > first
-  let f_mhz = 30e-6/(last-first)
+  let f_mhz = 20e-6/(last-first)
   echo "f_code0_mhz = $&f_mhz"
 else
-  echo "error: lo0 has fewer than 31 rising edges after 60 ns"
+  echo "error: lo0 has fewer than 21 rising edges after 100 ns"
 end
 
 * run time for the CPU record

@@ -67,3 +67,131 @@ analysis that was current, and a new transient makes a new plot.
 
 Values that must live across runs are kept in control variables (`set`),
 which the benches read back with `$name`.
+
+
+## 4 Frequency spread under mismatch
+
+### Failure
+
+Eight fixed-seed mismatch samples of the free-running frequency at ss read
+f(0) from 334.0 to 378.7 MHz and f(1023) from 433.8 to 476.6 MHz, a sigma of
+about 16 MHz (3.5 %). At ff, f(0) read 336.8 to 384.5 MHz. A part at 2.6 sigma
+would miss 412 MHz at code 1023 at ss, and one at 2.2 sigma would stay above
+395 MHz at code 0 at ff. The range_high bench on the same design read 449.0
+to 476.9 MHz at ss, a sigma of 10.1 MHz (2.2 %) over its eight samples
+(`signoff sim signoff/ilro8.toml range_high --corner ss --samples 8` on a
+copy of the design before the fix, 2026-12-20).
+
+### Cause
+
+The vbn diode halves and the vbn-to-vbp mirror were W=1.5 L=0.5, about 4 mV
+of threshold sigma each, and the vbp diode was W=6 L=0.5. Their error moves
+the starve gates of all four cells at once, so the cells do not average it.
+A DC copy of the DAC loaded by the four cells' starve devices (run by hand at
+ss on 16 seeds) put the sigma of the cells' NMOS current at 2.8 % and of
+their PMOS current at 5.9 % at code 0, while the DAC output itself varied by
+1.0 %.
+
+### Fix
+
+Every device from the vbn diode to the cells' starve gates now has L=1.5. The
+diode, mirror and vbp diode widths were scaled by three to keep their
+overdrive, which gives nine times the gate area. vbn at ss and full scale
+falls by about 70 mV in the DC copy, so the sources and output switches keep
+more headroom. The starve devices are 3.67 times the diodes (section 5).
+
+The sizes are listed below.
+
+| Device | Block | W (um) | L (um) |
+|---|---|---|---|
+| xmndiode0, xmndiode1 | starve_dac | 4.5 | 1.5 |
+| xmnmirror0, xmnmirror1 | starve_dac | 4.5 | 1.5 |
+| xmpdiode | starve_dac | 18 | 1.5 |
+| xmns | delay_cell | 33 | 1.5 |
+| xmps | delay_cell | 66 | 1.5 |
+
+### Results
+
+The bench range_high reads f(1023) and range_low reads f(0) on lo_core, over
+20 lo0 cycles from 100 ns, with eight fixed-seed samples at the two corners
+nearest each limit (`signoff sim signoff/ilro8.toml range_high --corner ss,ff
+--samples 8` and `range_low --corner tt,ss --samples 8`, 2026-12-20).
+
+| Code | Corner | Mean (MHz) | Sigma (MHz) | Sigma/mean | Mean less or plus 3 sigma (MHz) | Limit (MHz) |
+|---|---|---|---|---|---|---|
+| 1023 | ss | 466.9 | 2.97 | 0.64 % | 458.0 | at least 412 |
+| 1023 | ff | 457.0 | 4.45 | 0.97 % | 443.6 | at least 412 |
+| 0 | tt | 373.7 | 4.73 | 1.27 % | 387.8 | at most 395 |
+| 0 | ss | 371.9 | 3.22 | 0.87 % | 381.6 | at most 395 |
+
+The range covers the corners plus 3 sigma at both ends. The sigma exceeds
+1 % at tt and code 0 (section 6).
+
+## 5 Longer starve devices sped the ring up
+
+### Failure
+
+With the devices of section 4 at three times W and L and the old ratio of
+5.75, f(1023) at ss rose from 453.8 to 634.8 MHz and f(0) at ff from 359.2 to
+529.0 MHz (range_high at ss and range_low at ff without mismatch, signoff
+sim, 2026-12-20).
+
+### Cause
+
+In the running ring the starve devices are far out of saturation. With L=0.5
+at ss and code 1023 the virtual rails averaged 74 mV above vss and 147 mV below
+vdd (a copy of the range_high deck run by hand). Below saturation the channel
+is tied to the drain, so about half of the starve gate capacitance, now nine
+times larger, decouples each rail to its bias line. The rails then held up
+during an edge and the inverters switched faster at the same bias.
+
+### Fix
+
+The ratio to the diodes was cut to 3.67 (W=33 and W=66), which gives equal
+margins at ss code 1023 and ff code 0. In the same hand-run copy the rails
+now sag further than with L=0.5 (122 mV and 163 mV), and the vdda current
+falls from 0.49 to 0.44 mA, so the starve devices limit the ring more than
+before. The corner order changed as a result. Code 0 is now highest at tt
+and ss, not at ff, and code 1023 is lowest at ff.
+
+The figures below come from signoff sim at each corner without mismatch on
+the present design, 2026-12-20.
+
+| Figure | tt | ss | ff | Before (worst) |
+|---|---|---|---|---|
+| f(0) (MHz) | 372.4 | 370.4 | 349.7 | 359.2 (ff) |
+| f(1023) (MHz) | 500.2 | 465.0 | 455.2 | 453.8 (ss) |
+| Power of ring, network, DAC and buffers (mW) | 1.579 | | | 1.776 (tt) |
+| Start-up (us) | | 0.243 | | 0.183 (ss) |
+| Lock settling (us) | | 0.279 | | |
+| Smallest carry step, 20 samples (MHz) | 0.059 | 0.052 | 0.065 | 0.052 (ss) |
+| Largest carry step, 20 samples (MHz) | 0.279 | 0.282 | 0.273 | 0.281 (ss) |
+
+A copy of bench/dac_wake.sp at ss (run by hand) reads the wake from sleep
+within 1 % at 0.30 us and 0.1 % at 0.72 us, as before (0.29 and 0.72 us).
+
+## 6 Sigma above 1 % at tt and code 0
+
+### Failure
+
+range_low at tt reads a sigma of 4.73 MHz (1.27 %) over its eight samples,
+against a target of 1 % (section 4).
+
+### Cause
+
+At tt the ring frequency follows the starve current more steeply than at ss
+(12.0 against 8.9 MHz per uA of DAC output in the freerun runs), and code 0
+runs the mirrors at their lowest overdrive. The DAC output itself varies by
+about 0.8 % (dac_unit, 20 samples at tt), which alone gives about 0.6 % of
+frequency.
+
+### Fix
+
+Not fixed. L=2 with the diodes scaled by four and a ratio of 3.2 (W=38.4 and
+W=76.8 in the cells) read 0.80 % on the same eight seeds at tt and code 0 (a
+copy of the range_low deck run by hand), but the ring's start then kicks vbp
+so far that at ff the frequency is 3.3 % high 60 ns in and settles only after
+about 150 ns. The free-running trims of the lock and phase benches read from
+60 ns, so they would land several MHz off. L=2 can be taken once those trims
+start later or the kick is removed. The sigma row stays in the list of open
+items until then.
