@@ -88,148 +88,68 @@ xmpt14a     st14     vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2    
 xmpt14b     st14     vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ half unit
 
 * binary feed
-* Four source devices feed 128 equal split devices. 63 of them carry the
-* binary weights, 64 go to sum as part of the fixed current and one is
-* dumped, so every split drain but one sits at sum and the share of the
-* binary bits does not move with the code. The split node settles through
-* the gm of the split devices. Series stacks of the source device, used
-* before, left inner nodes that took about 0.5 us to settle after a wake.
+* Four source devices feed a two-level split of equal devices. ssplit is
+* split 16 ways into 8 LSB units, and one of them feeds sfine, which is split
+* 8 ways into 1 LSB units. Every node settles through the gm of the devices
+* it feeds. Series stacks of the source device, used before, left inner
+* nodes that took about 0.5 us to settle after a wake.
 xmpfeed0    ssplit   vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ quarter of 128 LSB
 xmpfeed1    ssplit   vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ quarter of 128 LSB
 xmpfeed2    ssplit   vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ quarter of 128 LSB
 xmpfeed3    ssplit   vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=2       l=20    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ quarter of 128 LSB
 
-* binary split
-* The split devices sit in an own well on ssplit, which removes their body
-* effect and keeps the feed devices saturated at ss.
-xmpsplit0   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit1   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit2   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit3   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit4   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit5   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit6   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit7   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit8   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit9   sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit10  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit11  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit12  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit13  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit14  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit15  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit16  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit17  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit18  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit19  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit20  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit21  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit22  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit23  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit24  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit25  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit26  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit27  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit28  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit29  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit30  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit31  sb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit32  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit33  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit34  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit35  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit36  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit37  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit38  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit39  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit40  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit41  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit42  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit43  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit44  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit45  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit46  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit47  sb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit48  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit49  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit50  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit51  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit52  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit53  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit54  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit55  sb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit56  sb2      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit57  sb2      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit58  sb2      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit59  sb2      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit60  sb1      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit61  sb1      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit62  sb0      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ 1 LSB
-xmpsplit63  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit64  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit65  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit66  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit67  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit68  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit69  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit70  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit71  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit72  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit73  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit74  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit75  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit76  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit77  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit78  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit79  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit80  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit81  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit82  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit83  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit84  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit85  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit86  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit87  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit88  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit89  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit90  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit91  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit92  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit93  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit94  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit95  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit96  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit97  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit98  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit99  sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit100 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit101 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit102 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit103 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit104 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit105 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit106 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit107 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit108 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit109 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit110 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit111 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit112 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit113 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit114 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit115 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit116 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit117 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit118 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit119 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit120 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit121 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit122 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit123 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit124 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit125 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit126 sum      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ part of the fixed current
-xmpsplit127 dump     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=1       l=8     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ spare, always dumped
+* power-up pull-up
+* With en high through a supply ramp, ssplit starts at vss and the feed
+* devices alone would charge the coarse gates. xmnsplitup lifts it to about
+* vdd - 0.7 V and is nearly off once ssplit reaches its running voltage.
+xmnsplitup  vdd      vdd      ssplit   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42    l=4     ad=0.1218   as=0.1218   pd=1.42     ps=1.42     $ leaks about 0.4 nA at ff, 70 C
+
+* coarse split
+* Every split and cascode device sits in a well on its own source, which
+* removes the body effect. W/L is 8 so that ssplit runs low enough to leave
+* the feed devices about 0.39 V at ss. At W=8 L=8 they had 0.27 V, near
+* triode, and the binary weight came out 1.1 LSB short.
+xmpsplit0   csum     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB of the fixed current
+xmpsplit1   csum     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB of the fixed current
+xmpsplit2   csum     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB of the fixed current
+xmpsplit3   csum     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB of the fixed current
+xmpsplit4   csum     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB of the fixed current
+xmpsplit5   csum     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB of the fixed current
+xmpsplit6   csum     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB of the fixed current
+xmpsplit7   csum     vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB of the fixed current
+xmpsplit8   cb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB
+xmpsplit9   cb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB
+xmpsplit10  cb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB
+xmpsplit11  cb5      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB
+xmpsplit12  cb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB
+xmpsplit13  cb4      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB
+xmpsplit14  cb3      vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ 8 LSB
+xmpsplit15  sfine    vpb      ssplit   ssplit sky130_fd_pr__pfet_01v8     w=24      l=3     ad=6.96     as=6.96     pd=48.58    ps=48.58    $ feeds the fine split
+
+* coarse cascodes
+* Each group of coarse devices drains into a cascode at the current density
+* of the fine split, so every coarse drain sits within 30 mV of sfine.
+* Without them xmpsplit15 sat 0.5 V below the others in drain voltage and
+* carried 4 % less at tt, through the output conductance of the coarse
+* devices.
+xmpcassum   sum      vpb      csum     csum  sky130_fd_pr__pfet_01v8     w=128     l=0.5   ad=37.12    as=37.12    pd=256.58   ps=256.58   $ eight coarse devices
+xmpcasb5    sb5      vpb      cb5      cb5   sky130_fd_pr__pfet_01v8     w=64      l=0.5   ad=18.56    as=18.56    pd=128.58   ps=128.58   $ four coarse devices
+xmpcasb4    sb4      vpb      cb4      cb4   sky130_fd_pr__pfet_01v8     w=32      l=0.5   ad=9.28     as=9.28     pd=64.58    ps=64.58    $ two coarse devices
+xmpcasb3    sb3      vpb      cb3      cb3   sky130_fd_pr__pfet_01v8     w=16      l=0.5   ad=4.64     as=4.64     pd=32.58    ps=32.58    $ one coarse device
+
+* fine split
+* At a quarter of the coarse current density these run deeper in weak
+* inversion, which leaves the coarse devices about 0.12 V of drain voltage,
+* five thermal voltages at 0 C. Below a carry every fine drain but the
+* spare sits at sum, so the fine share does not move with the code.
+xmpfine0    sb2      vpb      sfine    sfine sky130_fd_pr__pfet_01v8     w=4       l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ 1 LSB
+xmpfine1    sb2      vpb      sfine    sfine sky130_fd_pr__pfet_01v8     w=4       l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ 1 LSB
+xmpfine2    sb2      vpb      sfine    sfine sky130_fd_pr__pfet_01v8     w=4       l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ 1 LSB
+xmpfine3    sb2      vpb      sfine    sfine sky130_fd_pr__pfet_01v8     w=4       l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ 1 LSB
+xmpfine4    sb1      vpb      sfine    sfine sky130_fd_pr__pfet_01v8     w=4       l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ 1 LSB
+xmpfine5    sb1      vpb      sfine    sfine sky130_fd_pr__pfet_01v8     w=4       l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ 1 LSB
+xmpfine6    sb0      vpb      sfine    sfine sky130_fd_pr__pfet_01v8     w=4       l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ 1 LSB
+xmpfine7    dump     vpb      sfine    sfine sky130_fd_pr__pfet_01v8     w=4       l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ spare, always dumped
 
 * ----------------------------------------------------------------------------
 * Steering switches

@@ -1,6 +1,6 @@
 # starve_dac design notes
 
-Seven failures were met on the way to the present DAC. Each is recorded with its cause and its fix, or why it is still open.
+Twelve failures were met on the way to the present DAC. Each is recorded with its cause and its fix.
 
 ## Wake time
 
@@ -89,11 +89,11 @@ A copy of bench/dac_wake.sp at ss, 1.62 V and 0 C (run by hand, en at 0.2 us) re
 
 ### Fix
 
-The binary cells no longer use series stacks. Four source devices (W=2 L=20, the unit device) feed a node ssplit, which is split 128 ways by equal W=1 L=8 devices: 32 for b5, 16 for b4 and so on down to one for b0, 64 that go to sum as part of the fixed current, and one spare that is always dumped. The fixed part xmpi0 is 64 LSB smaller (W=30.73). The split node settles through the gm of the split devices rather than through the channel of a long stack. Because every split drain except the spare sits at sum, the binary share does not move when a carry steers 63 devices to the dump. A first try with 63 used and 65 dumped split devices moved the carry step by 0.17 LSB across the code range, through the different drain voltage of sum and dump. The split devices sit in an own well on ssplit, because with their bulk on vdd at L=8 the body effect pushed the feed devices towards triode and the carry step spread from 1.48 to 1.87 LSB over the corners.
+The binary cells no longer use series stacks. Four source devices (W=2 L=20, the unit device) feed a node ssplit, which was first split 128 ways by equal W=1 L=8 devices: 32 for b5, 16 for b4 and so on down to one for b0, 64 that go to sum as part of the fixed current, and one spare that is always dumped. The fixed part xmpi0 is 64 LSB smaller (W=30.73). The split node settles through the gm of the split devices rather than through the channel of a long stack. A first try with 63 used and 65 dumped split devices moved the carry step by 0.17 LSB across the code range, through the different drain voltage of sum and dump. The split devices sit in their own well on ssplit, because with their bulk on vdd at L=8 the body effect pushed the feed devices towards triode and the carry step spread from 1.48 to 1.87 LSB over the corners.
 
 With four feed devices the binary sum averages over four mismatch draws. One feed device split 32 ways, with b5 as a single device, raised the carry-step sigma from 0.257 to 0.28 LSB, and carry_mismatch_step failed at ss (0.306 MHz, sample 12).
 
-The wake tail, read by bench/dac_wake.sp as the peak-to-peak Iout from 1.5 to 2.5 us after en, is below 0.4 nA at every code and corner (see Results after the split). The top bench still reads lock_err_ppm from 2.0 us after inj_en, and it has not been rerun with this DAC.
+The 128-way split cured the tail but cost too much simulation time, and it was replaced by the two-level split described under Simulation cost of the 128-way split. The tail of the present DAC is given under Results after the split.
 
 ## The dac bench in the CI run
 
@@ -141,37 +141,95 @@ The compensation above removed most of it. The drift from 1.27 us after en (16 r
 
 ### Failure
 
-The split node ssplit starts at vss when the supply ramps with en high, and only the 1.3 uA of the four feed devices charges it and the gate and well capacitance of the 128 split devices. Until it has charged, the binary and the split part of the fixed current are short, so the 1 % settling time of power-up with en high grew from 0.45 to 0.61 us to 0.71 to 1.06 us. Wake from sleep is not affected, because ssplit rests at vdd in sleep and falls to its running voltage within the wake.
+The split node ssplit starts at vss when the supply ramps with en high, and only the 1.3 uA of the four feed devices charges it and the gate and well capacitance of the split devices. Until it has charged, the binary and the split part of the fixed current are short, so with the 128-way split the 1 % settling time of power-up with en high grew from 0.45 to 0.61 us to 0.71 to 1.06 us. The first two-level split made it worse (1.74 us at ss, signoff sim with a configuration that adds bench/dac_wake.sp, 2026-12-20), because the cascode nodes and sfine are charged only by the coarse devices once ssplit is up. Wake from sleep is not affected, because every split node rests at vdd in sleep and falls to its running voltage within the wake.
 
-### Status
+### Cause
 
-Open. A pull-up on ssplit that acts only while it is far below its running voltage would remove it, and has not been tried.
+A probe of that power-up at ss (a copy of the signoff deck run by hand) read ssplit at 1.29 V of its 1.35 V 1.5 us after the ramp, with the cascode nodes of b5 and b3 still near 0.4 V. The coarse devices stay off until ssplit is a threshold above vpb, so the cascode nodes wait for ssplit.
+
+### Fix
+
+An lvt NMOS with drain and gate on vdd (xmnsplitup, W=0.42 L=4) pulls ssplit to about vdd - 0.7 V during the ramp. In operation its gate-source voltage is 0.45 V at ff, where it leaks 0.36 nA at 70 C (0.035 LSB into the binary feed), by an operating point run by hand on a copy of bench/dac_dc.sp. In sleep ssplit is at vdd and the device is off. Power-up to 1 % now takes 0.41 to 0.97 us (see Results after the split). A W=1 L=1 pull-up leaked 0.60 nA at ff with W=16 L=4 coarse devices, so the device was made weaker.
+
+## Simulation cost of the 128-way split
+
+### Failure
+
+The 128-way split grew the DAC from 127 to 240 devices. The dac bench at ss (four 100 ns free-running runs of the whole core) went from 85.6 to 120.6 s of total elapsed time, and every whole-circuit bench paid the same.
+
+### Cause
+
+The cost of ngspice follows the device count, and 128 of the devices were split devices that each carry one LSB.
+
+### Fix
+
+The binary feed is split in two levels of equal devices. ssplit is split 16 ways into coarse units of 8 LSB: eight go to sum, four to b5, two to b4, one to b3 and one into a second node sfine. sfine is split 8 ways into fine units of 1 LSB: four for b2, two for b1, one for b0 and one spare that is always dumped. Each level is a ratio of equal devices, so it holds over corners, and the two levels may use different sizes. Each coarse group drains into a cascode at the current density of the fine split, so every coarse drain sits near sfine. Every split and cascode device sits in a well on its own source. The DAC now has 141 devices.
+
+The split devices are listed in the table below.
+
+| Group | Devices | Size (um) | Source | Drain | Current each |
+|---|---|---|---|---|---|
+| Feed | xmpfeed0 to xmpfeed3 | W=2 L=20 | vdd | ssplit | 32 LSB |
+| Coarse | xmpsplit0 to xmpsplit15 | W=24 L=3 | ssplit | csum (8), cb5 (4), cb4 (2), cb3 (1), sfine (1) | 8 LSB |
+| Cascode | xmpcassum, xmpcasb5, xmpcasb4, xmpcasb3 | W=128, 64, 32, 16, L=0.5 | csum, cb5, cb4, cb3 | sum, sb5, sb4, sb3 | 64, 32, 16, 8 LSB |
+| Fine | xmpfine0 to xmpfine7 | W=4 L=1 | sfine | sb2 (4), sb1 (2), sb0 (1), dump (1) | 1 LSB |
+| Pull-up | xmnsplitup | W=0.42 L=4, nfet lvt | ssplit | vdd | off in operation |
+
+Two sizes were tried before the final one, and both failed. With the coarse devices at W=8 L=8 and no cascodes, xmpsplit15 saw 0.19 V of drain voltage against 0.69 V for the others and carried 4 % less at tt, through the output conductance of the coarse devices, which takes 0.3 LSB from b2 to b0. The cascodes removed that. With cascodes and coarse devices still at W=8 L=8, ssplit ran 82 mV higher than with the W=1 split devices, because of the narrow-width effect, and the feed devices kept only 0.29 V of drain voltage against 0.37 V before. The binary weight came out 1.1 LSB short, the nominal carry step was 2.57 LSB at tt, and carry_mismatch_step read 0.474 MHz at ss (signoff sim signoff/ilro8.toml dac_unit --corner ss, 20 samples, 2026-12-20). The coarse devices now have a W/L of 8 at about the same area (72 um2 against 64 um2). A W=32 L=4 coarse device (128 um2) gave 0.288 MHz at ss but doubled the capacitance on ssplit, which slowed power-up to 1.62 us at ss and raised the tail at code 1023 to 1.13 nA at ff.
+
+The operating points below come from a copy of bench/dac_dc.sp run by hand at code 1023.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Feed drain voltage (V) | 0.411 | 0.385 | 0.449 |
+| Feed saturation voltage (V) | 0.275 | 0.265 | 0.293 |
+| Coarse drain voltage, xmpsplit15 (V) | 0.121 | 0.116 | 0.123 |
+| Current of xmpsplit15 over xmpsplit0 | 0.996 | 0.998 | 0.994 |
+
+The coarse drain voltage is about five thermal voltages at 0 C, enough for saturation in weak inversion. It is the difference between the gate-source voltages of the coarse devices and of the fine devices, which run at a quarter of the coarse current density.
+
+The cost was measured by running the dac bench at ss (signoff sim signoff/ilro8.toml dac --corner ss -j 1) on this DAC and on an earlier one at the same time, in three pairs, because the machine was shared and the times moved by 30 % between pairs.
+
+| Pair | This DAC (s) | Other DAC | Other DAC (s) | Ratio |
+|---|---|---|---|---|
+| 1 | 83.1 | 128-way split | 95.0 | 0.87 |
+| 2 | 67.7 | stacked binary cells | 64.0 | 1.06 |
+| 3 | 70.4 | 128-way split | 91.9 | 0.77 |
+
+Against the stacked DAC the cost rises by 6 %, within the 10 % allowed. In pairs 2 and 3 the dac bench read its smallest and largest carry step as 0.158 and 0.160 MHz for this DAC, 0.168 and 0.169 MHz for the stacked one and 0.170 and 0.181 MHz for the 128-way split.
 
 ## Results after the split
 
-The figures below come from signoff sim on this version of the DAC, 2026-12-20. Iout and power come from bench/dac_dc.sp without mismatch, the carry rows from the same bench with 20 fixed-seed samples a corner.
+The figures below come from signoff sim on the two-level split, 2026-12-20. Iout, the carry steps without mismatch, power and sleep current come from bench/dac_dc.sp (signoff sim signoff/ilro8.toml dac_unit --corner tt,ss,ff --samples 0), and the carry rows from the same bench with 20 fixed-seed samples a corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Iout at code 0 (uA) | 21.071 | 21.197 | 21.189 |
-| Iout at code 512 (uA) | 26.324 | 26.479 | 26.433 |
-| Iout at code 1023 (uA) | 31.563 | 31.745 | 31.664 |
-| Carry step, nominal (LSB) | 1.36 to 1.44 | 1.40 to 1.48 | 1.30 to 1.38 |
+| Iout at code 0 (uA) | 21.073 | 21.199 | 21.191 |
+| Iout at code 512 (uA) | 26.327 | 26.481 | 26.436 |
+| Iout at code 1023 (uA) | 31.567 | 31.749 | 31.667 |
+| Carry step, nominal (LSB) | 1.31 to 1.32 | 1.32 to 1.33 | 1.27 to 1.28 |
 | Power at code 512 (uW) | 157.4 | 140.0 | 174.7 |
+| Sleep current (nA) | 4.27 | 0.12 | 538.6 |
 
-The carry rows read as follows over 60 samples: carry_mismatch_monotonic 0.053 MHz at worst (ss sample 2) and carry_mismatch_step 0.293 MHz at worst (ss sample 12).
+Iout is within 0.02 % of the 128-way split at every code and corner. The sleep current is the same as before the change (538.5 nA at ff). The carry step moves by less than 0.01 LSB across the carries, against 0.08 LSB with the 128-way split, most likely because the cascodes hold every coarse drain still when sum moves with the code.
 
-The wake and loop figures below come from bench/dac_wake.sp and bench/dac_loop.sp. Wake times are from the en edge to the last exit from the 1 % band. The tail is the peak-to-peak Iout from 1.5 to 2.5 us after en.
+The carry rows read as follows over 60 samples: carry_mismatch_monotonic 0.040 MHz at worst (ss sample 19) and carry_mismatch_step 0.295 MHz at worst (ss sample 15). The worst figures are 0.043 and 0.288 MHz at tt and 0.045 and 0.277 MHz at ff.
+
+The wake and loop figures below come from bench/dac_wake.sp (signoff sim with a configuration that includes signoff/ilro8.toml and adds the bench, --corner tt,ss,ff) and bench/dac_loop.sp (signoff sim signoff/ilro8.toml dac_loop --corner tt,ss,ff). Wake times are from the en edge to the last exit from the 1 % band. The tail is the peak-to-peak Iout from 1.5 to 2.5 us after en.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Wake to 1 %, codes 448, 475, 512 (us) | 0.32 | 0.37 | 0.30 |
-| Wake to 1 %, code 1023 (us) | 0.34 | 0.49 | 0.22 |
-| Tail, worst of the four codes (nA) | 0.33 | 0.31 | 0.23 |
-| Power-up to 1 % (us) | 0.96 | 1.06 | 0.71 |
-| Power-up drift from 1.27 us after en (%) | 0.011 | -0.018 | 0.008 |
-| Phase margin (deg) | 58.9 | 65.9 | 51.7 |
-| Unity-gain frequency (MHz) | 2.05 | 1.78 | 2.22 |
-| Wake step overshoot of vpb (%) | 0.9 | 0.2 | 18.9 |
+| Wake to 1 %, codes 448, 475, 512 (us) | 0.31 to 0.32 | 0.36 to 0.37 | 0.25 to 0.28 |
+| Wake to 1 %, code 1023 (us) | 0.34 | 0.45 | 0.25 |
+| Tail, code 448 (nA) | 0.19 | 0.19 | 0.21 |
+| Tail, code 475 (nA) | 0.26 | 0.20 | 0.20 |
+| Tail, code 512 (nA) | 0.20 | 0.17 | 0.21 |
+| Tail, code 1023 (nA) | 0.39 | 0.28 | 0.05 |
+| Power-up to 1 % (us) | 0.55 | 0.97 | 0.41 |
+| Power-up to 0.1 % (us) | 0.93 | 1.15 | 0.73 |
+| Power-up drift from 1.27 us after en (%) | -0.046 | -0.022 | -0.013 |
+| Phase margin (deg) | 58.9 | 66.0 | 51.7 |
+| Unity-gain frequency (MHz) | 2.05 | 1.78 | 2.23 |
+| Wake step overshoot of vpb (%) | 2.6 | 0.1 | 12.8 |
 
-The overshoot agrees with the margins: 52 deg at ff gives a visible overshoot of vpb, while 59 and 66 deg give almost none.
+The overshoot agrees with the margins: 52 deg at ff gives a visible overshoot of vpb, while 59 and 66 deg give almost none. The top bench has not been rerun with this DAC.
