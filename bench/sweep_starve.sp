@@ -25,13 +25,13 @@ vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 
 * Swept current, into the same diode pair that terminates starve_dac, so the
-* ring sees the bias it will see from the DAC at 5.75x the swept value.
+* ring sees the bias it will see from the DAC at 3.67x the swept value.
 iset vdda vbn {istarve}
-xdn0 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdn1 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmm0 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmm1 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdp  vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6   l=0.5 ad=1.74  as=1.74  pd=12.6 ps=12.6
+xdn0 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
+xdn1 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
+xmm0 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
+xmm1 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
+xdp  vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=18  l=1.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
 
 * ----------------------------------------------------------------------------
 * Ring
@@ -99,7 +99,7 @@ while index < length(currents)
   meas tran high  max v(ph0) from=40n to=120n
   meas tran low   min v(ph0) from=40n to=120n
   meas tran idd   avg vdda#branch from=40n to=120n
-  let starve_ua = current*5.75e6
+  let starve_ua = current*3.67e6
   let f_mhz     = 10/(last-first)/1e6
   let swing_v   = high-low
   let ring_ua   = -idd*1e6
