@@ -5,7 +5,7 @@
 .subckt pulse_slimmer ref inj_en en injp injn vdd vss
 
 * delay line
-* A kit delay buffer and one inverter set the pulse width, about 0.3 ns at
+* A kit delay buffer and one inverter set the pulse width, about 0.38 ns at
 * tt and under half a ring period at the slow corner. The odd inversion
 * gives the edge detector its delayed complement.
 xdly ref  vss vss vdd vdd dly   sky130_fd_sc_hd__clkdlybuf4s50_1
