@@ -34,21 +34,23 @@
 * Each code runs twice, from an arbitrary start and from a start whose first
 * injected edge lies 180 deg from the final phase of the first run. Both runs
 * end at the same final phase, so it is taken from the run whose last four
-* samples lie closer together, which lets a run end soon after it settles.
+* samples lie closer together. The phase closes on its final value by about
+* 0.6 a reference period, so runs end 0.9 us after inj_en, where the mean of
+* the last four samples is within about 0.5 deg of it.
 * The samples carry about 1 deg of numerical scatter. Injection starts half
 * a reference period after the first reference edge, so sample 0 gives the
 * free-running phase.
 .control
 set num_threads=1
 save lo0
-set trim_from = 30n
-set trim_stop = 110n
+set trim_from = 100n
+set trim_stop = 162n
 .include trim.inc
 
 let tref    = 1/12.61e6
 let tring   = tref/32
 let tinj    = 30n + 0.5*tref
-let tstop   = tinj + 0.65u
+let tstop   = tinj + 0.9u
 let last    = floor((tstop - 30n - 2*tring)/tref)
 let code_hi = $code_trim + ceil(($target + 0.3 - $f_trim) / $slope) + 1
 let code_lo = $code_trim - ceil(($f_trim - $target + 0.3) / $slope) - 1

@@ -56,8 +56,8 @@ save lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ref xdut.xslim.refdb
 +    xdut.ph0 xdut.ph1 xdut.ph2 xdut.ph3 xdut.ph4 xdut.ph5 xdut.ph6 xdut.ph7
 
 * free-running trim
-set trim_from = 30n
-set trim_stop = 110n
+set trim_from = 100n
+set trim_stop = 162n
 .include trim.inc
 meas tran supply find v(vddb) at=100n
 let middle = supply/2
