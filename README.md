@@ -89,15 +89,19 @@ The project needs the `signoff` command of this machine as its sign-off
 tool, ngspice 45 with XSPICE d_cosim, Verilator (lo_ctrl in the
 whole-circuit bench), Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
 `make test` builds lo_ctrl for d_cosim, runs the unit tests of the record
-generators and of the phase measure, prints the open items, and then runs
-`signoff run` on every configuration in `signoff/`. The last line of signoff
+generators and the known-answer tests of the bench measures (phase steps,
+carry steps, settling, trim and lock error), prints the open items, and then
+runs `signoff run` on every configuration in `signoff/`. The last line of signoff
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the list of open items in
 `signoff/pending`, and the work is not signed off.
 
 `make sweep` records ring frequency and swing against starve current, with
 and without the phase network, at tt and ff (doc/starve_sweep.md).
-`make cpu-record` writes the CPU time of the last sign-off run
+`make crossed` runs each block's shortest bench once at five crossings of
+the supply, temperature, process and passive ranges, outside CI
+(doc/crossed_corners.md). `make cpu-record` writes the CPU time of the last
+sign-off run, with the record of the benches changed for speed
 (doc/cpu_time.md).
 
 ## 3 Ports

@@ -1,0 +1,63 @@
+## Bench changes, figures before and after
+
+Each bench that was changed for speed was read at one corner before and
+after the change. The runs are named in the table. "Hand-run copy" means
+ngspice run on a copy of the deck that `signoff sim` wrote for that corner
+and sample, with signoff's own start-up file, and with only the control
+block replaced. Times on this page are ngspice's elapsed times on the
+development machine with 6 to 10 other runs sharing its 8 cores, so they
+compare within a row only.
+
+The phase bench was changed in two steps, read at ss and 0 C on mismatch
+samples 1 and 2 of the same netlist (lo_core with the stacked DAC and the
+L=0.5 bias mirrors, commit 7c959e9).
+
+| Bench version | Sample 1 (deg2) | Sample 2 (deg2) | Time a sample (s) | Run |
+|---|---:|---:|---:|---|
+| Before: one-point trim, injection from 1.5 reference periods, read in the 10th | 1.538 | 0.401 | 304, 307 | hand-run copy |
+| Same trim, started at the lock point, read 8 periods after the first injection | 1.158 | 0.361 | 210, 214 | `signoff sim ... phase --corner ss --samples 2 --at temp=0` |
+| Same trim, started at the lock point, read 3 periods after the first injection | 1.187 | 0.342 | 152, 158 | hand-run copy |
+
+The lock-point start changes the figure by 0.03 deg2 at most, which is the
+numerical scatter of the measure. The old bench's trim read code 512 from a
+later window and chose code 372 for sample 1 where the new one chose 370.
+Both lie about 0.8 MHz below 403.52 MHz for this sample, because the fixed
+slope of 0.094 MHz per code is 5 % off its own slope, and near that edge of
+the lock range the figure moves steeply with the code. The bench therefore
+now trims each sample with two free-running runs, as the SAR trims a part
+to within 0.2 MHz.
+
+| Bench version (two-point trim) | ss 0 C, s1 | ss 0 C, s2 | ss 70 C, s1 | ss 70 C, s2 | Run |
+|---|---:|---:|---:|---:|---|
+| Read 3 periods after the first injection, start at 205 deg | 0.804 | 0.374 | 0.661 | 0.307 | `signoff sim ... phase --corner ss --samples 2` |
+| Read 8 periods after the first injection, start at 195 deg | 0.804 | 0.389 | 0.613 | 0.302 | hand-run copies |
+
+The committed bench starts at 192 deg and reads 3 periods after the first
+injection. Its mean over these four samples is 0.536 deg2 against 0.527
+deg2 after 8 periods.
+
+The other changed benches are listed below.
+
+| Bench | Corner | Before | After | Runs |
+|---|---|---|---|---|
+| power | tt | 1.7736 mW, 361 s (old control on lo_core) | 1.7735 mW, 262 s | `signoff sim ... power --corner tt` on 7c959e9 and on db23b84 |
+| startup | ss | 0.183 us (CI run of 1b18aa2, 654 s with the prescaler) | 0.1835 us, 81 s | `signoff sim ... startup --corner ss` on db23b84 |
+| dac | ss | 0.073 MHz smallest step (transient bench, `signoff sim` on 79a700f) | 0.168 and 0.169 MHz smallest and largest, 86 s | `signoff sim ... dac --corner ss` on db23b84 |
+| dac | ff | 0.189 MHz largest step (same run) | not run before the DAC changed | |
+| lock | tt | 0.518 us worst (CI run of 1b18aa2) | see below | |
+| top | tt | 1.78 ppm (CI run of 1b18aa2) | see below | |
+
+The dac bench now takes each carry step as the DAC's operating-point
+current change times the largest ring gain of three code spans, where the
+old bench read the step from two 16 to 20 cycle frequency readings in one
+transient. The old reading carried the tail of each 63 LSB jump and about
+0.05 MHz of numerical scatter, so the two figures are not expected to agree
+within scatter. The new one is the static step, conservative in the ring
+gain, and agrees with the DAC alone (1.4 LSB at about 0.12 MHz per LSB).
+
+The lock bench first ran its four runs 0.65 us after inj_en on the circuit
+of db23b84 (`signoff sim ... lock --corner tt`). The runs at the lower code
+had not settled by their end (last four samples spread over 3.6 and 3.8
+deg), so the bench reported 99 for one of them. The phase closes on its
+final value by about 0.6 a reference period, so the runs now end 0.9 us
+after inj_en. That version was not run on the circuit of db23b84.

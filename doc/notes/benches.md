@@ -1,0 +1,122 @@
+# Bench design notes
+
+The failures below were met while the benches were cut down to the CI
+budget. Each is recorded with its cause and fix.
+
+## 1 Phase samples near the edge of their lock range
+
+### Failure
+
+With the phase bench started at the lock point, mismatch sample 1 at ss and
+0 C read 1.19 deg2, and the old bench 1.54 deg2, while the same sample
+trimmed by two runs read 0.80 deg2.
+
+### Cause
+
+Both benches trimmed each sample by one free-running run at code 512 and a
+fixed slope of 0.094 MHz per code. The sample's own slope was 0.099 MHz per
+code, so it was trimmed about 0.8 MHz low, near the edge of its lock range,
+where the injection disturbance of the injected stage is large and moves
+steeply with the code.
+
+### Fix
+
+Each sample is trimmed by the two free-running runs of trim.inc, as the SAR
+trims a part to within 0.2 MHz.
+
+## 2 Trims read while the bias settled
+
+### Failure
+
+With the L=1.5 bias mirrors the free-running frequency read over 10 cycles
+from 30 ns was up to 1.1 % high (tt, code 512: 440.3 against 435.5 MHz from
+100 ns on), which would trim a part about 4 MHz off and outside its lock
+range (kick check of the early free-running frequency, `signoff sim` at tt,
+ss and ff on a throwaway configuration, 2026-12-20).
+
+### Cause
+
+The ring starts from an operating point with its starved rails at the
+supplies. When it starts, the rails sag by more than 100 mV, and the larger
+starve devices couple that step onto vbp and vbn, which the DAC's diodes
+restore in about 100 ns.
+
+### Fix
+
+Every trim and the dac bench's gain runs read from 100 ns, where the
+reading stays within 0.03 % of its value at 200 ns at every corner.
+
+## 3 Control-language traps
+
+### Failure
+
+A comparison in a `let` (for example `let tighter = a < b`) failed or read a
+file, a reference period passed through a variable gave a lock error of
+0.5 ppm for an exact 403.52 MHz input, and a carry measure fed a short list
+printed figures.
+
+### Cause
+
+In ngspice's control language `<` and `>` outside `if` are redirections, a
+variable set by `$&` keeps only the digits that numdgt prints, and a list
+read past its end gives no error.
+
+### Fix
+
+The measures use `lt`, `gt` and `eq`, compute the reference period where
+they use it, and check the length and range of their inputs and fail
+otherwise. Known-answer tests (tests/test_measure.py) hold each of these.
+
+## 4 Lock runs that ended before the phase settled
+
+### Failure
+
+With the lock bench's runs cut to 0.65 us after inj_en, both runs at the
+lower code at tt ended with their last four samples spread over 3.6 and 3.8
+deg, and one reported 99 (`signoff sim ... lock --corner tt`, circuit of
+db23b84).
+
+### Cause
+
+After the first injection the phase closes on its final value by about 0.6
+a reference period, so at 0.65 us the last samples were still about 2 deg
+from it.
+
+### Fix
+
+The runs end 0.9 us after inj_en, and the final phase is taken from the
+run whose last four samples lie closer together.
+
+## 5 Whole-macro run shorter than its window
+
+### Failure
+
+The first version of the faster top bench ended its main run at 2.15 us,
+and the lock-error window reached past it (`signoff sim ... top --corner
+tt`).
+
+### Cause
+
+lo_ctrl raises en about 0.29 us after the wake pin and inj_en 8 reference
+cycles later, at about 0.97 us, so the window from 1.0 us after inj_en ends
+near 2.37 us.
+
+### Fix
+
+The main run ends at 2.42 us.
+
+## 6 DAC current read from a running ring
+
+### Failure
+
+Two runs of the dac bench that differed only in the PA load read the DAC
+output at code 0 as 20.90 and 20.79 uA.
+
+### Cause
+
+The current was read at the last time point of a free-running run, where
+the starve pulses ripple the vbn diode current by about 0.5 %.
+
+### Fix
+
+The current is read from an operating point at each code.
