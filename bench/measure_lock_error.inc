@@ -5,19 +5,19 @@
 * Needs the variables from (a reference edge), periods (whole reference
 * periods to read) and middle (threshold). The reference period is computed
 * here, because a number passed through a variable keeps only the digits
-* that numdgt prints. The frequency is the
-* least-squares slope of every lo0 rise over the window against its index,
-* and lock_err_ppm its distance from 32 times the reference. The phase
-* drift is read once per reference period at the same ring cycle, so the
-* sawtooth of sub-harmonic locking stays out of it, and phase_drift_deg is
-* the largest distance of a sample from the first in degrees of the locked
-* period.
+* that numdgt prints. Every lo0 rise in the window enters one least-squares
+* fit, with an intercept of its own for each of the 32 ring cycles of a
+* reference period and one common slope against the period index, so the
+* sawtooth of sub-harmonic locking, which repeats every period, cannot bias
+* it. lock_err_ppm is that period's distance from the reference period. The
+* phase drift is read once per reference period at the same ring cycle, and
+* phase_drift_deg is the largest distance of a sample from the first in
+* degrees of the locked period.
 let tref  = 1/12.61e6
 let edges = 32*$periods
-let sum_k  = 0
-let sum_t  = 0
-let sum_kt = 0
-let sum_kk = 0
+let mean_n = ($periods - 1)/2
+let sum_nt = 0
+let sum_nn = 0
 let last = $from
 let k = 0
 while k < edges
@@ -28,15 +28,13 @@ while k < edges
     quit 1
   end
   let last   = edge
-  let offset = edge - $from
-  let sum_k  = sum_k + k
-  let sum_t  = sum_t + offset
-  let sum_kt = sum_kt + k*offset
-  let sum_kk = sum_kk + k*k
+  let n      = floor(k/32)
+  let sum_nt = sum_nt + (n - mean_n)*(edge - $from)
+  let sum_nn = sum_nn + (n - mean_n)^2
   let k = k + 1
 end
-let period = (edges*sum_kt - sum_k*sum_t)/(edges*sum_kk - sum_k*sum_k)
-let lock_err_ppm = abs(tref/32/period - 1)*1e6
+let period = sum_nt/sum_nn
+let lock_err_ppm = abs(tref/period - 1)*1e6
 echo "lock_err_ppm = $&lock_err_ppm"
 
 let tring = tref/32

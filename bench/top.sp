@@ -177,9 +177,9 @@ xb5  b5_a direct_b5 select 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__mux2_2
 * (en about 0.34 us and inj_en about 0.97 us into the run at tt).
 * lock_err_ppm and phase_drift_deg are read over four whole reference periods
 * from the first reference edge 1.0 us after inj_en (measure_lock_error.inc):
-* the frequency is a least-squares fit over all 128 lo0 rises, and the drift
-* is taken once per reference period, so a bias still settling after the
-* wake shows as drift.
+* the frequency is a least-squares fit over all 128 lo0 rises with one
+* intercept for each ring cycle of a period, and the drift is taken once per
+* reference period, so a bias still settling after the wake shows as drift.
 .control
 set num_threads=1
 

@@ -199,6 +199,15 @@ class LockErrorMeasureTest(unittest.TestCase):
         self.assertAlmostEqual(figures["lock_err_ppm"], 10, delta=0.05)
         self.assertAlmostEqual(figures["phase_drift_deg"], 0.4608, delta=0.01)
 
+    def test_sawtooth_of_a_locked_ring_reads_no_error(self):
+        # an 18 deg jump at every reference edge biases a plain fit by about 12 ppm
+        figures, errors = run_case("measure_lock_error.sp", params={"ppm": 0, "ramp": 0.05})
+        self.assertEqual(errors, [])
+        self.assertLess(figures["lock_err_ppm"], 0.1)
+        self.assertLess(figures["phase_drift_deg"], 0.02)
+        figures, errors = run_case("measure_lock_error.sp", params={"ppm": 10, "ramp": 0.05})
+        self.assertAlmostEqual(figures["lock_err_ppm"], 10, delta=0.05)
+
     def test_window_past_the_run_fails(self):
         figures, errors = run_case("measure_lock_error.sp", lists={"periods": 8})
         self.assertNotEqual(errors, [])

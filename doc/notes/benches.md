@@ -120,3 +120,28 @@ the starve pulses ripple the vbn diode current by about 0.5 %.
 ### Fix
 
 The current is read from an operating point at each code.
+
+## 7 Lock error biased by the sawtooth
+
+### Failure
+
+The lock-error measure of the whole-macro bench first fitted one line
+through every lo0 rise of four reference periods. On lo_core at tt, woken
+and locked as in the whole-macro bench, it read 58 ppm while the phase,
+read once per reference period, moved by 0.64 deg over the same window, a
+locked ring (hand-made copy of the power bench with the wake of the top
+bench, `signoff sim` at tt and ss on a throwaway configuration).
+
+### Cause
+
+A locked ring runs at its free-running frequency between injections and is
+pulled back at each one, so the rises carry a sawtooth that repeats every
+reference period. A single line through them picks up a slope from it. On a
+known-answer case with an 18 deg jump per period the single line read 12.3
+ppm for an exactly locked input.
+
+### Fix
+
+The fit gives each of the 32 ring cycles of a period its own intercept and
+shares one slope against the period index, so the sawtooth drops out. The
+known-answer tests include the sawtooth case.

@@ -1,0 +1,62 @@
+# Crossed corners
+
+The sign-off corners put slow devices with the low supply, cold, and high
+resistors and capacitors (ss), and fast devices with the high supply, hot,
+and low passives (ff). The specification's ranges also allow the crossings
+below, and each block's shortest bench was run once at each of them with
+`make crossed` (configuration bench/crossed/crossed.toml, nominal devices,
+no mismatch). They are not part of CI.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---:|---:|---|
+| ss_hot | ss | 1.62 | 70 | high |
+| ss_cold_high | ss | 1.98 | 0 | high |
+| ff_hot_low | ff | 1.62 | 70 | low |
+| ss_rc_low | ss | 1.62 | 0 | low |
+| ff_rc_high | ff | 1.98 | 70 | high |
+
+## 1 Results
+
+The free-running range was run twice, on commit 9d5bcc5 (phase_net at
+w=1) and on commit a1e02c1 (phase_net at the kit's width of 1.41 um, 5 %
+more node capacitance). The other benches ran once, on 9d5bcc5. The limits
+are the specification's (395 and 412 MHz) and the project's rows.
+
+| Crossing | f(0), w=1 (MHz) | f(1023), w=1 (MHz) | f(0), w=1.41 (MHz) | f(1023), w=1.41 (MHz) | Start-up (us) | Prescaler | Phase margin (deg) | Lock range (MHz) |
+|---|---:|---:|---:|---:|---:|---|---:|---|
+| ss_hot | 381.1 | 482.1 | 355.9 | 450.5 | 0.206 | divides 230 to 800 MHz | 65.4 | 1.95 |
+| ss_cold_high | 318.4 | 438.5 | 295.7 | **409.2** | 0.157 | divides 230 to 800 MHz | 64.8 | 1.98 |
+| ff_hot_low | **440.7** | 581.6 | **419.6** | 553.5 | 0.157 | divides 230 to 800 MHz | 52.7 | no figure |
+| ss_rc_low | **426.9** | 503.7 | **405.3** | 478.9 | 0.287 | divides 230 to 800 MHz | 52.8 | no figure |
+| ff_rc_high | 296.4 | 415.5 | 276.7 | **387.4** | 0.096 | divides 230 to 800 MHz | 65.5 | 1.84 |
+
+Figures in bold miss the specification's range. Start-up is the worst of
+the four initial states, lock range the narrower edge held by the
+lock_range bench. At ff_hot_low and ss_rc_low the trim cannot reach 403.52
+MHz, because code 0 already runs above it, so the lock_range bench probed
+codes clamped at 0 and printed no meaningful edge (it reported -42.0 and
+-24.9 MHz, which fail its row). The prescaler divides by exactly 32 over
+230 to 800 MHz from both power-up states, and the DAC's carry steps at
+these crossings stay at 1.20 to 1.40 LSB.
+
+## 2 Finding
+
+The free-running frequency moves much more with supply and passives than
+the plan assumed. At ss and 0 C it falls by 60 to 90 MHz from 1.62 to
+1.98 V, because the starve current is fixed and the swing grows, and low
+passives raise it by about 50 MHz. The DAC span (f(1023)/f(0) of 1.32 to
+1.40) then covers the sign-off corners but not these crossings, at either
+width of phase_net. Mending it needs a wider span or a starve current that
+tracks the supply, with the carry steps kept under 0.3 MHz. It is listed as
+open (crossed_range_low in the open items), together with the lock range
+that cannot be measured there.
+
+## 3 Drift that a held code tolerates
+
+A code held from calibration stays locked while the free-running frequency
+stays inside the lock range, at least 1.95 MHz at ss (lock_range bench).
+The sensitivities at ss below come from the freerun bench on commit a1e02c1
+at the sign-off corner ss (1.62 V, 0 C) and at ss_cold_high and ss_hot,
+interpolated to the code that trims ss to 403.52 MHz.
+
+SENSITIVITY_TABLE
