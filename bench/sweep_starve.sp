@@ -87,18 +87,18 @@ ctap7 tap7 0 3f
 .control
 set num_threads=1
 save ph0 vdda#branch
-compose currents values 12u 16u 20u 25u 30u 35u 40u
+compose currents values 21u 24u 27u 30u 33u 36u 40u
 let index = 0
 while index < length(currents)
   let current = currents[index]
   alterparam istarve = $&current
   reset
-  tran 5p 120n uic
-  meas tran first when v(ph0)=0.9 rise=1 td=40n
-  meas tran last  when v(ph0)=0.9 rise=11 td=40n
-  meas tran high  max v(ph0) from=40n to=120n
-  meas tran low   min v(ph0) from=40n to=120n
-  meas tran idd   avg vdda#branch from=40n to=120n
+  tran 5p 160n uic
+  meas tran first when v(ph0)=0.9 rise=1 td=80n
+  meas tran last  when v(ph0)=0.9 rise=11 td=80n
+  meas tran high  max v(ph0) from=80n to=160n
+  meas tran low   min v(ph0) from=80n to=160n
+  meas tran idd   avg vdda#branch from=80n to=160n
   let starve_ua = current*3.67e6
   let f_mhz     = 10/(last-first)/1e6
   let swing_v   = high-low

@@ -30,10 +30,9 @@ says what has been run against the fault so far.
      - freerun prints ngspice's CPU seconds per simulated us, and every
        bench ends with its run time. ``make cpu-record`` writes the CPU
        record from the sign-off run.
-     - Run, not met: one CI run on a clean clone (commit 1b18aa2,
-       2026-12-20) took 2 h 13 min on 8 cores and 12 CPU hours for the
-       finished runs; the 40 phase samples cost 59 %, the top bench 19 %
-       and the lock bench 13 % (doc/cpu_time.md)
+     - Run, within the project's ceiling and over the 30-minute aim: the
+       CI run of fa23588 took 44 min on 8 cores and 4.49 CPU hours
+       (doc/cpu_time.md); it took 2 h 13 min and 12 CPU hours on 1b18aa2
    * - R2
      - A fan-out-4 first buffer stage has a threshold sigma near 23 mV,
        about 8 deg2 per step at ss against 2.25 deg2.
@@ -41,8 +40,8 @@ says what has been run against the fault so far.
      - First stage sized for matching (6 um2 of gate at L=0.5), tap and
        dummy moved behind it.
      - phase bench prints the steps at ph and at lo.
-     - Run, row phase_sigma met: mean 0.57 deg2 at 0 C and 0.51 deg2 at
-       70 C (CI run of 1b18aa2)
+     - Run, row phase_sigma met: mean 0.598 deg2 at 0 C and 0.519 deg2
+       at 70 C (CI run of fa23588)
    * - R3
      - With I0 at 2.3 times full scale and the target at code 512, an 18 %
        slow corner leaves f(1023) below 412 MHz.
@@ -51,8 +50,8 @@ says what has been run against the fault so far.
        measured range at tt, ss and ff, and a DAC whose current no longer
        moves with the corner.
      - freerun rows at tt, ss and ff.
-     - Run, rows met: f(0) at most 359.2 MHz, f(1023) at least 453.8 MHz
-       (CI run of 1b18aa2)
+     - Run, rows met: f(0) at most 350.5 MHz, f(1023) at least 432.9 MHz
+       (CI run of fa23588); missed at four crossed corners (D6)
    * - R4
      - At 25 fF and 9 kohm the network, not the starve current, sets the
        node, and the DAC moves the swing instead of the frequency.
@@ -69,7 +68,7 @@ says what has been run against the fault so far.
      - Stronger injection devices and a wider slimmer pulse.
      - lock bench runs each code from an arbitrary start and from 180 deg
        off the lock point, and prints the worst.
-     - Run, row lock_settle met: worst 0.52 us (CI run of 1b18aa2)
+     - Run, row lock_settle met: worst 0.516 us (CI run of fa23588)
    * - R6
      - Clearing a bit at a count of 4035 gives errors to minus (LSB + 0.1
        MHz), and a 12-bit counter wraps above 4095.
@@ -86,7 +85,9 @@ says what has been run against the fault so far.
      - Tracking window on wake in lo_ctrl (see C3 and C4).
      - freerun at two supplies and temperatures, and the model bench
        shifting vdda by 20 mV.
-     - Logic built, runs not built yet (listed)
+     - Drift run: a held code tolerates about 20 mV of vdda or 9 C at ss
+       (doc/crossed_corners.md); the model case with a 20 mV shift is not
+       built yet (listed)
    * - R8
      - A 1/10 latch on the rails carries 1.5 to 3.5 times the starve current,
        so the cell stays latched or the latch sets the frequency.
@@ -94,7 +95,8 @@ says what has been run against the fault so far.
      - Latch between the starved rails, sized by current.
      - startup bench from forced latched and all-equal states, power-up and
        wake at every corner.
-     - Run, row startup met: worst 0.18 us at ss (CI run of 1b18aa2)
+     - Run, row startup met: worst 0.254 us at ss, 0.257 us under
+       mismatch (CI run of fa23588)
    * - R9
      - At 0.3 MHz off the phase drifts 8.6 deg between injections, so a
        per-cycle reading never settles, and a one-cycle phase reading adds
@@ -103,8 +105,8 @@ says what has been run against the fault so far.
      - settle_us sampled once per reference period at the same ring cycle,
        phase steps and lock_err_ppm over whole reference periods.
      - lock, phase and top benches as defined.
-     - Run, rows met; function worst 7.7 ppm at ss with the error read
-       from 2.0 us after inj_en (CI run of 1b18aa2)
+     - Run, rows met; function worst 9.66 ppm at ss with the error read
+       from 1.0 us after inj_en (CI run of fa23588)
 
 2 Second review of the plan
 ===========================
@@ -132,8 +134,8 @@ below. None was simulated by the reviewers.
      - Row prescaler_ratio (lo0 cycles between div edges at codes 0 and
        1023, every corner), row prescaler_margin (driven bench), and the
        planted fault prescaler_extra_stage.
-     - Fixed: both rows met and the planted fault caught (CI run of
-       1b18aa2)
+     - Fixed: both rows met and the planted fault caught, now by
+       prescaler_margin (CI run of fa23588)
    * - C2
      - Without mismatch each 64-LSB unit beats the binary sum by one LSB,
        so the carry rows pass at any device size. A unit 2 % off gives a
@@ -144,8 +146,8 @@ below. None was simulated by the reviewers.
      - Rows carry_mismatch_monotonic and carry_mismatch_step on the DAC
        alone over 20 fixed-seed samples at tt, ss and ff, scaled by the
        largest ring slope.
-     - Fixed: worst steps 0.052 and 0.281 MHz over 60 samples (CI run
-       of 1b18aa2)
+     - Fixed: worst steps 0.042 and 0.297 MHz over 60 samples (CI run
+       of fa23588)
    * - C3
      - A single proportional correction on wake can leave the ring 2.2 MHz
        off, outside the lock range, and inj_en then rises unlocked.
@@ -195,7 +197,8 @@ its own locked row, phase_symmetry.
      - CPU record of the CI run (doc/cpu_time.md), at most 6 CPU hours and
        60 minutes on 8 cores, with each changed bench's figure before and
        after.
-     - STATE_D1
+     - Met within the ceiling: 44 min and 4.49 CPU hours (CI run of
+       fa23588); the 30-minute aim is not met
    * - D2
      - Eight mismatch samples at ss read f(0) from 334 to 379 MHz and
        f(1023) from 434 to 477 MHz, a sigma near 3.5 %, from bias mirrors
@@ -205,7 +208,8 @@ its own locked row, phase_symmetry.
        sigma of free-running frequency.
      - Project rows on f(1023) at ss and f(0) at ff with fixed-seed
        mismatch, judged at mean less or plus 3 sigma.
-     - STATE_D2
+     - Met: mean less 3 sigma 423.3 MHz at ff, mean plus 3 sigma 359.8
+       MHz at tt, sigma 0.58 to 0.88 % (CI run of fa23588)
    * - D3
      - After a wake the series-stacked binary sources settled with a tail
        of about 16 LSB and 0.5 us at ss, so the locked phase drifted for
@@ -215,7 +219,8 @@ its own locked row, phase_symmetry.
        (starve_dac notes).
      - The top bench reads from 1.0 us after inj_en and prints the lo0
        phase drift to its end, project row phase_drift (at most 2 deg).
-     - STATE_D3
+     - Fixed: phase_drift at most 0.95 deg (ss), function 9.66 ppm
+       read from 1.0 us after inj_en (CI run of fa23588)
    * - D4
      - The replica and follower loop on the 12 pF source gate line is a
        feedback amplifier with no stability run.
@@ -223,7 +228,8 @@ its own locked row, phase_symmetry.
      - Loop-gain bench, compensation resized.
      - Row stability (dac_loop, phase margin at least 45 deg at every
        corner), wake step as cross-check.
-     - STATE_D4
+     - Met: 51.7 deg at ff, 59.0 at tt, 66.0 at ss (CI run of
+       fa23588); wake overshoot of vpb 0.2 to 18.9 %
    * - D5
      - With en high through a supply ramp the DAC output drifted 0.1 to
        0.2 % over a few microseconds.
@@ -232,7 +238,9 @@ its own locked row, phase_symmetry.
        0.12 mV), not the sources. The new compensation removed it.
      - bench/dac_wake.sp, drift from 1.27 us after en (the start of the
        first SAR window) to the end of the run.
-     - STATE_D5
+     - Found and mended: 0.011, 0.018 and 0.008 % at tt, ss and ff on
+       the first split DAC (starve_dac notes); not read again on the
+       two-level split
    * - D6
      - Start-up ran without mismatch, the slimmer's lock range had no run,
        and the crossed corners had not been run.
@@ -241,14 +249,17 @@ its own locked row, phase_symmetry.
        corners run once.
      - Row startup_mismatch (5 samples at ss and ff), row lock_range,
        ``make crossed`` recorded in doc/crossed_corners.md.
-     - STATE_D6
+     - Run: startup_mismatch 0.257 us, lock_range 1.92 MHz at ss (CI
+       run of fa23588); the crossed corners miss the range at four
+       crossings, listed as crossed_range
    * - D7
      - phase_net used res_high_po at w=1, not one of the kit's widths.
      - Moderate
      - A kit width with the length set again for about 9 kohm.
      - The drawn core's LVS and phase_symmetry, with the freerun and phase
        rows meanwhile.
-     - STATE_D7
+     - Fixed in the schematic (w=1.41, l=37.8, 9.0 kohm at tt), rows
+       rerun in the CI run of fa23588; LVS waits for the drawing (listed)
 
 4 Review of the revised plan
 ============================
@@ -275,7 +286,7 @@ only the specification and the plan, working each case by reading.
        ceiling of 6 CPU hours and 60 minutes on 8 cores. A 2-core machine
        is out of reach and is not supported.
      - CPU record of each CI run.
-     - STATE_E1
+     - Met: 4.49 CPU hours and 44 min (CI run of fa23588)
    * - E2
      - Forty phase samples at 0.46 us each need about 12,500 s at the
        slow, cold rate.
@@ -283,14 +294,15 @@ only the specification and the plan, working each case by reading.
      - Each sample's first injection placed at its lock point from its own
        trim, one process a sample.
      - Phase figure at one corner before and after (doc/cpu_time.md).
-     - STATE_E2
+     - Met: 4,806 s for 40 samples (CI run of fa23588), figure before
+       and after in doc/cpu_time.md
    * - E3
      - A part about 2 sigma off at 1 % sigma could not reach 403.52 MHz
        with a span set from the corners alone.
      - Serious
      - The range covers the corners plus 3 sigma of mismatch.
      - Range rows under fixed-seed mismatch (D2).
-     - STATE_E3
+     - Met (D2)
    * - E4
      - Bracketing the lock range by codes needs long runs and resolves it
        only to one LSB.
@@ -298,11 +310,13 @@ only the specification and the plan, working each case by reading.
      - One run about 1.5 MHz off, where the phase slips through every
        injection phase, read for the correction per injection.
      - Row lock_range.
-     - STATE_E4
+     - Changed: the ring never slipped, because one injection corrects
+       up to 170 deg, so the bench holds 2 MHz on each side and reports
+       the held offset, 1.92 MHz at ss (CI run of fa23588), a lower bound
    * - E5
      - Four lock runs a corner from the worst start need about 2,600 s.
      - Serious
      - Budget 2,700 s, final phase read once the residual is well inside
        2 deg.
      - CPU record of the lock bench.
-     - STATE_E5
+     - Met: 2,593 s for three corners (CI run of fa23588)

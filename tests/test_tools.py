@@ -75,7 +75,7 @@ class CpuTimeTest(unittest.TestCase):
 
     def test_fault_runs_are_named_by_their_fault(self):
         with tempfile.TemporaryDirectory() as folder:
-            for parts, seconds in ((("spec", "prescaler", "tt"), 40), (("faults", "extra_stage", "spec", "prescaler", "tt"), 30)):
+            for parts, seconds in ((("spec", "prescaler", "tt"), 40), (("faults", "extra_stage", "run", "spec", "prescaler", "tt"), 30)):
                 Path(folder, *parts).mkdir(parents=True)
                 Path(folder, *parts, "run.log").write_text(f"Total elapsed time (seconds) = {seconds}\n")
             rows = cpu_time.runs(folder)

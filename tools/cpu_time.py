@@ -15,7 +15,7 @@
                              appends FILE, the hand-written record of the
                              figures of changed benches before and after
 
-The runs of planted faults (DIR/faults/NAME/spec) are listed with the fault's
+The runs of planted faults (DIR/faults/NAME/run/spec) are listed with the fault's
 name before the bench.
 
 Every bench runs ngspice on one thread and signoff starts at most one run a
@@ -53,7 +53,7 @@ def runs(folder, unfinished=False):
     without a total, which is an error unless unfinished runs are allowed."""
     rows = []
     logs = [(log, "") for log in sorted(Path(folder, "spec").glob("*/*/run.log"))]
-    logs += [(log, f"{log.parents[3].name}: ") for log in sorted(Path(folder, "faults").glob("*/spec/*/*/run.log"))]
+    logs += [(log, f"{log.parents[4].name}: ") for log in sorted(Path(folder, "faults").glob("*/run/spec/*/*/run.log"))]
     for log, fault in logs:
         text = log.read_text(errors="replace")
         finished = not unfinished or ELAPSED.search(text)

@@ -34,46 +34,62 @@ free-running frequency is nearest 403.52 MHz.
 
 The figures below come from the schematic (every block as transistors, kit
 cells for the logic interface, estimated wire loads), from one `.ci/run` on a
-clean clone of commit 1b18aa2, 2026-12-20, unless the row names another run.
-That run ended SIGNOFF FAIL: at every corner the dac bench ran past signoff's
-default limit of 30 minutes beside the 40 phase samples, so monotonic and
-carry_step gave no value. The bench now has 90 minutes, and those two rows
-come from `signoff sim signoff/ilro8.toml dac --corner tt,ss,ff` on commit
-79a700f, 2026-12-20, 27 to 30 minutes a corner. The whole CI has not been
-run again since, so no clean-clone run has yet ended in SIGNOFF OPEN. Worst
-values are over the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C) and ff
-(1.98 V, 70 C).
+clean clone of commit fa23588, 2026-12-21, with an empty HOME. Worst values
+are over the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and
+ff (1.98 V, 70 C, low passives). That run ended SIGNOFF FAIL on one item
+only: the open item for range_low_sigma had nothing left failing under it,
+because the row was met, and signoff fails such a row. The item was removed
+after the run. Every figure of the table passed in it.
 
 | Row | Limit | Worst figure | Corner | State |
 |---|---|---|---|---|
-| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.569 deg2 (worst sample 1.20) | ss, 0 C | met |
-| phase_sigma_stretch | at most 1.0 deg2 | 0.569 deg2 | ss, 0 C | met (stretch) |
-| range_low | f(0) at most 395 MHz | 359.2 MHz | ff | met |
-| range_high | f(1023) at least 412 MHz | 453.8 MHz | ss | met |
-| monotonic | smallest carry step at least 0 | 0.073 MHz | ss (dac run of 79a700f) | met |
-| carry_step | largest carry step at most 0.3 MHz | 0.189 MHz | ff (dac run of 79a700f) | met |
-| lock_settle | at most 2.0 us | 0.518 us | tt | met |
-| startup | at most 0.5 us | 0.183 us | ss | met |
-| function_tt | lock error at most 20 ppm | 1.78 ppm | tt | met |
-| function | lock error at most 20 ppm, every corner | 7.68 ppm | ss | met |
-| power | at most 3.0 mW | 1.776 mW | tt | met |
-| power_stretch | at most 1.8 mW | 1.776 mW | tt | met (stretch) |
-| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.993 to 32.003 | ff | met |
+| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.598 deg2 (worst sample 1.12) | ss, 0 C | met |
+| phase_sigma_stretch | at most 1.0 deg2 | 0.598 deg2 | ss, 0 C | met (stretch) |
+| range_low | f(0) at most 395 MHz | 350.5 MHz | tt | met |
+| range_high | f(1023) at least 412 MHz | 432.9 MHz | ss | met |
+| monotonic | smallest carry step at least 0 | 0.126 MHz | ss | met |
+| carry_step | largest carry step at most 0.3 MHz | 0.160 MHz | tt | met |
+| lock_settle | at most 2.0 us | 0.516 us | tt | met |
+| startup | at most 0.5 us | 0.254 us | ss | met |
+| stability | phase margin at least 45 deg | 51.7 deg | ff | met |
+| function_tt | lock error at most 20 ppm | 1.49 ppm | tt | met |
+| function | lock error at most 20 ppm, every corner | 9.66 ppm | ss | met |
+| power | at most 3.0 mW | 1.625 mW | tt | met |
+| power_stretch | at most 1.8 mW | 1.625 mW | tt | met (stretch) |
+| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.996 to 32.011 | ff | met |
 | prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | met |
-| carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.052 MHz | ss | met |
-| carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.281 MHz | ss | met |
+| carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.042 MHz | ss | met |
+| carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.297 MHz | ss | met |
+| phase_drift | lo0 drift at most 2 deg from 1.0 us after inj_en | 0.95 deg | ss | met |
+| startup_mismatch | at most 0.5 us, 5 samples | 0.257 us | ss | met |
+| range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 423.3 MHz | ff | met |
+| range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 359.8 MHz | tt | met |
+| range_high_sigma | sigma of f(1023) at most 1 % | 0.85 % | ff | met |
+| range_low_sigma | sigma of f(0) at most 1 % | 0.88 % | tt | met |
+| lock_range | narrower lock-range edge at least 1.0 MHz | 1.92 MHz (held offset, a lower bound) | ss | met |
 | model_agree, cal_error, cal_time | model bench | not built | | open, listed |
 | logic_bench, logic_reset | logic bench | not built | | open, listed |
 | flow_slack, flow_clean | OpenROAD flow | not built | | open, listed |
+| phase_symmetry (ring_core) | drawn core | not drawn | | open, listed |
 
 The planted fault tests/faults/prescaler_extra_stage.patch (a divider with one
-stage too many) was caught by signoff's faults check in the same run. The open
-items, with their reasons, are in `signoff/pending`, which `make test` prints.
-The CPU time of every run is in doc/cpu_time.md (`make cpu-record` on the logs
-of that run): 12.05 CPU hours for the finished runs (the three dac runs
-stopped at 30 minutes are not in it), 2 h 13 min on 8 cores,
-far over the 30-minute aim. The 40 phase samples take 59 % of it, the
-whole-circuit bench 19 % and the lock bench 13 %.
+stage too many) was caught by the prescaler_margin row in the same run. The
+open items, with their reasons, are in `signoff/pending`, which `make test`
+prints.
+
+The run took 44 minutes on 8 cores and 4.49 CPU hours of ngspice, against
+CI's limit of 120 minutes and the project's ceiling of 6 CPU hours and 60
+minutes. It is still over the specification's aim of 30 minutes. The 40
+phase samples take 30 % of the CPU time, the whole-macro bench 29 % and
+the lock bench 16 %, and the whole-macro run at tt (28 minutes) sets the
+wall time. The CPU time of every run, and the figure of each bench changed
+for speed before and after its change, are in doc/cpu_time.md (`make
+cpu-record` on the logs of that run). A machine with fewer than 8 cores
+cannot finish these runs within CI's limit.
+
+The crossed corners (`make crossed`, doc/crossed_corners.md) show that the
+free-running range misses 395 to 412 MHz at four of five crossings of
+supply, temperature and passives. This is listed as open.
 
 ## 2 Use
 
@@ -126,8 +142,8 @@ cells on vddd.
 
 lo_ctrl has the ports below. Tracking on wake is needed whenever vdda or the
 temperature may have moved since calibration by more than the drift that a
-held code tolerates (see the datasheet, not built yet). ready tells the
-transmitter that the LO is locked.
+held code tolerates (about 20 mV of vdda or 9 C at ss, doc/crossed_corners.md).
+ready tells the transmitter that the LO is locked.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -148,10 +164,10 @@ transmitter that the LO is locked.
 
 | Folder | Contents |
 |---|---|
-| ip/ | One SPICE subcircuit a block, and ilro8.sp, the analog top |
+| ip/ | One SPICE subcircuit a block, lo_core.sp (the macro without its prescaler) and ilro8.sp, the analog top |
 | rtl/ | lo_ctrl and its modules in SystemVerilog |
-| bench/ | ngspice testbenches and their common includes |
+| bench/ | ngspice testbenches, their common includes and measures, and the crossed-corner configuration |
 | signoff/ | Sign-off configuration, locked limits and open items |
 | doc/ | Design review, design notes and records |
 | tests/ | Unit tests, test cases and planted faults |
-| tools/ | Generators of bench inputs and records |
+| tools/ | Generators of records |

@@ -44,8 +44,8 @@ The other changed benches are listed below.
 | startup | ss | 0.183 us (CI run of 1b18aa2, 654 s with the prescaler) | 0.1835 us, 81 s | `signoff sim ... startup --corner ss` on db23b84 |
 | dac | ss | 0.073 MHz smallest step (transient bench, `signoff sim` on 79a700f) | 0.168 and 0.169 MHz smallest and largest, 86 s | `signoff sim ... dac --corner ss` on db23b84 |
 | dac | ff | 0.189 MHz largest step (same run) | not run before the DAC changed | |
-| lock | tt | 0.518 us worst (CI run of 1b18aa2) | see below | |
-| top | tt | 1.78 ppm (CI run of 1b18aa2) | see below | |
+| lock | tt | 0.518 us worst (CI run of 1b18aa2) | 0.516 us worst, 955 s | CI run of fa23588 (circuit changed too, see below) |
+| top | tt | 1.78 ppm, 2,761 s (CI run of 1b18aa2) | 1.49 ppm, 1,676 s | CI run of fa23588 (circuit changed too, see below) |
 
 The dac bench now takes each carry step as the DAC's operating-point
 current change times the largest ring gain of three code spans, where the
@@ -61,3 +61,12 @@ had not settled by their end (last four samples spread over 3.6 and 3.8
 deg), so the bench reported 99 for one of them. The phase closes on its
 final value by about 0.6 a reference period, so the runs now end 0.9 us
 after inj_en. That version was not run on the circuit of db23b84.
+
+The lock and top benches were not read before and after on one circuit.
+Their after figures come from the CI run of fa23588, whose circuit also has
+the L=1.5 bias mirrors, the split DAC and phase_net at w=1.41, so they show
+that the rows still hold, not that the bench change alone moved nothing. The
+top bench's lock error was read over the same four whole reference periods
+before and after, from 2.0 us after inj_en before and from 1.0 us after, and
+its fit now uses every rise with one intercept per ring cycle (bench notes,
+section 7).

@@ -6,138 +6,265 @@ reports at the end of the run.
 
 | Bench | Corner and sample | CPU time (s) |
 |---|---|---:|
-| dac_unit | ff_sample_1 | 2 |
-| dac_unit | ff_sample_10 | 2 |
+| dac | ff | 156 |
+| dac | ss | 142 |
+| dac | tt | 168 |
+| dac_loop | ff | 3 |
+| dac_loop | ss | 3 |
+| dac_loop | tt | 3 |
+| dac_unit | ff_sample_1 | 3 |
+| dac_unit | ff_sample_10 | 3 |
 | dac_unit | ff_sample_11 | 3 |
-| dac_unit | ff_sample_12 | 2 |
+| dac_unit | ff_sample_12 | 3 |
 | dac_unit | ff_sample_13 | 3 |
-| dac_unit | ff_sample_14 | 2 |
+| dac_unit | ff_sample_14 | 3 |
 | dac_unit | ff_sample_15 | 3 |
 | dac_unit | ff_sample_16 | 3 |
-| dac_unit | ff_sample_17 | 2 |
+| dac_unit | ff_sample_17 | 3 |
 | dac_unit | ff_sample_18 | 3 |
-| dac_unit | ff_sample_19 | 3 |
+| dac_unit | ff_sample_19 | 2 |
 | dac_unit | ff_sample_2 | 3 |
 | dac_unit | ff_sample_20 | 2 |
-| dac_unit | ff_sample_3 | 3 |
+| dac_unit | ff_sample_3 | 2 |
 | dac_unit | ff_sample_4 | 3 |
 | dac_unit | ff_sample_5 | 3 |
 | dac_unit | ff_sample_6 | 3 |
 | dac_unit | ff_sample_7 | 3 |
-| dac_unit | ff_sample_8 | 2 |
-| dac_unit | ff_sample_9 | 2 |
-| dac_unit | ss_sample_1 | 2 |
-| dac_unit | ss_sample_10 | 3 |
-| dac_unit | ss_sample_11 | 3 |
-| dac_unit | ss_sample_12 | 3 |
-| dac_unit | ss_sample_13 | 3 |
-| dac_unit | ss_sample_14 | 3 |
-| dac_unit | ss_sample_15 | 3 |
-| dac_unit | ss_sample_16 | 3 |
-| dac_unit | ss_sample_17 | 3 |
-| dac_unit | ss_sample_18 | 3 |
-| dac_unit | ss_sample_19 | 2 |
-| dac_unit | ss_sample_2 | 3 |
-| dac_unit | ss_sample_20 | 3 |
-| dac_unit | ss_sample_3 | 2 |
-| dac_unit | ss_sample_4 | 3 |
-| dac_unit | ss_sample_5 | 2 |
-| dac_unit | ss_sample_6 | 3 |
-| dac_unit | ss_sample_7 | 2 |
-| dac_unit | ss_sample_8 | 3 |
-| dac_unit | ss_sample_9 | 3 |
+| dac_unit | ff_sample_8 | 3 |
+| dac_unit | ff_sample_9 | 3 |
+| dac_unit | ss_sample_1 | 6 |
+| dac_unit | ss_sample_10 | 6 |
+| dac_unit | ss_sample_11 | 5 |
+| dac_unit | ss_sample_12 | 5 |
+| dac_unit | ss_sample_13 | 7 |
+| dac_unit | ss_sample_14 | 5 |
+| dac_unit | ss_sample_15 | 6 |
+| dac_unit | ss_sample_16 | 5 |
+| dac_unit | ss_sample_17 | 7 |
+| dac_unit | ss_sample_18 | 5 |
+| dac_unit | ss_sample_19 | 5 |
+| dac_unit | ss_sample_2 | 6 |
+| dac_unit | ss_sample_20 | 5 |
+| dac_unit | ss_sample_3 | 6 |
+| dac_unit | ss_sample_4 | 6 |
+| dac_unit | ss_sample_5 | 6 |
+| dac_unit | ss_sample_6 | 5 |
+| dac_unit | ss_sample_7 | 6 |
+| dac_unit | ss_sample_8 | 6 |
+| dac_unit | ss_sample_9 | 6 |
 | dac_unit | tt_sample_1 | 3 |
-| dac_unit | tt_sample_10 | 2 |
+| dac_unit | tt_sample_10 | 3 |
 | dac_unit | tt_sample_11 | 3 |
 | dac_unit | tt_sample_12 | 3 |
 | dac_unit | tt_sample_13 | 3 |
 | dac_unit | tt_sample_14 | 3 |
 | dac_unit | tt_sample_15 | 3 |
 | dac_unit | tt_sample_16 | 3 |
-| dac_unit | tt_sample_17 | 3 |
-| dac_unit | tt_sample_18 | 2 |
-| dac_unit | tt_sample_19 | 3 |
-| dac_unit | tt_sample_2 | 3 |
+| dac_unit | tt_sample_17 | 2 |
+| dac_unit | tt_sample_18 | 3 |
+| dac_unit | tt_sample_19 | 2 |
+| dac_unit | tt_sample_2 | 2 |
 | dac_unit | tt_sample_20 | 3 |
-| dac_unit | tt_sample_3 | 2 |
-| dac_unit | tt_sample_4 | 3 |
+| dac_unit | tt_sample_3 | 3 |
+| dac_unit | tt_sample_4 | 2 |
 | dac_unit | tt_sample_5 | 3 |
 | dac_unit | tt_sample_6 | 3 |
 | dac_unit | tt_sample_7 | 3 |
-| dac_unit | tt_sample_8 | 3 |
-| dac_unit | tt_sample_9 | 2 |
-| freerun | ff | 288 |
-| freerun | ss | 269 |
-| freerun | tt | 295 |
-| lock | ff | 1838 |
-| lock | ss | 1839 |
-| lock | tt | 2093 |
-| phase | ss_temp_0_sample_1 | 717 |
-| phase | ss_temp_0_sample_10 | 853 |
-| phase | ss_temp_0_sample_11 | 827 |
-| phase | ss_temp_0_sample_12 | 894 |
-| phase | ss_temp_0_sample_13 | 829 |
-| phase | ss_temp_0_sample_14 | 922 |
-| phase | ss_temp_0_sample_15 | 854 |
-| phase | ss_temp_0_sample_16 | 864 |
-| phase | ss_temp_0_sample_17 | 695 |
-| phase | ss_temp_0_sample_18 | 686 |
-| phase | ss_temp_0_sample_19 | 674 |
-| phase | ss_temp_0_sample_2 | 715 |
-| phase | ss_temp_0_sample_20 | 682 |
-| phase | ss_temp_0_sample_3 | 785 |
-| phase | ss_temp_0_sample_4 | 736 |
-| phase | ss_temp_0_sample_5 | 740 |
-| phase | ss_temp_0_sample_6 | 686 |
-| phase | ss_temp_0_sample_7 | 812 |
-| phase | ss_temp_0_sample_8 | 727 |
-| phase | ss_temp_0_sample_9 | 798 |
-| phase | ss_temp_70_sample_1 | 640 |
-| phase | ss_temp_70_sample_10 | 438 |
-| phase | ss_temp_70_sample_11 | 471 |
-| phase | ss_temp_70_sample_12 | 451 |
-| phase | ss_temp_70_sample_13 | 499 |
-| phase | ss_temp_70_sample_14 | 492 |
-| phase | ss_temp_70_sample_15 | 497 |
-| phase | ss_temp_70_sample_16 | 468 |
-| phase | ss_temp_70_sample_17 | 460 |
-| phase | ss_temp_70_sample_18 | 463 |
-| phase | ss_temp_70_sample_19 | 468 |
-| phase | ss_temp_70_sample_2 | 673 |
-| phase | ss_temp_70_sample_20 | 451 |
-| phase | ss_temp_70_sample_3 | 648 |
-| phase | ss_temp_70_sample_4 | 641 |
-| phase | ss_temp_70_sample_5 | 439 |
-| phase | ss_temp_70_sample_6 | 439 |
-| phase | ss_temp_70_sample_7 | 417 |
-| phase | ss_temp_70_sample_8 | 433 |
-| phase | ss_temp_70_sample_9 | 434 |
-| power | tt | 699 |
-| prescaler | ff | 158 |
-| prescaler | ss | 150 |
-| prescaler | tt | 147 |
-| startup | ff | 515 |
-| startup | ss | 654 |
-| startup | tt | 768 |
-| top | ff | 2670 |
-| top | ss | 2654 |
-| top | tt | 2761 |
-| dac | ff | not finished, no total in its log |
-| dac | ss | not finished, no total in its log |
-| dac | tt | not finished, no total in its log |
+| dac_unit | tt_sample_8 | 2 |
+| dac_unit | tt_sample_9 | 3 |
+| freerun | ff | 203 |
+| freerun | ss | 178 |
+| freerun | tt | 209 |
+| lock | ff | 908 |
+| lock | ss | 730 |
+| lock | tt | 955 |
+| lock_range | ss | 570 |
+| phase | ss_temp_0_sample_1 | 137 |
+| phase | ss_temp_0_sample_10 | 127 |
+| phase | ss_temp_0_sample_11 | 127 |
+| phase | ss_temp_0_sample_12 | 128 |
+| phase | ss_temp_0_sample_13 | 129 |
+| phase | ss_temp_0_sample_14 | 125 |
+| phase | ss_temp_0_sample_15 | 127 |
+| phase | ss_temp_0_sample_16 | 130 |
+| phase | ss_temp_0_sample_17 | 105 |
+| phase | ss_temp_0_sample_18 | 109 |
+| phase | ss_temp_0_sample_19 | 108 |
+| phase | ss_temp_0_sample_2 | 137 |
+| phase | ss_temp_0_sample_20 | 108 |
+| phase | ss_temp_0_sample_3 | 132 |
+| phase | ss_temp_0_sample_4 | 140 |
+| phase | ss_temp_0_sample_5 | 139 |
+| phase | ss_temp_0_sample_6 | 138 |
+| phase | ss_temp_0_sample_7 | 135 |
+| phase | ss_temp_0_sample_8 | 134 |
+| phase | ss_temp_0_sample_9 | 134 |
+| phase | ss_temp_70_sample_1 | 113 |
+| phase | ss_temp_70_sample_10 | 123 |
+| phase | ss_temp_70_sample_11 | 117 |
+| phase | ss_temp_70_sample_12 | 111 |
+| phase | ss_temp_70_sample_13 | 112 |
+| phase | ss_temp_70_sample_14 | 110 |
+| phase | ss_temp_70_sample_15 | 126 |
+| phase | ss_temp_70_sample_16 | 110 |
+| phase | ss_temp_70_sample_17 | 107 |
+| phase | ss_temp_70_sample_18 | 101 |
+| phase | ss_temp_70_sample_19 | 109 |
+| phase | ss_temp_70_sample_2 | 102 |
+| phase | ss_temp_70_sample_20 | 115 |
+| phase | ss_temp_70_sample_3 | 107 |
+| phase | ss_temp_70_sample_4 | 105 |
+| phase | ss_temp_70_sample_5 | 120 |
+| phase | ss_temp_70_sample_6 | 115 |
+| phase | ss_temp_70_sample_7 | 121 |
+| phase | ss_temp_70_sample_8 | 119 |
+| phase | ss_temp_70_sample_9 | 113 |
+| power | tt | 195 |
+| prescaler | ff | 98 |
+| prescaler | ss | 88 |
+| prescaler | tt | 119 |
+| range_high | ff_sample_1 | 40 |
+| range_high | ff_sample_2 | 30 |
+| range_high | ff_sample_3 | 38 |
+| range_high | ff_sample_4 | 35 |
+| range_high | ff_sample_5 | 36 |
+| range_high | ff_sample_6 | 35 |
+| range_high | ff_sample_7 | 35 |
+| range_high | ff_sample_8 | 40 |
+| range_high | ss_sample_1 | 32 |
+| range_high | ss_sample_2 | 33 |
+| range_high | ss_sample_3 | 33 |
+| range_high | ss_sample_4 | 26 |
+| range_high | ss_sample_5 | 28 |
+| range_high | ss_sample_6 | 25 |
+| range_high | ss_sample_7 | 27 |
+| range_high | ss_sample_8 | 31 |
+| range_low | ss_sample_1 | 25 |
+| range_low | ss_sample_2 | 27 |
+| range_low | ss_sample_3 | 28 |
+| range_low | ss_sample_4 | 33 |
+| range_low | ss_sample_5 | 31 |
+| range_low | ss_sample_6 | 29 |
+| range_low | ss_sample_7 | 27 |
+| range_low | ss_sample_8 | 26 |
+| range_low | tt_sample_1 | 32 |
+| range_low | tt_sample_2 | 35 |
+| range_low | tt_sample_3 | 28 |
+| range_low | tt_sample_4 | 36 |
+| range_low | tt_sample_5 | 39 |
+| range_low | tt_sample_6 | 32 |
+| range_low | tt_sample_7 | 35 |
+| range_low | tt_sample_8 | 35 |
+| startup | ff | 20 |
+| startup | ff_sample_1 | 28 |
+| startup | ff_sample_2 | 30 |
+| startup | ff_sample_3 | 27 |
+| startup | ff_sample_4 | 27 |
+| startup | ff_sample_5 | 30 |
+| startup | ss | 35 |
+| startup | ss_sample_1 | 31 |
+| startup | ss_sample_2 | 33 |
+| startup | ss_sample_3 | 33 |
+| startup | ss_sample_4 | 42 |
+| startup | ss_sample_5 | 36 |
+| startup | tt | 29 |
+| top | ff | 1635 |
+| top | ss | 1353 |
+| top | tt | 1676 |
+| prescaler_extra_stage: prescaler | ff | 109 |
+| prescaler_extra_stage: prescaler | ss | 115 |
+| prescaler_extra_stage: prescaler | tt | 112 |
 
 The totals per bench are listed below.
 
 | Bench | Runs | CPU time (s) |
 |---|---:|---:|
-| phase | 40 | 25421 |
-| top | 3 | 8085 |
-| lock | 3 | 5770 |
-| startup | 3 | 1938 |
-| freerun | 3 | 851 |
-| power | 1 | 699 |
-| prescaler | 3 | 456 |
-| dac_unit | 60 | 167 |
+| phase | 40 | 4806 |
+| top | 3 | 4664 |
+| lock | 3 | 2593 |
+| freerun | 3 | 590 |
+| lock_range | 1 | 570 |
+| range_high | 16 | 523 |
+| range_low | 16 | 499 |
+| dac | 3 | 466 |
+| startup | 13 | 401 |
+| prescaler_extra_stage: prescaler | 3 | 336 |
+| prescaler | 3 | 306 |
+| dac_unit | 60 | 221 |
+| power | 1 | 195 |
+| dac_loop | 3 | 9 |
 
-All finished runs together took 43385 CPU seconds (12.05 CPU hours).
-3 runs did not finish and are not in the sums: dac ff, dac ss, dac tt.
+All finished runs together took 16180 CPU seconds (4.49 CPU hours).
+
+## Bench changes, figures before and after
+
+Each bench that was changed for speed was read at one corner before and
+after the change. The runs are named in the table. "Hand-run copy" means
+ngspice run on a copy of the deck that `signoff sim` wrote for that corner
+and sample, with signoff's own start-up file, and with only the control
+block replaced. Times on this page are ngspice's elapsed times on the
+development machine with 6 to 10 other runs sharing its 8 cores, so they
+compare within a row only.
+
+The phase bench was changed in two steps, read at ss and 0 C on mismatch
+samples 1 and 2 of the same netlist (lo_core with the stacked DAC and the
+L=0.5 bias mirrors, commit 7c959e9).
+
+| Bench version | Sample 1 (deg2) | Sample 2 (deg2) | Time a sample (s) | Run |
+|---|---:|---:|---:|---|
+| Before: one-point trim, injection from 1.5 reference periods, read in the 10th | 1.538 | 0.401 | 304, 307 | hand-run copy |
+| Same trim, started at the lock point, read 8 periods after the first injection | 1.158 | 0.361 | 210, 214 | `signoff sim ... phase --corner ss --samples 2 --at temp=0` |
+| Same trim, started at the lock point, read 3 periods after the first injection | 1.187 | 0.342 | 152, 158 | hand-run copy |
+
+The lock-point start changes the figure by 0.03 deg2 at most, which is the
+numerical scatter of the measure. The old bench's trim read code 512 from a
+later window and chose code 372 for sample 1 where the new one chose 370.
+Both lie about 0.8 MHz below 403.52 MHz for this sample, because the fixed
+slope of 0.094 MHz per code is 5 % off its own slope, and near that edge of
+the lock range the figure moves steeply with the code. The bench therefore
+now trims each sample with two free-running runs, as the SAR trims a part
+to within 0.2 MHz.
+
+| Bench version (two-point trim) | ss 0 C, s1 | ss 0 C, s2 | ss 70 C, s1 | ss 70 C, s2 | Run |
+|---|---:|---:|---:|---:|---|
+| Read 3 periods after the first injection, start at 205 deg | 0.804 | 0.374 | 0.661 | 0.307 | `signoff sim ... phase --corner ss --samples 2` |
+| Read 8 periods after the first injection, start at 195 deg | 0.804 | 0.389 | 0.613 | 0.302 | hand-run copies |
+
+The committed bench starts at 192 deg and reads 3 periods after the first
+injection. Its mean over these four samples is 0.536 deg2 against 0.527
+deg2 after 8 periods.
+
+The other changed benches are listed below.
+
+| Bench | Corner | Before | After | Runs |
+|---|---|---|---|---|
+| power | tt | 1.7736 mW, 361 s (old control on lo_core) | 1.7735 mW, 262 s | `signoff sim ... power --corner tt` on 7c959e9 and on db23b84 |
+| startup | ss | 0.183 us (CI run of 1b18aa2, 654 s with the prescaler) | 0.1835 us, 81 s | `signoff sim ... startup --corner ss` on db23b84 |
+| dac | ss | 0.073 MHz smallest step (transient bench, `signoff sim` on 79a700f) | 0.168 and 0.169 MHz smallest and largest, 86 s | `signoff sim ... dac --corner ss` on db23b84 |
+| dac | ff | 0.189 MHz largest step (same run) | not run before the DAC changed | |
+| lock | tt | 0.518 us worst (CI run of 1b18aa2) | 0.516 us worst, 955 s | CI run of fa23588 (circuit changed too, see below) |
+| top | tt | 1.78 ppm, 2,761 s (CI run of 1b18aa2) | 1.49 ppm, 1,676 s | CI run of fa23588 (circuit changed too, see below) |
+
+The dac bench now takes each carry step as the DAC's operating-point
+current change times the largest ring gain of three code spans, where the
+old bench read the step from two 16 to 20 cycle frequency readings in one
+transient. The old reading carried the tail of each 63 LSB jump and about
+0.05 MHz of numerical scatter, so the two figures are not expected to agree
+within scatter. The new one is the static step, conservative in the ring
+gain, and agrees with the DAC alone (1.4 LSB at about 0.12 MHz per LSB).
+
+The lock bench first ran its four runs 0.65 us after inj_en on the circuit
+of db23b84 (`signoff sim ... lock --corner tt`). The runs at the lower code
+had not settled by their end (last four samples spread over 3.6 and 3.8
+deg), so the bench reported 99 for one of them. The phase closes on its
+final value by about 0.6 a reference period, so the runs now end 0.9 us
+after inj_en. That version was not run on the circuit of db23b84.
+
+The lock and top benches were not read before and after on one circuit.
+Their after figures come from the CI run of fa23588, whose circuit also has
+the L=1.5 bias mirrors, the split DAC and phase_net at w=1.41, so they show
+that the rows still hold, not that the bench change alone moved nothing. The
+top bench's lock error was read over the same four whole reference periods
+before and after, from 2.0 us after inj_en before and from 1.0 us after, and
+its fit now uses every rise with one intercept per ring cycle (bench notes,
+section 7).

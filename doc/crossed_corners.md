@@ -59,4 +59,29 @@ The sensitivities at ss below come from the freerun bench on commit a1e02c1
 at the sign-off corner ss (1.62 V, 0 C) and at ss_cold_high and ss_hot,
 interpolated to the code that trims ss to 403.52 MHz.
 
-SENSITIVITY_TABLE
+The three freerun runs are listed below, with the sensitivities taken from
+their differences. The code that trims ss to 403.52 MHz is about 684 by a
+straight line between codes 0 and 1023 (the CI run's phase samples trimmed
+to codes 620 to 660 under mismatch).
+
+| Condition | f(0) (MHz) | f(1023) (MHz) | Run |
+|---|---:|---:|---|
+| ss, 1.62 V, 0 C | 344.4 | 432.9 | CI run of fa23588, freerun at ss |
+| ss, 1.98 V, 0 C | 295.7 | 409.2 | `make crossed` freerun on a1e02c1 |
+| ss, 1.62 V, 70 C | 355.9 | 450.5 | `make crossed` freerun on a1e02c1 |
+
+The sensitivities and the drift a held code tolerates at ss follow.
+
+| Figure | Code 0 | Code 1023 | Trimmed code (about 684) |
+|---|---:|---:|---:|
+| Supply (MHz per mV of vdda) | -0.135 | -0.066 | -0.089 |
+| Temperature (MHz per C) | 0.164 | 0.252 | 0.223 |
+| Supply drift held, at a 1.95 MHz lock range (mV) | | | 22 |
+| Temperature drift held, at a 1.95 MHz lock range (C) | | | 9 |
+
+The sensitivities are straight lines over 0.36 V and 70 C, so they are
+estimates of the slope near the calibration point, and the lock range is
+the narrower held offset of the lock_range bench at ss, a lower bound. A
+part calibrated at one supply and temperature must be woken with tracking
+(track high) when vdda may have moved by more than about 20 mV or the
+temperature by more than about 9 C since.

@@ -193,8 +193,17 @@ copy of the range_low deck run by hand), but the ring's start then kicks vbp
 so far that at ff the frequency is 3.3 % high 60 ns in and settles only after
 about 150 ns. The free-running trims of the lock and phase benches read from
 60 ns, so they would land several MHz off. L=2 can be taken once those trims
-start later or the kick is removed. The sigma row stays in the list of open
-items until then.
+start later or the kick is removed.
+
+### Later runs
+
+The trims now read from 100 ns (bench notes, section 2). With phase_net at
+the kit's width of 1.41 um and the DAC's two-level split, the eight samples
+read a sigma of 0.88 % at tt and 0.65 % at ss at code 0, and 0.58 % at ss
+and 0.85 % at ff at code 1023 (CI run of fa23588). Both changes alter the
+devices that the fixed seeds draw for, so these are new draws and not the
+same eight parts. The row is met with L=1.5, and L=2 was not taken.
+
 ## 7 The slip run never slipped
 
 ### Failure
