@@ -31,7 +31,7 @@ says what has been run against the fault so far.
        bench ends with its run time. ``make cpu-record`` writes the CPU
        record from the sign-off run.
      - Run, within the project's ceiling and over the 30-minute aim: the
-       CI run of fa23588 took 44 min on 8 cores and 4.49 CPU hours
+       CI run of 33e51d7 took 42 min on 8 cores and 4.31 CPU hours
        (doc/cpu_time.md); it took 2 h 13 min and 12 CPU hours on 1b18aa2
    * - R2
      - A fan-out-4 first buffer stage has a threshold sigma near 23 mV,
@@ -197,8 +197,8 @@ its own locked row, phase_symmetry.
      - CPU record of the CI run (doc/cpu_time.md), at most 6 CPU hours and
        60 minutes on 8 cores, with each changed bench's figure before and
        after.
-     - Met within the ceiling: 44 min and 4.49 CPU hours (CI run of
-       fa23588); the 30-minute aim is not met
+     - Met within the ceiling: 42 min and 4.31 CPU hours (CI run of
+       33e51d7); the 30-minute aim is not met
    * - D2
      - Eight mismatch samples at ss read f(0) from 334 to 379 MHz and
        f(1023) from 434 to 477 MHz, a sigma near 3.5 %, from bias mirrors
@@ -286,7 +286,7 @@ only the specification and the plan, working each case by reading.
        ceiling of 6 CPU hours and 60 minutes on 8 cores. A 2-core machine
        is out of reach and is not supported.
      - CPU record of each CI run.
-     - Met: 4.49 CPU hours and 44 min (CI run of fa23588)
+     - Met: 4.31 CPU hours and 42 min (CI run of 33e51d7)
    * - E2
      - Forty phase samples at 0.46 us each need about 12,500 s at the
        slow, cold rate.
@@ -294,7 +294,7 @@ only the specification and the plan, working each case by reading.
      - Each sample's first injection placed at its lock point from its own
        trim, one process a sample.
      - Phase figure at one corner before and after (doc/cpu_time.md).
-     - Met: 4,806 s for 40 samples (CI run of fa23588), figure before
+     - Met: 4,553 s for 40 samples (CI run of 33e51d7), figure before
        and after in doc/cpu_time.md
    * - E3
      - A part about 2 sigma off at 1 % sigma could not reach 403.52 MHz
@@ -319,4 +319,4 @@ only the specification and the plan, working each case by reading.
      - Budget 2,700 s, final phase read once the residual is well inside
        2 deg.
      - CPU record of the lock bench.
-     - Met: 2,593 s for three corners (CI run of fa23588)
+     - Met: 2,532 s for three corners (CI run of 33e51d7)

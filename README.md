@@ -38,8 +38,9 @@ clean clone of commit fa23588, 2026-12-21, with an empty HOME. Worst values
 are over the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and
 ff (1.98 V, 70 C, low passives). That run ended SIGNOFF FAIL on one item
 only: the open item for range_low_sigma had nothing left failing under it,
-because the row was met, and signoff fails such a row. The item was removed
-after the run. Every figure of the table passed in it.
+because the row was met, and signoff fails such a row. The item was removed,
+and `.ci/run` on a clean clone of commit 33e51d7, 2026-12-21, ended SIGNOFF
+OPEN with exit 0 and gave every figure of the table unchanged.
 
 | Row | Limit | Worst figure | Corner | State |
 |---|---|---|---|---|
@@ -77,14 +78,15 @@ stage too many) was caught by the prescaler_margin row in the same run. The
 open items, with their reasons, are in `signoff/pending`, which `make test`
 prints.
 
-The run took 44 minutes on 8 cores and 4.49 CPU hours of ngspice, against
-CI's limit of 120 minutes and the project's ceiling of 6 CPU hours and 60
-minutes. It is still over the specification's aim of 30 minutes. The 40
-phase samples take 30 % of the CPU time, the whole-macro bench 29 % and
-the lock bench 16 %, and the whole-macro run at tt (28 minutes) sets the
-wall time. The CPU time of every run, and the figure of each bench changed
-for speed before and after its change, are in doc/cpu_time.md (`make
-cpu-record` on the logs of that run). A machine with fewer than 8 cores
+The run of 33e51d7 took 42 minutes on 8 cores and 4.31 CPU hours of
+ngspice (fa23588: 44 minutes and 4.49 CPU hours), against CI's limit of 120
+minutes and the project's ceiling of 6 CPU hours and 60 minutes. It is still
+over the specification's aim of 30 minutes. The 40 phase samples take 29 %
+of the CPU time, the whole-macro bench 29 % and the lock bench 16 %, and the
+whole-macro run at tt (27 minutes) sets the wall time. The CPU time of every
+run of 33e51d7, and the figure of each bench changed for speed before and
+after its change, are in doc/cpu_time.md (`make cpu-record` on the logs of
+that run). A machine with fewer than 8 cores
 cannot finish these runs within CI's limit.
 
 The crossed corners (`make crossed`, doc/crossed_corners.md) show that the
