@@ -9,7 +9,7 @@ CONFIG    := signoff/ilro8.toml
 PYTHON    ?= python3
 KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test top sweep crossed cpu-record clean
+.PHONY: all check test top sweep crossed cpu-record layout-plot clean
 
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
@@ -81,6 +81,18 @@ crossed: all
 	  $(SIGNOFF) sim bench/crossed/crossed.toml $$bench --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed/$$bench \
 	    > $(BUILD)/crossed/$$bench.log 2>&1 || status=1; \
 	  cat $(BUILD)/crossed/$$bench.log; done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Picture of the drawn ring core for the README and the datasheet
+# ----------------------------------------------------------------------------
+# The interpreter must have the klayout Python module. Plain python3 often
+# lacks it, so set PYTHON_EXE to one that has it.
+PYTHON_EXE ?= python3
+
+layout-plot: doc/ring_core_layout.png
+
+doc/ring_core_layout.png: $(BUILD)/gds/ring_core.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@ --labels
 
 # ----------------------------------------------------------------------------
 # CPU time of the last sign-off run

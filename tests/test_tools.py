@@ -1,16 +1,23 @@
 # ============================================================================
-# test_tools.py  Tests of the record and stimulus generators
+# test_tools.py  Tests of the record, stimulus and picture generators
 # ============================================================================
 
+import os
+import struct
+import subprocess
 import sys
 import tempfile
 import unittest
+import zlib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import cpu_time  # noqa: E402
+import plot_layout  # noqa: E402
 import sweep_record  # noqa: E402
+
+PLOT_SCRIPT = Path(__file__).resolve().parents[1] / "tools" / "plot_layout.py"
 
 
 class SweepRecordTest(unittest.TestCase):
@@ -99,6 +106,97 @@ class CpuTimeTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(SystemExit):
                 cpu_time.runs(folder)
+
+
+# ----------------------------------------------------------------------------
+# Layout picture
+# ----------------------------------------------------------------------------
+TINY_GDS = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+for name in sys.argv[2:]:
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(65, 20)).insert(db.Box(0, 0, 2000, 1000))
+    cell.shapes(layout.layer(66, 20)).insert(db.Box(900, -300, 1100, 1300))
+    cell.shapes(layout.layer(68, 20)).insert(db.Box(0, 1500, 2000, 1800))
+    cell.shapes(layout.layer(68, 5)).insert(db.Text("vss", db.Trans(db.Point(1000, 1650))))
+layout.write(sys.argv[1])
+"""
+
+
+def png_chunks(data):
+    chunks, position = [], 8
+    while position < len(data):
+        length, = struct.unpack(">I", data[position:position + 4])
+        chunks.append((data[position + 4:position + 8], data[position + 8:position + 8 + length]))
+        position += 12 + length
+    return chunks
+
+
+class PngTest(unittest.TestCase):
+    def test_few_colours_give_a_palette_image(self):
+        pixels = [0xFFFFFFFF, 0xFF0000FF, 0xFF0000FF, 0xFFFFFFFF]
+        chunks = dict(png_chunks(plot_layout.png_bytes(2, 2, pixels, "test")))
+        self.assertEqual(struct.unpack(">IIBB", chunks[b"IHDR"][:10]), (2, 2, 8, 3))
+        self.assertEqual(chunks[b"PLTE"], bytes.fromhex("0000ff ffffff"))
+        self.assertEqual(zlib.decompress(chunks[b"IDAT"]), bytes([0, 1, 0, 0, 0, 1]))
+        self.assertEqual(chunks[b"tEXt"], b"Comment\x00test")
+
+    def test_many_colours_give_a_true_colour_image(self):
+        pixels = [0xFF000000 + number for number in range(300)]
+        chunks = dict(png_chunks(plot_layout.png_bytes(300, 1, pixels, "test")))
+        self.assertEqual(chunks[b"IHDR"][9], 2)
+        self.assertNotIn(b"PLTE", chunks)
+        self.assertEqual(zlib.decompress(chunks[b"IDAT"])[:7], bytes([0, 0, 0, 0, 0, 0, 1]))
+
+
+class PlotLayoutTest(unittest.TestCase):
+    """Runs tools/plot_layout.py under PYTHON_EXE, or this interpreter if it is unset."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.python = os.environ.get("PYTHON_EXE") or sys.executable
+        probe = subprocess.run([cls.python, "-c", "import klayout.db, klayout.lay"], capture_output=True)
+        cls.has_klayout = probe.returncode == 0
+
+    # A named interpreter without klayout is a broken setup, not a missing
+    # option, so it fails rather than skips.
+    def setUp(self):
+        if self.has_klayout:
+            return
+        if os.environ.get("PYTHON_EXE"):
+            self.fail(f"PYTHON_EXE ({self.python}) has no klayout module, so the layout picture cannot be checked")
+        self.skipTest("the klayout Python module is absent and PYTHON_EXE is not set")
+
+    def write_gds(self, folder, *cells):
+        gds = Path(folder, "tiny.gds")
+        subprocess.run([self.python, "-c", TINY_GDS, str(gds), *cells], check=True)
+        return gds
+
+    def plot(self, *args):
+        return subprocess.run([self.python, str(PLOT_SCRIPT), *map(str, args)], capture_output=True, text=True)
+
+    def test_png_is_written(self):
+        with tempfile.TemporaryDirectory() as folder:
+            gds = self.write_gds(folder, "tiny")
+            png = Path(folder, "out", "tiny.png")
+            result = self.plot(gds, png, "--width", 200, "--labels")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            data = png.read_bytes()
+        self.assertTrue(data.startswith(b"\x89PNG\r\n\x1a\n"))
+        self.assertEqual(struct.unpack(">I", data[16:20])[0], 200)
+        self.assertGreater(len(data), 100)
+
+    def test_two_top_cells_need_a_choice(self):
+        with tempfile.TemporaryDirectory() as folder:
+            gds = self.write_gds(folder, "first", "second")
+            png = Path(folder, "tiny.png")
+            self.assertNotEqual(self.plot(gds, png).returncode, 0)
+            self.assertFalse(png.exists())
+            self.assertEqual(self.plot(gds, png, "--cell", "second").returncode, 0)
+            self.assertIn(b"cell second", png.read_bytes())
 
 
 if __name__ == "__main__":

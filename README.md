@@ -121,6 +121,7 @@ the supply, temperature, process and passive ranges, outside CI
 (doc/crossed_corners.md). `make cpu-record` writes the CPU time of the last
 sign-off run, with the record of the benches changed for speed
 (doc/cpu_time.md).
+`make layout-plot` draws build/gds/ring_core.gds to doc/ring_core_layout.png.
 
 ## 3 Ports
 
