@@ -145,3 +145,48 @@ ppm for an exactly locked input.
 The fit gives each of the 32 ring cycles of a period its own intercept and
 shares one slope against the period index, so the sawtooth drops out. The
 known-answer tests include the sawtooth case.
+
+## 8 Ring core bench
+
+bench/ring.sp reads the step symmetry of ring_core alone, for the row
+phase_symmetry of signoff/ring_core.toml. The core runs free with injection
+off, each phase loaded by its phase buffer, the buffer's tap by tap_dummy
+and its lo output by a PA slice. The bias is a bench current into copies of
+the vbn diode pair, mirror and vbp diode of starve_dac, trimmed to
+403.52 MHz by one secant step over two runs, which reads the frequency over
+20 ph0 cycles from 100 ns. A third run at the trimmed current gives each
+phase's mean over 32 rising crossings at mid-supply, and step_error_deg is
+the largest deviation of an adjacent step from 45 deg. Every run limits the
+time step to 20 ps. At 50 ps the schematic read up to 0.038 deg, which is
+the numerical floor of the measure (tt, run below). The deck probes only
+ph0 to ph7, so it runs unchanged on the flat extracted netlist. The rising
+edges come in the order ph0 to ph7, and 5 fF added on ph3 in a hand-run
+copy at tt raised the step from ph2 to ph3 to 47.52 deg.
+
+The table below gives the figures of the schematic, from
+`signoff sim signoff/ring_core.toml ring --corner C -j 1`, 2026-12-21.
+
+| Corner | step_error_deg | f_ring_mhz | Trimmed bias (uA) | CPU time (s) |
+|---|---:|---:|---:|---:|
+| tt | 0.0064 | 403.52 | 25.20 | 58 |
+| ss | 0.0056 | 403.50 | 27.39 | 42 |
+| ff | 0.0017 | 403.52 | 28.19 | 63 |
+
+## 9 Ring core schematic without its children
+
+### Failure
+
+The first `signoff sim signoff/ring_core.toml ring` stopped with a
+configuration error, because the schematic of ring_core has no subcircuit
+delay_cell.
+
+### Cause
+
+signoff reads a listed cell from its schematic files alone and drops the
+deck's copies of those files, so the children that ip/ring_core.sp uses
+were missing.
+
+### Fix
+
+The library of ring_core.toml lists ip/delay_cell.sp and ip/phase_net.sp
+beside ip/ring_core.sp as its schematic.
