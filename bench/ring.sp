@@ -85,7 +85,8 @@ xpa7 lo7 vddpa 0 pa_slice
 * Control
 * ----------------------------------------------------------------------------
 * Two free-running runs set ibias by one secant step to 403.52 MHz, each
-* read over 20 ph0 cycles from 100 ns, after the start-up kick on vbp and
+* read over 10 ph0 cycles from 100 ns, so a ring that starts as slow as
+* 170 MHz is still read, after the start-up kick on vbp and
 * vbn has settled. A third run at the trimmed current gives the steps.
 * Each phase's time is the mean of its 32 rising crossings at mid-supply
 * from a common anchor, and a step is the time from one phase to the next
@@ -111,12 +112,12 @@ let middle = supply/2
 let trim_a = 0
 let trim_b = 0
 meas tran trim_a when v(ph0)=$&middle rise=1  td=$trim_from
-meas tran trim_b when v(ph0)=$&middle rise=21 td=$trim_from
+meas tran trim_b when v(ph0)=$&middle rise=11 td=$trim_from
 if trim_b le trim_a
   set bad = 1
   let trim_b = trim_a + 1
 end
-let f_one = 20e-6/(trim_b - trim_a)
+let f_one = 10e-6/(trim_b - trim_a)
 set f_one = $&f_one
 
 * second trim point, 12 MHz per uA being the slope at tt
@@ -130,12 +131,12 @@ let middle = supply/2
 let trim_a = 0
 let trim_b = 0
 meas tran trim_a when v(ph0)=$&middle rise=1  td=$trim_from
-meas tran trim_b when v(ph0)=$&middle rise=21 td=$trim_from
+meas tran trim_b when v(ph0)=$&middle rise=11 td=$trim_from
 if trim_b le trim_a
   set bad = 1
   let trim_b = trim_a + 1
 end
-let f_two = 20e-6/(trim_b - trim_a)
+let f_two = 10e-6/(trim_b - trim_a)
 let slope = (f_two - $f_one)/($ibias_two - $ibias_one)
 let ibias_trim = $ibias_two + ($target - f_two)/slope
 set ibias_trim = $&ibias_trim

@@ -5,19 +5,19 @@
 .subckt delay_cell inp inn outp outn vbp vbn injp injn vdd vss
 
 * starve devices
-xmps vtop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=66   l=1.5  ad=19.14 as=19.14 pd=133.6 ps=133.6 $ 3.67x the vbp diode, equal range margins at ss and ff
-xmns vbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=33   l=1.5  ad=9.57  as=9.57  pd=66.58 ps=66.58 $ 3.67x the vbn diode pair of starve_dac
+xmps vtop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=117  l=1.5  ad=33.93 as=33.93 pd=234.6 ps=234.6 $ 6.5x the vbp diode, for the 34 fF of drawn wiring on each phase
+xmns vbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=58.5 l=1.5  ad=16.97 as=16.97 pd=117.6 ps=117.6 $ 6.5x the vbn diode pair of starve_dac
 
 * main inverters
-xmp1 outn inp vtop vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ unstarved ring above 540 MHz at ss, so the starve sets f
-xmn1 outn inp vbot vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xmp2 outp inn vtop vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
-xmn2 outp inn vbot vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xmp1 outn inp vtop vdd sky130_fd_pr__pfet_01v8 w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ keeps the starve in charge of f at ss with the drawn wiring
+xmn1 outn inp vbot vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmp2 outp inn vtop vdd sky130_fd_pr__pfet_01v8 w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58
+xmn2 outp inn vbot vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * cross-coupled latch
 * The latch hangs between the starved rails, so it can only take a share of
 * the starve current and never holds the cell against the main inverters.
-xmp3 outn outp vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 7% of the main pair
+xmp3 outn outp vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 4% of the main pair
 xmn3 outn outp vbot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp4 outp outn vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn4 outp outn vbot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -25,9 +25,9 @@ xmn4 outp outn vbot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 
 * injection pair and its mirror dummies
 * Each output carries one NMOS and one PMOS of equal size, so both sides load
 * alike whether the pair is driven (cell 0) or held off (cells 1 to 3).
-xmn5 outp injp vss  vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ sets the lock range
-xmp5 outn injn vdd  vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
-xmn6 outn vss  vss  vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ dummy
-xmp6 outp vdd  vdd  vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ dummy
+xmn5 outp injp vss  vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ sets the lock range
+xmp5 outn injn vdd  vdd sky130_fd_pr__pfet_01v8 w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58
+xmn6 outn vss  vss  vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ dummy
+xmp6 outp vdd  vdd  vdd sky130_fd_pr__pfet_01v8 w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ dummy
 
 .ends delay_cell

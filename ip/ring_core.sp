@@ -15,16 +15,4 @@ xcell3 ph2 ph6 ph3 ph7 vbp vbn vss  vdd  vdd vss delay_cell
 * phase network
 xnet ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss phase_net
 
-* wire loads
-* About 40 um of metal 1 and 2 per phase node in a one-row floor plan, at
-* 0.1 fF/um, lumped at the node.
-cw0 ph0 vss 4f
-cw1 ph1 vss 4f
-cw2 ph2 vss 4f
-cw3 ph3 vss 4f
-cw4 ph4 vss 4f
-cw5 ph5 vss 4f
-cw6 ph6 vss 4f
-cw7 ph7 vss 4f
-
 .ends ring_core
