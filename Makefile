@@ -9,12 +9,26 @@ CONFIG    := signoff/ilro8.toml
 PYTHON    ?= python3
 KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all check test top sweep crossed cpu-record layout-plot clean
+# The layout script and the picture need the klayout Python module, which
+# plain python3 may lack; PYTHON_EXE names an interpreter that has it.
+PYTHON_EXE ?= python3
+GDS        := $(BUILD)/gds/ring_core.gds
+
+.PHONY: all gds check test top sweep crossed layout-plot cpu-record clean
 
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
 
-all: $(BUILD)/lo_ctrl.vvp $(BUILD)/lo_ctrl_cosim.so
+all: $(BUILD)/lo_ctrl.vvp $(BUILD)/lo_ctrl_cosim.so $(GDS)
+
+# ----------------------------------------------------------------------------
+# Drawn ring core
+# ----------------------------------------------------------------------------
+gds: $(GDS)
+
+$(GDS): layout/ring_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/ring_core.py $@
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
@@ -85,13 +99,9 @@ crossed: all
 # ----------------------------------------------------------------------------
 # Picture of the drawn ring core for the README and the datasheet
 # ----------------------------------------------------------------------------
-# The interpreter must have the klayout Python module. Plain python3 often
-# lacks it, so set PYTHON_EXE to one that has it.
-PYTHON_EXE ?= python3
-
 layout-plot: doc/ring_core_layout.png
 
-doc/ring_core_layout.png: $(BUILD)/gds/ring_core.gds tools/plot_layout.py
+doc/ring_core_layout.png: $(GDS) tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $< $@ --labels
 
 # ----------------------------------------------------------------------------

@@ -47,10 +47,12 @@
 .control
 set num_threads=1
 
-* lo0 rises about 192 deg of the ring period after the pulse centre once
-* locked (eight reference periods into trimmed runs at ss, two samples each
-* at 0 and 70 C, read 190.6, 190.1, 190.0 and 205.5 deg)
-set lock_lead = 192
+* lo0 rises about 215 deg of the ring period after the pulse centre once
+* locked (eight reference periods into trimmed runs of the drawn core at ss,
+* two samples each at 0 and 70 C, read 214.2, 210.3, 219.8 and 216.9 deg).
+* Started at 192 or at 216 deg, the same four samples gave dev_ms_deg2
+* within 0.05 of each other.
+set lock_lead = 215
 set lock_periods = 3
 save lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ref xdut.xslim.refdb
 +    xdut.ph0 xdut.ph1 xdut.ph2 xdut.ph3 xdut.ph4 xdut.ph5 xdut.ph6 xdut.ph7

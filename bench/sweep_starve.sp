@@ -25,7 +25,7 @@ vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 
 * Swept current, into the same diode pair that terminates starve_dac, so the
-* ring sees the bias it will see from the DAC at 3.67x the swept value.
+* ring sees the bias it will see from the DAC at 6.5x the swept value.
 iset vdda vbn {istarve}
 xdn0 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
 xdn1 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
@@ -99,7 +99,7 @@ while index < length(currents)
   meas tran high  max v(ph0) from=80n to=160n
   meas tran low   min v(ph0) from=80n to=160n
   meas tran idd   avg vdda#branch from=80n to=160n
-  let starve_ua = current*3.67e6
+  let starve_ua = current*6.5e6
   let f_mhz     = 10/(last-first)/1e6
   let swing_v   = high-low
   let ring_ua   = -idd*1e6

@@ -285,3 +285,69 @@ the weakest corner, with the slow edge of a settled lock between 2.24 and
 3.32 MHz, and it is the corner of the lock_range row. Once locked, the
 corrections scatter by about 1 deg from one period to the next, which is
 0.04 MHz, so the held offsets are known well beyond the row's margin.
+
+## 9 The drawn core ran 40 % slow
+
+### Failure
+
+The first extraction of the drawn core (starve devices W=66 and W=33, main
+inverters W=6 and W=3) put about 30 fF of wiring on every phase node, where
+the schematic had carried 4 fF. The free-running ring at ss fell from
+432.9 MHz to 271.9 MHz at code 1023 (`signoff sim signoff/ilro8.toml freerun
+--corner ss`, 2026-12-21). A ring-core copy run by hand at ss read 463 MHz at
+30 uA of bias with the schematic and 279 MHz with the extraction, and
+480 MHz with the extraction's capacitors removed, so the capacitance alone
+slowed it.
+
+### Cause
+
+Each phase wire runs the length of the row in the bus, crosses the bus in
+two straps and two risers, and sits between grounded shields (section 10).
+The node had been near 42 fF, so the wiring nearly doubled it.
+
+### Fix
+
+Starve devices at 2.09 times restored f(1023) at ss (437 MHz) but left the
+ring near its unstarved limit there: f(1023)/f(0) fell to 1.15 at ss while
+tt read 441 to 565 MHz, so no starve ratio served every corner. The main
+inverters, the injection pair and its dummies were then doubled (W=12 and
+W=6), which keeps the starve in charge of the frequency at ss, and the starve
+devices set to 6.5 times the DAC diodes (W=117 and W=58.5). Free-running on
+the extracted core, f(0) and f(1023) now read 336.4 and 479.7 MHz at tt,
+330.8 and 433.1 MHz at ss and 301.7 and 440.3 MHz at ff (`signoff sim
+signoff/ilro8.toml freerun` at each corner, 2026-12-21), against 350.5 and
+472.1, 344.4 and 432.9, 334.2 and 434.1 MHz on the schematic.
+
+## 10 Step error of the drawn core
+
+### Failure
+
+The first drawings read step_error_deg of 0.59 at ss (ring bench), above the
+0.5 deg of phase_symmetry, although the extracted phase nodes differed by
+less than 0.8 fF.
+
+### Cause
+
+Runs of the extracted ring with groups of its capacitors removed (copies of
+the ring bench at ss, run by hand) showed two sources of about 0.5 and
+0.7 deg each. The resistors lay in one row with the halves of resistor k at
+positions k and 15-k, which gives every resistor the same centroid, but the
+links that joined the far halves ran from 2.4 to 36 um, and their 1.7 to
+8.4 fF loaded the two phases of each resistor unequally. The risers from the
+resistor heads to the bus also coupled to their neighbours by about 1.2 fF
+each, and the ends of the row left some phase pairs with one neighbour
+fewer.
+
+### Fix
+
+Each resistor is now two halves side by side, joined by one short link, and
+cell k carries resistor k under its outp side and resistor k+4 mirrored
+under its outn side. Every phase then meets the same wiring one cell along,
+and each complementary pair shares a centroid. Grounded met4 shields stand
+between the risers of two cells and between the two resistors of a cell,
+and the bus shields reach vss through straps over columns 0 and 5 of every
+cell. The step error at ss fell to 0.18 deg, and with the resized devices of
+section 9 it reads 0.27 deg (ring bench at ss, 2026-12-21). A row in which
+all eight resistors share one centroid was given up for this: a linear
+process gradient now shifts the resistors from cell to cell, which moves a
+phase far less than the link loads did.
