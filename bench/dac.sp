@@ -47,11 +47,11 @@ set gain_ua = ( )
 foreach setting 0 128 512 1023
   alterparam code = $setting
   reset
-  tran 20p 162n 0 50p
-  meas tran supply find v(vdda) at=90n
+  tran 20p 262n 0 50p
+  meas tran supply find v(vdda) at=190n
   let middle = supply/2
-  meas tran edge_a when v(lo0)=$&middle rise=1  td=100n
-  meas tran edge_b when v(lo0)=$&middle rise=21 td=100n
+  meas tran edge_a when v(lo0)=$&middle rise=1  td=200n
+  meas tran edge_b when v(lo0)=$&middle rise=21 td=200n
   let f_mhz = 20e-6/(edge_b - edge_a)
   set f_mhz = $&f_mhz
   op

@@ -31,8 +31,9 @@
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* Frequency over 30 lo0 cycles from 100 ns. Two successive div edges after
-* 90 ns must hold exactly 32 lo0 cycles, which also catches a prescaler that
+* Frequency over 30 lo0 cycles from 200 ns, after the ring's start has
+* stopped moving vbp (3 % at ff and code 0 at 100 ns). Two successive div
+* edges after 190 ns must hold exactly 32 lo0 cycles, which also catches a prescaler that
 * drops edges only at the ends of the range.
 .control
 set num_threads=1
@@ -40,11 +41,11 @@ save lo0 div
 foreach setting 0 1023
   alterparam code = $setting
   reset
-  tran 20p 330n 0 50p
-  meas tran first    when v(lo0)=0.9 rise=1  td=100n
-  meas tran last     when v(lo0)=0.9 rise=31 td=100n
-  meas tran divfirst when v(div)=0.9 rise=1  td=90n
-  meas tran divnext  when v(div)=0.9 rise=2  td=90n
+  tran 20p 430n 0 50p
+  meas tran first    when v(lo0)=0.9 rise=1  td=200n
+  meas tran last     when v(lo0)=0.9 rise=31 td=200n
+  meas tran divfirst when v(div)=0.9 rise=1  td=190n
+  meas tran divnext  when v(div)=0.9 rise=2  td=190n
   let period = (last-first)/30
   let f_mhz  = 1e-6/period
   let cycles = (divnext-divfirst)/period
@@ -57,7 +58,7 @@ foreach setting 0 1023
 end
 
 * run time for the CPU record
-echo "simulated_us = 0.66"
+echo "simulated_us = 0.86"
 rusage everything
 .endc
 

@@ -43,8 +43,8 @@
 .control
 set num_threads=1
 save lo0
-set trim_from = 100n
-set trim_stop = 162n
+set trim_from = 200n
+set trim_stop = 262n
 .include trim.inc
 
 let tref    = 1/12.61e6

@@ -39,8 +39,8 @@
 .control
 set num_threads=1
 save lo0 vvdda#branch vvddb#branch
-set trim_from = 100n
-set trim_stop = 162n
+set trim_from = 200n
+set trim_stop = 262n
 .include trim.inc
 let tinj  = 20n + 0.5/12.61e6
 let tstop = 20n + 7/12.61e6

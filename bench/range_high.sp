@@ -29,9 +29,10 @@
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* The ring's start kicks vbp and vbn through the starve gates. At ff the
-* frequency is 0.35 % low 60 ns in and settled by 100 ns, so 20 lo0 cycles
-* are timed from there.
+* The ring's start kicks vbp and vbn through the starve gates. With the
+* starve devices of the drawn core, the frequency at ff and code 0 is 3 %
+* low at 100 ns and settled by 200 ns, so 20 lo0 cycles are timed from
+* there.
 .control
 set num_threads=1
 alterparam code = 1023
@@ -39,9 +40,9 @@ reset
 save lo0
 let first = -1
 let last  = -1
-tran 20p 160n 0 50p
-meas tran first when v(lo0)=0.9 rise=1  td=100n
-meas tran last  when v(lo0)=0.9 rise=21 td=100n
+tran 20p 260n 0 50p
+meas tran first when v(lo0)=0.9 rise=1  td=200n
+meas tran last  when v(lo0)=0.9 rise=21 td=200n
 
 * A ring that stops or never starts leaves first and last at -1 and prints
 * no figure, which signoff takes as a failed run.
@@ -49,7 +50,7 @@ if last > first
   let f_mhz = 20e-6/(last-first)
   echo "f_code1023_mhz = $&f_mhz"
 else
-  echo "error: lo0 has fewer than 21 rising edges after 100 ns"
+  echo "error: lo0 has fewer than 21 rising edges after 200 ns"
 end
 
 * run time for the CPU record

@@ -85,9 +85,8 @@ xpa7 lo7 vddpa 0 pa_slice
 * Control
 * ----------------------------------------------------------------------------
 * Two free-running runs set ibias by one secant step to 403.52 MHz, each
-* read over 10 ph0 cycles from 100 ns, so a ring that starts as slow as
-* 170 MHz is still read, after the start-up kick on vbp and
-* vbn has settled. A third run at the trimmed current gives the steps.
+* read over 10 ph0 cycles from 200 ns, after the start-up kick on vbp and
+* vbn has settled, so a ring that starts as slow as 170 MHz is still read. A third run at the trimmed current gives the steps.
 * Each phase's time is the mean of its 32 rising crossings at mid-supply
 * from a common anchor, and a step is the time from one phase to the next
 * in degrees of the period. step_error_deg is the largest |step - 45|.
@@ -98,8 +97,8 @@ set num_threads=1
 save vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 set numdgt = 10
 set target = 403.52
-set trim_from = 100n
-set trim_stop = 160n
+set trim_from = 200n
+set trim_stop = 260n
 set bad = 0
 
 * first trim point
@@ -145,7 +144,7 @@ echo "trim $f_one MHz at $ibias_one A, $&f_two MHz at $ibias_two A, to $ibias_tr
 * measured run
 alterparam ibias = $ibias_trim
 reset
-tran 20p 200n 0 20p
+tran 20p 300n 0 20p
 meas tran supply find v(vdd) at=$trim_from
 let middle = supply/2
 let anchor = 0

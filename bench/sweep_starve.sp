@@ -93,17 +93,23 @@ while index < length(currents)
   let current = currents[index]
   alterparam istarve = $&current
   reset
-  tran 5p 160n uic
-  meas tran first when v(ph0)=0.9 rise=1 td=80n
-  meas tran last  when v(ph0)=0.9 rise=11 td=80n
-  meas tran high  max v(ph0) from=80n to=160n
-  meas tran low   min v(ph0) from=80n to=160n
-  meas tran idd   avg vdda#branch from=80n to=160n
+  tran 5p 280n uic
+  let first = 0
+  let last  = 0
+  meas tran first when v(ph0)=0.9 rise=1 td=200n
+  meas tran last  when v(ph0)=0.9 rise=11 td=200n
+  meas tran high  max v(ph0) from=200n to=280n
+  meas tran low   min v(ph0) from=200n to=280n
+  meas tran idd   avg vdda#branch from=200n to=280n
   let starve_ua = current*6.5e6
-  let f_mhz     = 10/(last-first)/1e6
   let swing_v   = high-low
   let ring_ua   = -idd*1e6
-  echo "point $&starve_ua $&f_mhz $&swing_v $&ring_ua"
+  if last gt first
+    let f_mhz = 10/(last-first)/1e6
+    echo "point $&starve_ua $&f_mhz $&swing_v $&ring_ua"
+  else
+    echo "point $&starve_ua none $&swing_v $&ring_ua"
+  end
   let index = index + 1
 end
 .endc

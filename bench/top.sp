@@ -191,8 +191,8 @@ save lo0 en inj_en
 
 * free-running trim
 alterparam direct = 1
-set trim_from = 100n
-set trim_stop = 162n
+set trim_from = 200n
+set trim_stop = 262n
 .include trim.inc
 
 * wake and lock

@@ -25,8 +25,12 @@ class SweepRecordTest(unittest.TestCase):
         text = "noise\npoint 90 300.5 1.2 310\npoint 150 428.5 1.57 491\n"
         self.assertEqual(sweep_record.points(text), [(90, 300.5, 1.2, 310), (150, 428.5, 1.57, 491)])
 
+    def test_ring_without_ten_cycles_has_no_frequency(self):
+        self.assertEqual(sweep_record.points("point 136.5 none 0.27 57\n"), [(136.5, None, 0.27, 57)])
+
     def test_garbled_lines_fail(self):
-        for text in ("point 90 300.5 1.2\n", "point a b c d\n", "point 90 nan 1.2 310\n"):
+        for text in ("point 90 300.5 1.2\n", "point a b c d\n", "point 90 nan 1.2 310\n",
+                     "point none 300.5 1.2 310\n"):
             with self.assertRaises(SystemExit):
                 sweep_record.points(text)
 

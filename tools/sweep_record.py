@@ -16,10 +16,12 @@ def points(log_text):
             continue
         words = line.split()[1:]
         try:
-            values = tuple(float(word) for word in words)
+            # a ring with fewer than 10 full cycles after 200 ns has no frequency
+            values = tuple(None if (index == 1 and word == "none") else float(word)
+                           for index, word in enumerate(words))
         except ValueError:
             values = ()
-        if len(values) != 4 or not all(math.isfinite(value) for value in values):
+        if len(values) != 4 or not all(value is None or math.isfinite(value) for value in values):
             raise SystemExit(f"unreadable sweep line: {line!r}")
         rows.append(values)
     return rows
@@ -36,7 +38,7 @@ def main(argv):
         "The ring, network, phase buffers and PA slices are transistors, from the schematics, without the",
         "wiring of the drawn core. The starve current is an ideal source",
         "into the diode pair that terminates starve_dac, mirrored 6.5:1 into each cell, so the current column is",
-        "the bias of one cell. Frequency is taken over 10 cycles after 80 ns, swing at ph0 over 80 to 160 ns,",
+        "the bias of one cell. Frequency is taken over 10 cycles after 200 ns, swing at ph0 over 200 to 280 ns,",
         "ring current is the average vdda current of the four cells and the bias diodes over the same time.",
         "",
     ]
@@ -46,7 +48,8 @@ def main(argv):
             raise SystemExit(f"{log}: no sweep point was printed")
         lines += [f"## {log.stem}", "", "The points of this run are listed below.", "",
                   "| Starve current (uA) | Frequency (MHz) | Swing (V) | Ring current (uA) |", "|---:|---:|---:|---:|"]
-        lines += [f"| {current:.0f} | {frequency:.1f} | {swing:.3f} | {ring:.0f} |" for current, frequency, swing, ring in rows]
+        lines += [f"| {current:.0f} | {'no 10 cycles' if frequency is None else f'{frequency:.1f}'} | {swing:.3f} | {ring:.0f} |"
+                  for current, frequency, swing, ring in rows]
         lines.append("")
     output.write_text("\n".join(lines))
 

@@ -190,3 +190,29 @@ were missing.
 
 The library of ring_core.toml lists ip/delay_cell.sp and ip/phase_net.sp
 beside ip/ring_core.sp as its schematic.
+
+## 10 Trims read while the drawn core's bias settled
+
+### Failure
+
+On the extracted core the lock_range bench at ff held the upper probe
+4.54 MHz off and lost the lower one (-0.42 MHz), where both should sit near
+2 MHz (`signoff sim signoff/ilro8.toml lock_range --corner ff`, 2026-12-21).
+
+### Cause
+
+The starve devices of the drawn core carry 1.77 times the gate area of the
+schematic's, so vbp settles more slowly after the ring starts. Copies of the
+freerun deck run by hand read f(0) at ff 3 % low over ten cycles from 100 ns
+and settled by 200 ns (0.2 % at tt, 0.3 % at ss and 70 C, 0.1 % at ss and
+0 C). A trim read from 100 ns at ff therefore chose a code about 2.5 MHz too
+fast.
+
+### Fix
+
+Every trim and every free-running figure except the phase samples is now
+read from 200 ns: trim.inc through the benches that set trim_from (lock,
+lock_range, power, top), and freerun, range_high, range_low, dac and ring
+directly. The phase samples run at ss only, where the error at 100 ns is at
+most 0.3 % and leaves a sample off the centre of its lock range, which makes
+the figure pessimistic, so they keep 100 ns for CPU time.
