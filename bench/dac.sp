@@ -47,7 +47,7 @@ set gain_ua = ( )
 foreach setting 0 128 512 1023
   alterparam code = $setting
   reset
-  tran 20p 262n 0 50p
+  tran 20p 290n 0 50p
   meas tran supply find v(vdda) at=190n
   let middle = supply/2
   meas tran edge_a when v(lo0)=$&middle rise=1  td=200n

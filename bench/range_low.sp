@@ -40,7 +40,7 @@ reset
 save lo0
 let first = -1
 let last  = -1
-tran 20p 270n 0 50p
+tran 20p 290n 0 50p
 meas tran first when v(lo0)=0.9 rise=1  td=200n
 meas tran last  when v(lo0)=0.9 rise=21 td=200n
 

@@ -105,8 +105,11 @@ make test
 
 The project needs the `signoff` command of this machine as its sign-off
 tool, ngspice 45 with XSPICE d_cosim, Verilator (lo_ctrl in the
-whole-circuit bench), Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
-`make test` builds lo_ctrl for d_cosim, runs the unit tests of the record
+whole-circuit bench), Icarus Verilog, Magic and Netgen (signoff's DRC, LVS
+and extraction), a Python with the klayout module (named by `PYTHON_EXE`,
+default `python3`) for the layout script, and the sky130A PDK under
+`$PDK_ROOT`. `make test` builds lo_ctrl for d_cosim and the ring-core GDS
+(`make gds`, build/gds/ring_core.gds, never committed), runs the unit tests of the record
 generators and the known-answer tests of the bench measures (phase steps,
 carry steps, settling, trim and lock error), prints the open items, and then
 runs `signoff run` on every configuration in `signoff/`. The last line of signoff
@@ -168,9 +171,23 @@ ready tells the transmitter that the LO is locked.
 | Folder | Contents |
 |---|---|
 | ip/ | One SPICE subcircuit a block, lo_core.sp (the macro without its prescaler) and ilro8.sp, the analog top |
+| layout/ | ring_core.py, the klayout.db script that draws the ring core |
 | rtl/ | lo_ctrl and its modules in SystemVerilog |
 | bench/ | ngspice testbenches, their common includes and measures, and the crossed-corner configuration |
 | signoff/ | Sign-off configuration, locked limits and open items |
 | doc/ | Design review, design notes and records |
 | tests/ | Unit tests, test cases and planted faults |
-| tools/ | Generators of records |
+| tools/ | Generators of records and of the layout picture |
+
+## 5 Layout
+
+The ring core, with its four delay cells and phase network, is drawn by
+layout/ring_core.py and signed off by signoff/ring_core.toml (zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, LVS match, and
+the phase_symmetry row on its extraction). Every bench of the macro
+simulates that extraction; the DAC, slimmer, buffers and prescaler are
+still schematics with estimated wire loads. The picture is made by
+`make layout-plot`; the floor plan, the matching and the dummies are
+described in doc/ring_core_layout.md.
+
+![ring_core layout, 59.8 um by 74.5 um](doc/ring_core_layout.png)
