@@ -109,10 +109,11 @@ xloadp3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=117   l=1.5 ad=33.93 as=33.93 
 set num_threads=1
 save vdd#branch vdac#branch vbn vbp
 
-* Ring slope for the carry steps in MHz: the largest of the freerun runs at
-* tt, ss and ff with the present DAC (12.2, 9.4 and 12.5 MHz per uA of DAC
-* output), so a step is never read smaller than the ring makes it.
-let mhz_per_ua = 12.5
+* Ring slope for the carry steps in MHz: above the largest that the dac
+* bench measured on the extracted core at tt, ss and ff (14.8, 11.2 and
+* 13.8 MHz per uA of DAC output, 2026-12-21), so a step is never read
+* smaller than the ring makes it.
+let mhz_per_ua = 15.0
 
 * codes 0, 512, 1023, then 64k-1 and 64k for k = 1 to 15
 let codes = vector(33)
