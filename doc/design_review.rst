@@ -197,8 +197,11 @@ its own locked row, phase_symmetry.
      - CPU record of the CI run (doc/cpu_time.md), at most 6 CPU hours and
        60 minutes on 8 cores, with each changed bench's figure before and
        after.
-     - Met within the ceiling: 42 min and 4.31 CPU hours (CI run of
-       33e51d7); the 30-minute aim is not met
+     - Met within the ceiling: 42 min and 4.31 CPU hours on the schematic
+       core (CI run of 33e51d7); on the drawn core 48 min and 5.15 CPU
+       hours (CI run of a8a6801), with top, lock, dac, lock_range and the
+       range benches over their budgets since trims are read from 200 ns;
+       the 30-minute aim is not met
    * - D2
      - Eight mismatch samples at ss read f(0) from 334 to 379 MHz and
        f(1023) from 434 to 477 MHz, a sigma near 3.5 %, from bias mirrors
@@ -258,8 +261,10 @@ its own locked row, phase_symmetry.
      - A kit width with the length set again for about 9 kohm.
      - The drawn core's LVS and phase_symmetry, with the freerun and phase
        rows meanwhile.
-     - Fixed in the schematic (w=1.41, l=37.8, 9.0 kohm at tt), rows
-       rerun in the CI run of fa23588; LVS waits for the drawing (listed)
+     - Fixed: w=1.41, l=37.8 in the schematic (9.0 kohm at tt), drawn as
+       two halves of l=18.9 in series; the drawn core matches in LVS,
+       phase_symmetry reads 0.185, 0.268 and 0.172 deg at tt, ss and ff,
+       and every row runs on its extraction (CI run of a8a6801)
 
 4 Review of the revised plan
 ============================

@@ -32,66 +32,76 @@ free-running frequency is nearest 403.52 MHz.
 
 ## 1 Results
 
-The figures below come from the schematic (every block as transistors, kit
-cells for the logic interface, estimated wire loads), from one `.ci/run` on a
-clean clone of commit fa23588, 2026-12-21, with an empty HOME. Worst values
-are over the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and
-ff (1.98 V, 70 C, low passives). That run ended SIGNOFF FAIL on one item
-only: the open item for range_low_sigma had nothing left failing under it,
-because the row was met, and signoff fails such a row. The item was removed,
-and `.ci/run` on a clean clone of commit 33e51d7, 2026-12-21, ended SIGNOFF
-OPEN with exit 0 and gave every figure of the table unchanged.
+The figures below come from one `.ci/run` on a clean clone of commit
+a8a6801, 2026-12-21, with an empty HOME, which ended with exit 0: ilro8
+SIGNOFF OPEN and ring_core SIGNOFF PASS. The ring core (four delay cells and
+phase_net) is simulated from the capacitance extraction of its drawing in
+every bench. The DAC, slimmer, buffers, prescaler and the kit cells of the
+logic interface are schematics with estimated wire loads. Worst values are
+over the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and ff
+(1.98 V, 70 C, low passives). The last column gives the figure of the same
+row on the schematic core (CI run of 33e51d7, before the drawing).
 
-| Row | Limit | Worst figure | Corner | State |
-|---|---|---|---|---|
-| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.598 deg2 (worst sample 1.12) | ss, 0 C | met |
-| phase_sigma_stretch | at most 1.0 deg2 | 0.598 deg2 | ss, 0 C | met (stretch) |
-| range_low | f(0) at most 395 MHz | 350.5 MHz | tt | met |
-| range_high | f(1023) at least 412 MHz | 432.9 MHz | ss | met |
-| monotonic | smallest carry step at least 0 | 0.126 MHz | ss | met |
-| carry_step | largest carry step at most 0.3 MHz | 0.160 MHz | tt | met |
-| lock_settle | at most 2.0 us | 0.516 us | tt | met |
-| startup | at most 0.5 us | 0.254 us | ss | met |
-| stability | phase margin at least 45 deg | 51.7 deg | ff | met |
-| function_tt | lock error at most 20 ppm | 1.49 ppm | tt | met |
-| function | lock error at most 20 ppm, every corner | 9.66 ppm | ss | met |
-| power | at most 3.0 mW | 1.625 mW | tt | met |
-| power_stretch | at most 1.8 mW | 1.625 mW | tt | met (stretch) |
-| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.996 to 32.011 | ff | met |
-| prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | met |
-| carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.042 MHz | ss | met |
-| carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.297 MHz | ss | met |
-| phase_drift | lo0 drift at most 2 deg from 1.0 us after inj_en | 0.95 deg | ss | met |
-| startup_mismatch | at most 0.5 us, 5 samples | 0.257 us | ss | met |
-| range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 423.3 MHz | ff | met |
-| range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 359.8 MHz | tt | met |
-| range_high_sigma | sigma of f(1023) at most 1 % | 0.85 % | ff | met |
-| range_low_sigma | sigma of f(0) at most 1 % | 0.88 % | tt | met |
-| lock_range | narrower lock-range edge at least 1.0 MHz | 1.92 MHz (held offset, a lower bound) | ss | met |
-| model_agree, cal_error, cal_time | model bench | not built | | open, listed |
-| logic_bench, logic_reset | logic bench | not built | | open, listed |
-| flow_slack, flow_clean | OpenROAD flow | not built | | open, listed |
-| phase_symmetry (ring_core) | drawn core | not drawn | | open, listed |
+| Row | Limit | Worst figure, extracted core | Corner | State | Schematic core |
+|---|---|---|---|---|---|
+| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.436 deg2 | ss, 0 C | met | 0.598 |
+| phase_sigma_stretch | at most 1.0 deg2 | 0.436 deg2 | ss, 0 C | met (stretch) | 0.598 |
+| range_low | f(0) at most 395 MHz | 336.4 MHz | tt | met | 350.5 |
+| range_high | f(1023) at least 412 MHz | 432.9 MHz | ss | met | 432.9 |
+| monotonic | smallest carry step at least 0 | 0.151 MHz | ss | met | 0.126 |
+| carry_step | largest carry step at most 0.3 MHz | 0.198 MHz | tt | met | 0.160 |
+| lock_settle | at most 2.0 us | 0.676 us | ff | met | 0.516 |
+| startup | at most 0.5 us | 0.292 us | ss | met | 0.254 |
+| stability | phase margin at least 45 deg | 51.7 deg | ff | met | 51.7 |
+| function_tt | lock error at most 20 ppm | 44.7 ppm | tt | missed, listed | 1.49 |
+| function | lock error at most 20 ppm, every corner | 44.7 ppm | tt | missed, listed | 9.66 (ss) |
+| power | at most 3.0 mW | 2.104 mW | tt | met | 1.625 |
+| power_stretch | at most 1.8 mW | 2.104 mW | tt | missed (stretch) | 1.625 |
+| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.996 | ff | met | 31.996 to 32.011 |
+| prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | met | 1 |
+| carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.050 MHz | ss | met | 0.042 |
+| carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.356 MHz | ss | missed, listed | 0.297 |
+| phase_drift | lo0 drift at most 2 deg from 1.0 us after inj_en | 1.53 deg | tt | met | 0.95 (ss) |
+| startup_mismatch | at most 0.5 us, 5 samples | 0.295 us | ss | met | 0.257 |
+| range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 422.3 MHz | ss | met | 423.3 (ff) |
+| range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 351.3 MHz | tt | met | 359.8 |
+| range_high_sigma | sigma of f(1023) at most 1 % | 1.20 % | ff | missed, listed | 0.85 |
+| range_low_sigma | sigma of f(0) at most 1 % | 1.44 % | tt | missed, listed | 0.88 |
+| lock_range | narrower lock-range edge at least 1.0 MHz | 1.42 MHz (held offset, a lower bound) | ss | met | 1.92 |
+| phase_symmetry (ring_core) | largest step error at most 0.5 deg | 0.268 deg | ss | met | not drawn |
+| model_agree, cal_error, cal_time | model bench | not built | | open, listed | |
+| logic_bench, logic_reset | logic bench | not built | | open, listed | |
+| flow_slack, flow_clean | OpenROAD flow | not built | | open, listed | |
 
-The planted fault tests/faults/prescaler_extra_stage.patch (a divider with one
-stage too many) was caught by the prescaler_margin row in the same run. The
-open items, with their reasons, are in `signoff/pending`, which `make test`
-prints.
+The five rows missed on the extracted core are listed in `signoff/pending`
+with their figures, and `make test` prints that list. function misses
+because the locked phase still drifts 1.5 deg over the periods read from
+1.0 us after inj_en at tt; read from 1.5 us in a copy of the bench it is
+5.7 ppm. carry_mismatch_step grew with the extracted ring's gain of up to
+14.8 MHz per uA, which scales every DAC step. The cause of the larger
+frequency sigma is not found yet. The ring core's drawing passes DRC in both
+decks and LVS; the planted faults tests/faults/prescaler_extra_stage.patch
+(caught by prescaler_margin) and tests/faults/layout_missing_via.patch (a
+via to the bus left out, caught by LVS) were caught in the same run.
 
-The run of 33e51d7 took 42 minutes on 8 cores and 4.31 CPU hours of
-ngspice (fa23588: 44 minutes and 4.49 CPU hours), against CI's limit of 120
-minutes and the project's ceiling of 6 CPU hours and 60 minutes. It is still
-over the specification's aim of 30 minutes. The 40 phase samples take 29 %
-of the CPU time, the whole-macro bench 29 % and the lock bench 16 %, and the
-whole-macro run at tt (27 minutes) sets the wall time. The CPU time of every
-run of 33e51d7, and the figure of each bench changed for speed before and
-after its change, are in doc/cpu_time.md (`make cpu-record` on the logs of
-that run). A machine with fewer than 8 cores
-cannot finish these runs within CI's limit.
+The run took 48 minutes on 8 cores and 5.15 CPU hours of ngspice (ilro8
+5.07 hours, the ring bench 301 s), against CI's limit of 120 minutes and
+the project's ceiling of 6 CPU hours and 60 minutes; the specification's
+aim of 30 minutes is not met. The top, lock, dac, lock_range and range
+benches are over their budgets in architecture section 8 (top 4,311 s
+against 3,000, lock 3,037 against 2,700, range_high and range_low 1,600
+against 1,000, dac 791 against 600, lock_range 639 against 500), because
+the drawn core's bias is read from 200 ns instead of 100 ns. The CPU time
+of every run, and the figure of each changed bench before and after its
+change, are in doc/cpu_time.md (`make cpu-record` on the logs of that run).
+A machine with fewer than 8 cores cannot finish these runs within CI's
+limit.
 
-The crossed corners (`make crossed`, doc/crossed_corners.md) show that the
-free-running range misses 395 to 412 MHz at four of five crossings of
-supply, temperature and passives. This is listed as open.
+The crossed corners (`make crossed`, doc/crossed_corners.md) were run on the
+schematic core before the drawing. There the free-running range missed 395
+to 412 MHz at four of five crossings of supply, temperature and passives.
+They have not been run on the extracted core; both facts are listed as
+open.
 
 ## 2 Use
 

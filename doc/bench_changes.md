@@ -70,3 +70,21 @@ top bench's lock error was read over the same four whole reference periods
 before and after, from 2.0 us after inj_en before and from 1.0 us after, and
 its fit now uses every rise with one intercept per ring cycle (bench notes,
 section 7).
+
+## Bench changes for the drawn core
+
+These changes follow the extracted core and were made for accuracy, not
+for speed, so each costs CPU time. The figures were read with `signoff sim`
+on the extracted core, 2026-12-21.
+
+| Bench | Change | Figure before | Figure after |
+|---|---|---|---|
+| freerun | 30 cycles read from 200 ns, not 100 ns; run 0.43 us, not 0.33 us | f(0) 301.7 MHz, f(1023) 440.3 MHz at ff | 306.4 and 441.0 MHz at ff |
+| lock_range, lock, power, top | trims read from 200 ns (trim_stop 262 ns) | lock_range at ff: upper edge held 4.54 MHz off, lower edge lost (-0.42 MHz) | 2.90 and 1.46 MHz at ff |
+| range_high, range_low, dac, ring | 20 or 10 cycles read from 200 ns, runs lengthened to hold them | dac at ff: 20 cycles of code 0 did not fit a 262 ns run, no figure | step 0.178 to 0.180 MHz at ff |
+| phase | start at 215 deg, not 192 deg, of the ring period after the pulse centre | dev_ms_deg2 0.269, 0.836, 0.237, 0.687 (ss, samples 1 and 2 at 0 and 70 C) | 0.243, 0.888, 0.214, 0.689, read with a start at 216 deg |
+| dac_unit | carry steps scaled by 15.0 MHz per uA, above the extracted ring's 14.8 at tt, not 12.5 | carry_mismatch_step 0.297 MHz | 0.356 MHz (ss, sample 15) |
+
+The phase samples still read their trims from 100 ns. At ss the error there
+is at most 0.3 % (70 C), which leaves a sample off the centre of its lock
+range and so makes the figure pessimistic.

@@ -6,195 +6,195 @@ reports at the end of the run.
 
 | Bench | Corner and sample | CPU time (s) |
 |---|---|---:|
-| dac | ff | 144 |
-| dac | ss | 130 |
-| dac | tt | 157 |
+| dac | ff | 285 |
+| dac | ss | 227 |
+| dac | tt | 279 |
 | dac_loop | ff | 3 |
 | dac_loop | ss | 4 |
-| dac_loop | tt | 3 |
+| dac_loop | tt | 4 |
 | dac_unit | ff_sample_1 | 2 |
 | dac_unit | ff_sample_10 | 2 |
 | dac_unit | ff_sample_11 | 2 |
 | dac_unit | ff_sample_12 | 2 |
-| dac_unit | ff_sample_13 | 2 |
-| dac_unit | ff_sample_14 | 2 |
+| dac_unit | ff_sample_13 | 3 |
+| dac_unit | ff_sample_14 | 3 |
 | dac_unit | ff_sample_15 | 2 |
-| dac_unit | ff_sample_16 | 3 |
+| dac_unit | ff_sample_16 | 2 |
 | dac_unit | ff_sample_17 | 3 |
 | dac_unit | ff_sample_18 | 2 |
-| dac_unit | ff_sample_19 | 2 |
+| dac_unit | ff_sample_19 | 3 |
 | dac_unit | ff_sample_2 | 2 |
-| dac_unit | ff_sample_20 | 2 |
+| dac_unit | ff_sample_20 | 3 |
 | dac_unit | ff_sample_3 | 2 |
 | dac_unit | ff_sample_4 | 2 |
 | dac_unit | ff_sample_5 | 2 |
-| dac_unit | ff_sample_6 | 3 |
-| dac_unit | ff_sample_7 | 3 |
-| dac_unit | ff_sample_8 | 3 |
-| dac_unit | ff_sample_9 | 3 |
-| dac_unit | ss_sample_1 | 6 |
-| dac_unit | ss_sample_10 | 6 |
-| dac_unit | ss_sample_11 | 6 |
-| dac_unit | ss_sample_12 | 6 |
-| dac_unit | ss_sample_13 | 5 |
+| dac_unit | ff_sample_6 | 2 |
+| dac_unit | ff_sample_7 | 2 |
+| dac_unit | ff_sample_8 | 2 |
+| dac_unit | ff_sample_9 | 2 |
+| dac_unit | ss_sample_1 | 4 |
+| dac_unit | ss_sample_10 | 5 |
+| dac_unit | ss_sample_11 | 5 |
+| dac_unit | ss_sample_12 | 5 |
+| dac_unit | ss_sample_13 | 4 |
 | dac_unit | ss_sample_14 | 5 |
-| dac_unit | ss_sample_15 | 6 |
+| dac_unit | ss_sample_15 | 4 |
 | dac_unit | ss_sample_16 | 4 |
-| dac_unit | ss_sample_17 | 6 |
-| dac_unit | ss_sample_18 | 5 |
-| dac_unit | ss_sample_19 | 5 |
-| dac_unit | ss_sample_2 | 6 |
-| dac_unit | ss_sample_20 | 5 |
-| dac_unit | ss_sample_3 | 6 |
-| dac_unit | ss_sample_4 | 6 |
-| dac_unit | ss_sample_5 | 6 |
-| dac_unit | ss_sample_6 | 7 |
-| dac_unit | ss_sample_7 | 6 |
-| dac_unit | ss_sample_8 | 6 |
+| dac_unit | ss_sample_17 | 5 |
+| dac_unit | ss_sample_18 | 4 |
+| dac_unit | ss_sample_19 | 4 |
+| dac_unit | ss_sample_2 | 4 |
+| dac_unit | ss_sample_20 | 4 |
+| dac_unit | ss_sample_3 | 4 |
+| dac_unit | ss_sample_4 | 5 |
+| dac_unit | ss_sample_5 | 4 |
+| dac_unit | ss_sample_6 | 4 |
+| dac_unit | ss_sample_7 | 4 |
+| dac_unit | ss_sample_8 | 5 |
 | dac_unit | ss_sample_9 | 5 |
-| dac_unit | tt_sample_1 | 3 |
+| dac_unit | tt_sample_1 | 2 |
 | dac_unit | tt_sample_10 | 3 |
-| dac_unit | tt_sample_11 | 3 |
-| dac_unit | tt_sample_12 | 3 |
+| dac_unit | tt_sample_11 | 2 |
+| dac_unit | tt_sample_12 | 2 |
 | dac_unit | tt_sample_13 | 3 |
-| dac_unit | tt_sample_14 | 3 |
-| dac_unit | tt_sample_15 | 3 |
+| dac_unit | tt_sample_14 | 2 |
+| dac_unit | tt_sample_15 | 2 |
 | dac_unit | tt_sample_16 | 2 |
-| dac_unit | tt_sample_17 | 3 |
-| dac_unit | tt_sample_18 | 3 |
-| dac_unit | tt_sample_19 | 3 |
-| dac_unit | tt_sample_2 | 3 |
-| dac_unit | tt_sample_20 | 3 |
-| dac_unit | tt_sample_3 | 3 |
+| dac_unit | tt_sample_17 | 2 |
+| dac_unit | tt_sample_18 | 2 |
+| dac_unit | tt_sample_19 | 2 |
+| dac_unit | tt_sample_2 | 2 |
+| dac_unit | tt_sample_20 | 2 |
+| dac_unit | tt_sample_3 | 2 |
 | dac_unit | tt_sample_4 | 2 |
-| dac_unit | tt_sample_5 | 3 |
-| dac_unit | tt_sample_6 | 3 |
-| dac_unit | tt_sample_7 | 3 |
-| dac_unit | tt_sample_8 | 3 |
-| dac_unit | tt_sample_9 | 3 |
-| freerun | ff | 182 |
-| freerun | ss | 164 |
-| freerun | tt | 195 |
-| lock | ff | 878 |
-| lock | ss | 690 |
-| lock | tt | 964 |
-| lock_range | ss | 595 |
-| phase | ss_temp_0_sample_1 | 106 |
-| phase | ss_temp_0_sample_10 | 106 |
-| phase | ss_temp_0_sample_11 | 108 |
-| phase | ss_temp_0_sample_12 | 112 |
-| phase | ss_temp_0_sample_13 | 109 |
-| phase | ss_temp_0_sample_14 | 112 |
-| phase | ss_temp_0_sample_15 | 110 |
-| phase | ss_temp_0_sample_16 | 114 |
-| phase | ss_temp_0_sample_17 | 115 |
-| phase | ss_temp_0_sample_18 | 120 |
-| phase | ss_temp_0_sample_19 | 119 |
-| phase | ss_temp_0_sample_2 | 108 |
-| phase | ss_temp_0_sample_20 | 113 |
-| phase | ss_temp_0_sample_3 | 107 |
-| phase | ss_temp_0_sample_4 | 106 |
-| phase | ss_temp_0_sample_5 | 103 |
-| phase | ss_temp_0_sample_6 | 106 |
-| phase | ss_temp_0_sample_7 | 103 |
-| phase | ss_temp_0_sample_8 | 110 |
-| phase | ss_temp_0_sample_9 | 114 |
-| phase | ss_temp_70_sample_1 | 110 |
-| phase | ss_temp_70_sample_10 | 124 |
-| phase | ss_temp_70_sample_11 | 125 |
-| phase | ss_temp_70_sample_12 | 114 |
-| phase | ss_temp_70_sample_13 | 117 |
-| phase | ss_temp_70_sample_14 | 107 |
-| phase | ss_temp_70_sample_15 | 108 |
-| phase | ss_temp_70_sample_16 | 108 |
-| phase | ss_temp_70_sample_17 | 119 |
-| phase | ss_temp_70_sample_18 | 118 |
-| phase | ss_temp_70_sample_19 | 119 |
-| phase | ss_temp_70_sample_2 | 114 |
-| phase | ss_temp_70_sample_20 | 114 |
-| phase | ss_temp_70_sample_3 | 121 |
-| phase | ss_temp_70_sample_4 | 121 |
-| phase | ss_temp_70_sample_5 | 127 |
-| phase | ss_temp_70_sample_6 | 125 |
-| phase | ss_temp_70_sample_7 | 121 |
-| phase | ss_temp_70_sample_8 | 112 |
-| phase | ss_temp_70_sample_9 | 129 |
-| power | tt | 174 |
-| prescaler | ff | 95 |
-| prescaler | ss | 86 |
-| prescaler | tt | 94 |
-| range_high | ff_sample_1 | 37 |
-| range_high | ff_sample_2 | 32 |
-| range_high | ff_sample_3 | 32 |
-| range_high | ff_sample_4 | 28 |
-| range_high | ff_sample_5 | 30 |
-| range_high | ff_sample_6 | 25 |
-| range_high | ff_sample_7 | 31 |
-| range_high | ff_sample_8 | 29 |
-| range_high | ss_sample_1 | 35 |
-| range_high | ss_sample_2 | 33 |
-| range_high | ss_sample_3 | 34 |
-| range_high | ss_sample_4 | 36 |
-| range_high | ss_sample_5 | 35 |
-| range_high | ss_sample_6 | 31 |
-| range_high | ss_sample_7 | 30 |
-| range_high | ss_sample_8 | 27 |
-| range_low | ss_sample_1 | 21 |
-| range_low | ss_sample_2 | 23 |
-| range_low | ss_sample_3 | 27 |
-| range_low | ss_sample_4 | 24 |
-| range_low | ss_sample_5 | 25 |
-| range_low | ss_sample_6 | 26 |
-| range_low | ss_sample_7 | 26 |
-| range_low | ss_sample_8 | 28 |
-| range_low | tt_sample_1 | 23 |
-| range_low | tt_sample_2 | 23 |
-| range_low | tt_sample_3 | 24 |
-| range_low | tt_sample_4 | 24 |
-| range_low | tt_sample_5 | 28 |
-| range_low | tt_sample_6 | 22 |
-| range_low | tt_sample_7 | 28 |
-| range_low | tt_sample_8 | 23 |
-| startup | ff | 19 |
-| startup | ff_sample_1 | 31 |
-| startup | ff_sample_2 | 32 |
-| startup | ff_sample_3 | 30 |
-| startup | ff_sample_4 | 30 |
-| startup | ff_sample_5 | 28 |
-| startup | ss | 31 |
-| startup | ss_sample_1 | 40 |
-| startup | ss_sample_2 | 44 |
-| startup | ss_sample_3 | 42 |
-| startup | ss_sample_4 | 47 |
-| startup | ss_sample_5 | 42 |
-| startup | tt | 25 |
-| top | ff | 1554 |
-| top | ss | 1297 |
-| top | tt | 1628 |
-| prescaler_extra_stage: prescaler | ff | 124 |
-| prescaler_extra_stage: prescaler | ss | 117 |
-| prescaler_extra_stage: prescaler | tt | 123 |
+| dac_unit | tt_sample_5 | 2 |
+| dac_unit | tt_sample_6 | 2 |
+| dac_unit | tt_sample_7 | 2 |
+| dac_unit | tt_sample_8 | 2 |
+| dac_unit | tt_sample_9 | 2 |
+| freerun | ff | 277 |
+| freerun | ss | 216 |
+| freerun | tt | 263 |
+| lock | ff | 1138 |
+| lock | ss | 856 |
+| lock | tt | 1043 |
+| lock_range | ss | 639 |
+| phase | ss_temp_0_sample_1 | 143 |
+| phase | ss_temp_0_sample_10 | 155 |
+| phase | ss_temp_0_sample_11 | 159 |
+| phase | ss_temp_0_sample_12 | 152 |
+| phase | ss_temp_0_sample_13 | 157 |
+| phase | ss_temp_0_sample_14 | 147 |
+| phase | ss_temp_0_sample_15 | 155 |
+| phase | ss_temp_0_sample_16 | 158 |
+| phase | ss_temp_0_sample_17 | 131 |
+| phase | ss_temp_0_sample_18 | 126 |
+| phase | ss_temp_0_sample_19 | 128 |
+| phase | ss_temp_0_sample_2 | 138 |
+| phase | ss_temp_0_sample_20 | 128 |
+| phase | ss_temp_0_sample_3 | 138 |
+| phase | ss_temp_0_sample_4 | 137 |
+| phase | ss_temp_0_sample_5 | 136 |
+| phase | ss_temp_0_sample_6 | 133 |
+| phase | ss_temp_0_sample_7 | 140 |
+| phase | ss_temp_0_sample_8 | 141 |
+| phase | ss_temp_0_sample_9 | 158 |
+| phase | ss_temp_70_sample_1 | 134 |
+| phase | ss_temp_70_sample_10 | 133 |
+| phase | ss_temp_70_sample_11 | 133 |
+| phase | ss_temp_70_sample_12 | 134 |
+| phase | ss_temp_70_sample_13 | 133 |
+| phase | ss_temp_70_sample_14 | 129 |
+| phase | ss_temp_70_sample_15 | 130 |
+| phase | ss_temp_70_sample_16 | 131 |
+| phase | ss_temp_70_sample_17 | 129 |
+| phase | ss_temp_70_sample_18 | 135 |
+| phase | ss_temp_70_sample_19 | 133 |
+| phase | ss_temp_70_sample_2 | 129 |
+| phase | ss_temp_70_sample_20 | 127 |
+| phase | ss_temp_70_sample_3 | 135 |
+| phase | ss_temp_70_sample_4 | 131 |
+| phase | ss_temp_70_sample_5 | 132 |
+| phase | ss_temp_70_sample_6 | 135 |
+| phase | ss_temp_70_sample_7 | 133 |
+| phase | ss_temp_70_sample_8 | 128 |
+| phase | ss_temp_70_sample_9 | 130 |
+| power | tt | 274 |
+| prescaler | ff | 90 |
+| prescaler | ss | 103 |
+| prescaler | tt | 101 |
+| range_high | ff_sample_1 | 81 |
+| range_high | ff_sample_2 | 66 |
+| range_high | ff_sample_3 | 78 |
+| range_high | ff_sample_4 | 75 |
+| range_high | ff_sample_5 | 70 |
+| range_high | ff_sample_6 | 74 |
+| range_high | ff_sample_7 | 69 |
+| range_high | ff_sample_8 | 66 |
+| range_high | ss_sample_1 | 44 |
+| range_high | ss_sample_2 | 43 |
+| range_high | ss_sample_3 | 41 |
+| range_high | ss_sample_4 | 40 |
+| range_high | ss_sample_5 | 42 |
+| range_high | ss_sample_6 | 48 |
+| range_high | ss_sample_7 | 48 |
+| range_high | ss_sample_8 | 47 |
+| range_low | ss_sample_1 | 32 |
+| range_low | ss_sample_2 | 32 |
+| range_low | ss_sample_3 | 32 |
+| range_low | ss_sample_4 | 33 |
+| range_low | ss_sample_5 | 31 |
+| range_low | ss_sample_6 | 32 |
+| range_low | ss_sample_7 | 32 |
+| range_low | ss_sample_8 | 32 |
+| range_low | tt_sample_1 | 58 |
+| range_low | tt_sample_2 | 58 |
+| range_low | tt_sample_3 | 60 |
+| range_low | tt_sample_4 | 49 |
+| range_low | tt_sample_5 | 47 |
+| range_low | tt_sample_6 | 46 |
+| range_low | tt_sample_7 | 46 |
+| range_low | tt_sample_8 | 48 |
+| startup | ff | 35 |
+| startup | ff_sample_1 | 29 |
+| startup | ff_sample_2 | 28 |
+| startup | ff_sample_3 | 27 |
+| startup | ff_sample_4 | 27 |
+| startup | ff_sample_5 | 26 |
+| startup | ss | 54 |
+| startup | ss_sample_1 | 59 |
+| startup | ss_sample_2 | 43 |
+| startup | ss_sample_3 | 45 |
+| startup | ss_sample_4 | 51 |
+| startup | ss_sample_5 | 45 |
+| startup | tt | 42 |
+| top | ff | 1631 |
+| top | ss | 1219 |
+| top | tt | 1462 |
+| prescaler_extra_stage: prescaler | ff | 114 |
+| prescaler_extra_stage: prescaler | ss | 119 |
+| prescaler_extra_stage: prescaler | tt | 113 |
 
 The totals per bench are listed below.
 
 | Bench | Runs | CPU time (s) |
 |---|---:|---:|
-| phase | 40 | 4553 |
-| top | 3 | 4479 |
-| lock | 3 | 2532 |
-| lock_range | 1 | 595 |
-| freerun | 3 | 541 |
-| range_high | 16 | 504 |
-| startup | 13 | 441 |
-| dac | 3 | 431 |
-| range_low | 16 | 396 |
-| prescaler_extra_stage: prescaler | 3 | 364 |
-| prescaler | 3 | 276 |
-| dac_unit | 60 | 215 |
-| power | 1 | 174 |
+| phase | 40 | 5495 |
+| top | 3 | 4311 |
+| lock | 3 | 3037 |
+| range_high | 16 | 932 |
+| dac | 3 | 791 |
+| freerun | 3 | 756 |
+| range_low | 16 | 668 |
+| lock_range | 1 | 639 |
+| startup | 13 | 510 |
+| prescaler_extra_stage: prescaler | 3 | 346 |
+| prescaler | 3 | 294 |
+| power | 1 | 274 |
+| dac_unit | 60 | 175 |
 | dac_loop | 3 | 11 |
 
-All finished runs together took 15512 CPU seconds (4.31 CPU hours).
+All finished runs together took 18241 CPU seconds (5.07 CPU hours).
 
 ## Bench changes, figures before and after
 
@@ -268,3 +268,21 @@ top bench's lock error was read over the same four whole reference periods
 before and after, from 2.0 us after inj_en before and from 1.0 us after, and
 its fit now uses every rise with one intercept per ring cycle (bench notes,
 section 7).
+
+## Bench changes for the drawn core
+
+These changes follow the extracted core and were made for accuracy, not
+for speed, so each costs CPU time. The figures were read with `signoff sim`
+on the extracted core, 2026-12-21.
+
+| Bench | Change | Figure before | Figure after |
+|---|---|---|---|
+| freerun | 30 cycles read from 200 ns, not 100 ns; run 0.43 us, not 0.33 us | f(0) 301.7 MHz, f(1023) 440.3 MHz at ff | 306.4 and 441.0 MHz at ff |
+| lock_range, lock, power, top | trims read from 200 ns (trim_stop 262 ns) | lock_range at ff: upper edge held 4.54 MHz off, lower edge lost (-0.42 MHz) | 2.90 and 1.46 MHz at ff |
+| range_high, range_low, dac, ring | 20 or 10 cycles read from 200 ns, runs lengthened to hold them | dac at ff: 20 cycles of code 0 did not fit a 262 ns run, no figure | step 0.178 to 0.180 MHz at ff |
+| phase | start at 215 deg, not 192 deg, of the ring period after the pulse centre | dev_ms_deg2 0.269, 0.836, 0.237, 0.687 (ss, samples 1 and 2 at 0 and 70 C) | 0.243, 0.888, 0.214, 0.689, read with a start at 216 deg |
+| dac_unit | carry steps scaled by 15.0 MHz per uA, above the extracted ring's 14.8 at tt, not 12.5 | carry_mismatch_step 0.297 MHz | 0.356 MHz (ss, sample 15) |
+
+The phase samples still read their trims from 100 ns. At ss the error there
+is at most 0.3 % (70 C), which leaves a sample off the centre of its lock
+range and so makes the figure pessimistic.

@@ -1,7 +1,8 @@
 # Bench design notes
 
 The failures below were met while the benches were cut down to the CI
-budget. Each is recorded with its cause and fix.
+budget and then moved to the drawn core. Sections 8 and 9 describe the ring
+core bench; the others are each recorded with their cause and fix.
 
 ## 1 Phase samples near the edge of their lock range
 
@@ -153,8 +154,9 @@ phase_symmetry of signoff/ring_core.toml. The core runs free with injection
 off, each phase loaded by its phase buffer, the buffer's tap by tap_dummy
 and its lo output by a PA slice. The bias is a bench current into copies of
 the vbn diode pair, mirror and vbp diode of starve_dac, trimmed to
-403.52 MHz by one secant step over two runs, which reads the frequency over
-20 ph0 cycles from 100 ns. A third run at the trimmed current gives each
+403.52 MHz by one secant step over two runs, which read the frequency over
+10 ph0 cycles from 200 ns (first written as 20 cycles from 100 ns, see
+section 10 and the table below). A third run at the trimmed current gives each
 phase's mean over 32 rising crossings at mid-supply, and step_error_deg is
 the largest deviation of an adjacent step from 45 deg. Every run limits the
 time step to 20 ps. At 50 ps the schematic read up to 0.038 deg, which is
@@ -171,6 +173,10 @@ The table below gives the figures of the schematic, from
 | tt | 0.0064 | 403.52 | 25.20 | 58 |
 | ss | 0.0056 | 403.50 | 27.39 | 42 |
 | ff | 0.0017 | 403.52 | 28.19 | 63 |
+
+On the extracted core, in the CI run of a8a6801, the same bench read 0.185,
+0.268 and 0.172 deg at tt, ss and ff, at 403.72, 403.51 and 403.52 MHz, in
+104, 94 and 103 s.
 
 ## 9 Ring core schematic without its children
 

@@ -315,8 +315,10 @@ W=6), which keeps the starve in charge of the frequency at ss, and the starve
 devices set to 6.5 times the DAC diodes (W=117 and W=58.5). Free-running on
 the extracted core, f(0) and f(1023) now read 336.4 and 479.7 MHz at tt,
 330.8 and 433.1 MHz at ss and 301.7 and 440.3 MHz at ff (`signoff sim
-signoff/ilro8.toml freerun` at each corner, 2026-12-21), against 350.5 and
-472.1, 344.4 and 432.9, 334.2 and 434.1 MHz on the schematic.
+signoff/ilro8.toml freerun` at each corner, 2026-12-21, read from 100 ns),
+against 350.5 and 472.1, 344.4 and 432.9, 334.2 and 434.1 MHz on the
+schematic. Read from 200 ns (benches section 10), the CI run of a8a6801
+gives 336.4 and 479.6, 330.6 and 432.9, 306.4 and 441.0 MHz.
 
 ## 10 Step error of the drawn core
 
