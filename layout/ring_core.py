@@ -188,7 +188,6 @@ BUS = [BUS_Y0 + BUS_PITCH * t for t in range(17)]
 STRAP_Y = (BUS[0] - 100, max(BUS[-1] + BUS_H, c3("outp") + TRACK) + 100)
 
 
-# The bus spans the phase straps and no more.
 BUS_X = (-300, CELLS * CELL_W + 300)          # to the outer riser shields
 
 
@@ -451,7 +450,7 @@ def draw_rails():
         track(y, x0, x1)
 
     # bus: every track runs the full width
-    for t, y in enumerate(BUS):
+    for y in BUS:
         box("met3", BUS_X[0], y, BUS_X[1], y + BUS_H)
 
     # shields to vss through a strap over columns 0 and 5 of every cell, so
