@@ -33,8 +33,8 @@
 * ----------------------------------------------------------------------------
 * Frequency over 30 lo0 cycles from 200 ns, after the ring's start has
 * stopped moving vbp (3 % at ff and code 0 at 100 ns). Two successive div
-* edges after 190 ns must hold exactly 32 lo0 cycles, which also catches a prescaler that
-* drops edges only at the ends of the range.
+* edges after 190 ns must hold exactly 32 lo0 cycles, which also catches a
+* prescaler that drops edges only at the ends of the range.
 .control
 set num_threads=1
 save lo0 div

@@ -86,7 +86,8 @@ xpa7 lo7 vddpa 0 pa_slice
 * ----------------------------------------------------------------------------
 * Two free-running runs set ibias by one secant step to 403.52 MHz, each
 * read over 10 ph0 cycles from 200 ns, after the start-up kick on vbp and
-* vbn has settled, so a ring that starts as slow as 170 MHz is still read. A third run at the trimmed current gives the steps.
+* vbn has settled, so a ring that starts as slow as 170 MHz is still read.
+* A third run at the trimmed current gives the steps.
 * Each phase's time is the mean of its 32 rising crossings at mid-supply
 * from a common anchor, and a step is the time from one phase to the next
 * in degrees of the period. step_error_deg is the largest |step - 45|.

@@ -197,7 +197,6 @@ def bus_y(phase):
 
 def track(y_bottom, x0, x1):
     box("met1", x0, y_bottom, x1, y_bottom + TRACK)
-    return y_bottom + TRACK // 2
 
 
 # ----------------------------------------------------------------------------
@@ -334,22 +333,24 @@ def draw_cell(k):
             li_drop(xc, PSTARVE_Y + 200, c3("vtop") + TRACK // 2)
             mcon(xc, c3("vtop") + TRACK // 2)
             vtop.append(xc)
-    starve_gates(n_gates, NSTARVE_Y, NSTARVE_W, BAR_N, TRACK_VBN)
-    starve_gates(p_gates, PSTARVE_Y, PSTARVE_W, BAR_P, TRACK_VBP)
+    starve_gates(n_gates, NSTARVE_Y, NSTARVE_W, BAR_N, sum(TRACK_VBN) // 2)
+    starve_gates(p_gates, PSTARVE_Y, PSTARVE_W, BAR_P, sum(TRACK_VBP) // 2)
 
     track(C1["vbot"], min(vbot) - 200, max(vbot) + 200)
     track(c3("vtop"), min(vtop) - 200, max(vtop) + 200)
 
 
-def starve_gates(gates, y, width, bar_y, gate_track):
+def starve_gates(gates, y, width, bar_y, y_to, contact=True):
+    # fingers joined by a bar, each contacted and dropped in li to y_to,
+    # with an mcon there unless the li lands on the tap of a rail
     fingers_poly(gates, STARVE_L, min(y - 130, bar_y), max(y + width + 130, bar_y))
     box("poly", gates[0] - STARVE_L // 2, bar_y - 165, gates[-1] + STARVE_L // 2, bar_y + 165)
-    y_track = (gate_track[0] + gate_track[1]) // 2
     for xg in gates:
         square("licon", xg, bar_y, 170)
         box("npc", xg - 185, bar_y - 185, xg + 185, bar_y + 185)
-        li_drop(xg, bar_y, y_track)
-        mcon(xg, y_track)
+        li_drop(xg, bar_y, y_to)
+        if contact:
+            mcon(xg, y_to)
 
 
 # ----------------------------------------------------------------------------
@@ -382,11 +383,7 @@ def draw_dummies(cx_logic, cx_starve):
         y_rail = (rail[0] + rail[1]) // 2
         for xc in cols:
             li_drop(xc, y + width // 2, y_rail)
-        fingers_poly(gates, STARVE_L, min(y - 130, bar_y), max(y + width + 130, bar_y))
-        box("poly", gates[0] - STARVE_L // 2, bar_y - 165, gates[0] + STARVE_L // 2, bar_y + 165)
-        square("licon", gates[0], bar_y, 170)
-        box("npc", gates[0] - 185, bar_y - 185, gates[0] + 185, bar_y + 185)
-        li_drop(gates[0], bar_y, y_rail)
+        starve_gates(gates, y, width, bar_y, y_rail, contact=False)
 
 
 # ----------------------------------------------------------------------------
@@ -575,7 +572,6 @@ draw_rails()
 draw_network()
 draw_labels()
 
-top.flatten(True)
 for layer in index.values():
     region = db.Region(top.shapes(layer))
     region.merge()
