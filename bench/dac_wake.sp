@@ -97,15 +97,7 @@ xdac iref en dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 dac_t7
 * Load
 * ----------------------------------------------------------------------------
 
-* starve gates of the four ring cells, channels tied to their own rail
-xloadn0  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=58.5  l=1.5 ad=16.97 as=16.97 pd=117.6 ps=117.6
-xloadn1  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=58.5  l=1.5 ad=16.97 as=16.97 pd=117.6 ps=117.6
-xloadn2  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=58.5  l=1.5 ad=16.97 as=16.97 pd=117.6 ps=117.6
-xloadn3  vss vbn vss vss sky130_fd_pr__nfet_01v8 w=58.5  l=1.5 ad=16.97 as=16.97 pd=117.6 ps=117.6
-xloadp0  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=117   l=1.5 ad=33.93 as=33.93 pd=234.6 ps=234.6
-xloadp1  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=117   l=1.5 ad=33.93 as=33.93 pd=234.6 ps=234.6
-xloadp2  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=117   l=1.5 ad=33.93 as=33.93 pd=234.6 ps=234.6
-xloadp3  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=117   l=1.5 ad=33.93 as=33.93 pd=234.6 ps=234.6
+.include starve_load.inc
 
 * ----------------------------------------------------------------------------
 * Control

@@ -99,11 +99,15 @@ module ilro8_model #(
     phase_step_deg = 45.0 + offset_deg[k];
   endfunction
 
-  // frequency of a code at the fitted supply and temperature
-  function automatic real code_mhz(input int code);
+  // DAC current and frequency of a code at the fitted supply and temperature
+  function automatic real code_ua(input int code);
     logic [14:0] t;
     for (int j = 0; j < 15; j++) t[j] = (code / 64) > j;
-    code_mhz = ring_mhz(dac_ua(t, 6'(code % 64)), vdda_fit, temp_fit);
+    code_ua = dac_ua(t, 6'(code % 64));
+  endfunction
+
+  function automatic real code_mhz(input int code);
+    code_mhz = ring_mhz(code_ua(code), vdda_fit, temp_fit);
   endfunction
 
   // ----------------------------------------------------------------------------
