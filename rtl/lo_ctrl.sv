@@ -60,6 +60,7 @@ module lo_ctrl #(
   logic                   search_start;
   logic                   search_decide;
   logic                   search_last;
+  logic                   out_of_reach;
   logic                   correct_start;
   logic                   correct_done;
 
@@ -87,6 +88,7 @@ module lo_ctrl #(
     .search_start  (search_start),
     .search_decide (search_decide),
     .search_last   (search_last),
+    .out_of_reach  (out_of_reach),
     .correct_start (correct_start),
     .correct_done  (correct_done),
     .en            (en),
@@ -149,6 +151,7 @@ module lo_ctrl #(
     .count         (count),
     .code          (search_code),
     .search_last   (search_last),
+    .out_of_reach  (out_of_reach),
     .correct_done  (correct_done)
   );
 

@@ -16,6 +16,7 @@ module lo_ctrl_sar #(
   input  logic [COUNT_WIDTH-1:0] count,
   output logic [9:0]             code,
   output logic                   search_last,
+  output logic                   out_of_reach,
   output logic                   correct_done
 );
 
@@ -26,6 +27,13 @@ module lo_ctrl_sar #(
   localparam int DIVIDEND_WIDTH  = $clog2(2 * (OFFSET + CODE_MAX) * WINDOW + 2 ** COUNT_WIDTH);
   localparam int DIVISOR_WIDTH   = COUNT_WIDTH + 1;
   localparam int STEP_WIDTH      = $clog2(DIVIDEND_WIDTH + 1);
+
+  // One count is 0.1 MHz. ERROR is the calibration's allowed error and
+  // CODE_STEP the largest one-code step that the DAC's step limit allows.
+  localparam int ERROR           = 3;
+  localparam int CODE_STEP       = 3;
+  localparam int HIGH_MISS       = WINDOW - ERROR - 1;
+  localparam int LOW_MISS        = WINDOW + ERROR + CODE_STEP + 1;
 
   // ----------------------------------------------------------------------------
   // Proportional target
@@ -70,10 +78,24 @@ module lo_ctrl_sar #(
 
   assign search_last = trial[0];
 
+  // ----------------------------------------------------------------------------
+  // Target out of reach
+  // ----------------------------------------------------------------------------
+
+  // Judged at the last decision, from its own count. A search that ends at
+  // 1023 measured that code last, but one that ends at 0 measured code 1,
+  // so the low side also allows for one code step.
+  logic miss_high;
+  logic miss_low;
+
+  assign miss_high = code == 10'(CODE_MAX) && count <= COUNT_WIDTH'(HIGH_MISS);
+  assign miss_low  = code == 10'd1 && count >= COUNT_WIDTH'(LOW_MISS);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code         <= 10'(MIDSCALE);
       trial        <= '0;
+      out_of_reach <= 1'b0;
       quotient     <= '0;
       remainder    <= '0;
       divisor      <= '0;
@@ -84,13 +106,15 @@ module lo_ctrl_sar #(
       correct_done <= 1'b0;
 
       if (search_start) begin
-        code     <= 10'(MIDSCALE);
-        trial    <= 10'(MIDSCALE);
-        dividing <= 1'b0;
+        code         <= 10'(MIDSCALE);
+        trial        <= 10'(MIDSCALE);
+        out_of_reach <= 1'b0;
+        dividing     <= 1'b0;
       end else if (decide) begin
         // a count of exactly WINDOW keeps the bit
         code  <= ((count > COUNT_WIDTH'(WINDOW)) ? (code & ~trial) : code) | (trial >> 1);
         trial <= trial >> 1;
+        if (trial[0]) out_of_reach <= miss_high || miss_low;
       end else if (correct_start) begin
         quotient  <= dividend;
         remainder <= '0;

@@ -30,6 +30,7 @@ module lo_ctrl_sequencer #(
   output logic                   search_start,
   output logic                   search_decide,
   input  logic                   search_last,
+  input  logic                   out_of_reach,
   output logic                   correct_start,
   input  logic                   correct_done,
 
@@ -176,10 +177,16 @@ module lo_ctrl_sequencer #(
           if (correct_done) next = SETTLE;
         end
 
-        // one cycle for the last decision to reach code and the DAC outputs
+        // One cycle for the last decision to reach code and the DAC outputs.
+        // A target out of reach holds the rail code without injection.
         FINISH: begin
-          next     = LOCKED;
-          set_done = 1'b1;
+          if (out_of_reach) begin
+            next     = IDLE;
+            set_fail = 1'b1;
+          end else begin
+            next     = LOCKED;
+            set_done = 1'b1;
+          end
         end
 
         WAKE: begin
