@@ -75,9 +75,16 @@ says what has been run against the fault so far.
      - Serious
      - Clear only above 4035, 13-bit counter, asynchronous reset in the div
        domain, time-out with cal_fail.
-     - Logic bench with 4035 and 4036 both ways, a count above 4095 and a
-       missing div, and the model's cal_error row.
-     - Logic built, its bench not built yet (listed)
+     - Logic bench cases count_4035_then_4036, count_4036_then_4035,
+       count_above_4095 and missing_div, with div from a generator that
+       gives an exact count, the planted fault sar_clear_at_window, and
+       the model's cal_error row.
+     - Run, row logic_bench met: 4035 keeps its bit and 4036 clears it in
+       both orders, 4800 clears bit 9 without a wrap, and a window without
+       div gives cal_fail with the code kept (``signoff sim
+       signoff/ilro8.toml logic``, 2026-12-21). The planted fault fails
+       31 checks in those four cases on a patched copy. cal_error is not
+       built yet (listed)
    * - R7
      - 0.2 MHz per mV of vdda moves a held code out of the lock range after
        a few mV of drift between calibration and wake.
@@ -154,16 +161,25 @@ below. None was simulated by the reviewers.
      - Serious
      - lo_ctrl repeats the count and correction until a count lands within
        2 of 4035, and falls back to the full SAR after four windows.
-     - Logic bench (not built yet, listed).
-     - Logic built, its bench not built yet
+     - Logic bench cases track_corrects and track_falls_back_to_search,
+       with vdda moved 20 mV (4 MHz) in sleep.
+     - Run, row logic_bench met: the count went from 4075 to 4036 in three
+       windows without a search, and on a ring far from proportional to
+       its current four windows missed and the full search followed, both
+       ending within 0.3 MHz and locked in the model (``signoff sim
+       signoff/ilro8.toml logic``, 2026-12-21)
    * - C4
      - Nothing at the ports selects the tracking window or reports the end
        of wake, so a user cannot tell a locked LO from a free-running one.
      - Serious
      - Input track, sampled at wake, and output ready, raised 32 reference
        periods after inj_en.
-     - Logic bench (not built yet, listed).
-     - Logic built, bench not built yet
+     - Logic bench cases track_corrects, track_falls_back_to_search,
+       sleep_wake and the three calibrate cases.
+     - Run, row logic_bench met: ready 32 reference periods after inj_en
+       in every case, inj_en only after the last tracking window, and the
+       model locked when ready rose (``signoff sim signoff/ilro8.toml
+       logic``, 2026-12-21)
 
 3 Review of the first cut
 =========================
@@ -265,6 +281,21 @@ its own locked row, phase_symmetry.
        two halves of l=18.9 in series; the drawn core matches in LVS,
        phase_symmetry reads 0.185, 0.268 and 0.172 deg at tt, ss and ff,
        and every row runs on its extraction (CI run of a8a6801)
+   * - D8
+     - A part whose 403.52 MHz lies above f(1023) or below f(0), for
+       example f(1023) at 352 MHz or f(0) at 410 MHz, ends its search at
+       code 1023 or 0 and raises cal_done with no flag.
+     - Serious
+     - cal_fail when the search ends at a rail and its last count shows
+       that rail more than 0.3 MHz from the target, with the rail code
+       held, inj_en low and no extra window (lo_ctrl design notes,
+       section 1). The port list is unchanged.
+     - Logic bench cases target_above_range and target_below_range on the
+       model, the count limits at both rails from the generator, and two
+       parts within reach at a rail that must not be flagged.
+     - Fixed: both out-of-range parts raise cal_fail 3.22 ms after
+       cal_start, and the parts within reach end with cal_done
+       (``signoff sim signoff/ilro8.toml logic``, 2026-12-21)
 
 4 Review of the revised plan
 ============================

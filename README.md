@@ -70,7 +70,8 @@ row on the schematic core (CI run of 33e51d7, before the drawing).
 | lock_range | narrower lock-range edge at least 1.0 MHz | 1.42 MHz (held offset, a lower bound) | ss | met | 1.92 |
 | phase_symmetry (ring_core) | largest step error at most 0.5 deg | 0.268 deg | ss | met | not drawn |
 | model_agree, cal_error, cal_time | model bench | not built | | open, listed | |
-| logic_bench, logic_reset | logic bench | not built | | open, listed | |
+| logic_bench | no failed check in the logic bench | 0 failures (signoff sim, 2026-12-21, not in a CI run yet) | behavioural | met | |
+| logic_reset | no unknown output after reset | 0 unknown bits (signoff sim, 2026-12-21, not in a CI run yet) | behavioural | met | |
 | flow_slack, flow_clean | OpenROAD flow | not built | | open, listed | |
 
 The five rows missed on the extracted core are listed in `signoff/pending`
@@ -127,6 +128,11 @@ is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the list of open items in
 `signoff/pending`, and the work is not signed off.
 
+`make logic` runs the self-checking bench of lo_ctrl around the real-number
+model and its reset test in Icarus, into build/logic. Each bench prints a
+line for every case and ends with its figure (failures and
+reset_unknowns).
+
 `make sweep` records ring frequency and swing against starve current, with
 and without the phase network, at tt and ff (doc/starve_sweep.md).
 `make crossed` runs each block's shortest bench once at five crossings of
@@ -171,10 +177,33 @@ ready tells the transmitter that the LO is locked.
 | manual, code_manual[9:0] | input | Force a code onto the DAC |
 | div | input | Prescaler output |
 | code[9:0] | output | Code held for the DAC |
-| cal_done, cal_fail | output | End of calibration, or div missing during a window |
+| cal_done | output | Calibration ended without a failure |
+| cal_fail | output | Calibration failed: div missing during a window, or the search ended at code 0 or 1023 with 403.52 MHz out of reach |
 | en, inj_en | output | Macro enable and injection enable |
 | ready | output | 32 reference periods after inj_en |
 | dac_t[14:0], dac_b[5:0] | output | Decoded code |
+
+### Modes of lo_ctrl
+
+lo_ctrl leaves reset with code 512 and en, inj_en and ready low. cal_start
+raises en and, after 16 reference cycles for the bias, runs ten count
+windows of 4035 reference cycles (320 us), one SAR bit each, with inj_en
+low. A bit is cleared only when div gives more than 4035 edges in its
+window. At the end the code is held, cal_done and inj_en rise, and ready
+follows 32 reference periods later. sleep lowers en and holds the code.
+wake raises en and, 8 reference cycles later, inj_en. With track high at
+wake the code is first counted and corrected in proportion to the count
+error, window after window, until a count lies within 2 of 4035. If four
+windows pass without that, a full search is run. inj_en rises at the end
+of tracking. manual puts code_manual on code and the DAC outputs while the
+search, if started, runs on without reaching them.
+
+cal_fail is raised, and cal_done and inj_en stay low, in two cases. If div
+gives no edge in a window, the search stops with the code under trial. If
+the search ends at a rail and its last count shows that rail more than the
+calibration's allowed error of 0.3 MHz from 403.52 MHz (a count of 4031 or
+less at code 1023, 4042 or more at code 1), the rail code is held. The
+rule is explained in the lo_ctrl design notes, section 1.
 
 ## 4 Files
 
@@ -186,7 +215,7 @@ ready tells the transmitter that the LO is locked.
 | bench/ | ngspice testbenches, their common includes and measures, and the crossed-corner configuration |
 | signoff/ | Sign-off configuration, locked limits and open items |
 | doc/ | Design review, design notes and records |
-| tests/ | Unit tests, test cases and planted faults |
+| tests/ | Unit tests, the logic bench of lo_ctrl, test cases and planted faults |
 | tools/ | Generators of records and of the layout picture |
 
 ## 5 Layout
