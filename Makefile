@@ -14,7 +14,7 @@ KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 PYTHON_EXE ?= python3
 GDS        := $(BUILD)/gds/ring_core.gds
 
-.PHONY: all gds check test top sweep crossed layout-plot cpu-record clean
+.PHONY: all gds check test top sweep noise nonet nonet-check nonet-record crossed layout-plot cpu-record clean
 
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
@@ -82,6 +82,56 @@ doc/starve_sweep.md: bench/sweep_starve.sp bench/pa_slice.sp ip/delay_cell.sp ip
 	  ngspice -b $(BUILD)/sweep/$$run.sp > $(BUILD)/sweep/$$run.log 2>&1 & \
 	done; wait
 	$(PYTHON) tools/sweep_record.py $@ $(addprefix $(BUILD)/sweep/,$(addsuffix .log,$(SWEEP_RUNS)))
+
+# ----------------------------------------------------------------------------
+# Phase-noise estimate from .noise of one delay cell, outside CI
+# ----------------------------------------------------------------------------
+# corner:vdd:temperature:lock code (lock bench, CI run of a8a6801)
+NOISE_RUNS := tt:1.8:27:460 ss:1.62:0:694
+
+noise: doc/phase_noise.md
+
+doc/phase_noise.md: bench/noise.sp bench/code.inc bench/pa_slice.sp ip/delay_cell.sp ip/phase_net.sp ip/phase_buffer.sp ip/starve_dac.sp ip/tap_dummy.sp tools/phase_noise.py
+	status=0; for run in $(NOISE_RUNS); do \
+	  IFS=: read corner vdd temp code <<< "$$run"; \
+	  mkdir -p $(BUILD)/noise/$$corner; \
+	  sed -e "s#^\.lib .*#.lib $(KIT_LIB) $$corner#" \
+	      -e "s#\.\./ip/#$(CURDIR)/ip/#" \
+	      -e "s#^\.include \(pa_slice\|code\)#.include $(CURDIR)/bench/\1#" \
+	      -e "s#^\.param vdd .*#.param vdd     = $$vdd#" \
+	      -e "s#^\.option temp .*#.option temp  = $$temp#" \
+	      -e "s#^set celsius = .*#set celsius = $$temp#" \
+	      -e "s#^set code = .*#set code = $$code#" \
+	      bench/noise.sp > $(BUILD)/noise/$$corner/noise.sp; \
+	  ( cd $(BUILD)/noise/$$corner && ngspice -b noise.sp > noise.log 2>&1 ) || status=1; \
+	done; [ $$status = 0 ] || { tail -20 $(BUILD)/noise/*/noise.log; exit 1; }
+	$(PYTHON) tools/phase_noise.py $@ $(foreach run,$(NOISE_RUNS),$(word 1,$(subst :, ,$(run)))=$(BUILD)/noise/$(word 1,$(subst :, ,$(run))))
+
+# ----------------------------------------------------------------------------
+# Phase bench without phase_net, recorded beside the phase rows, outside CI
+# ----------------------------------------------------------------------------
+# The with-network logs default to those of the last `make check`. A failed
+# sample is part of the record, so signoff's exit status is not fatal here.
+NONET_OUT      ?= $(BUILD)/nonet/sim
+NONET_WITH     ?= $(BUILD)/signoff/ilro8/spec/phase
+NONET_WITH_RUN ?= the last make check in this folder
+NONET_NETLISTS := $(BUILD)/nonet/ring_core_net.spice $(BUILD)/nonet/ring_core_nonet.spice
+
+$(NONET_NETLISTS) &: $(GDS) tools/nonet_netlist.py
+	$(SIGNOFF) extract $(CONFIG) ring_core --to $(BUILD)/nonet/extracted --out $(BUILD)/nonet/extract
+	$(PYTHON) tools/nonet_netlist.py $(BUILD)/nonet/extracted/ring_core.spice $(BUILD)/nonet
+
+nonet: $(NONET_NETLISTS)
+	-$(SIGNOFF) sim bench/nonet/nonet.toml phase --corner ss --samples 20 -j 3 --out $(NONET_OUT)
+	$(MAKE) nonet-record
+
+# two samples at 0 C with the network left in, to compare with a sign-off run
+nonet-check: $(NONET_NETLISTS)
+	$(SIGNOFF) sim bench/nonet/nonet.toml phase --corner ss --samples 2 --at temp=0 -D network=net -j 2 --out $(BUILD)/nonet/check
+
+nonet-record:
+	$(PYTHON) tools/nonet_record.py doc/nonet_phase.md --with $(NONET_WITH) --with-run "$(NONET_WITH_RUN)" \
+	  --without $(NONET_OUT)/spec/phase --without-run "signoff sim bench/nonet/nonet.toml phase --corner ss --samples 20"
 
 # ----------------------------------------------------------------------------
 # Crossed corners, each block's shortest bench once, outside CI

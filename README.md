@@ -135,6 +135,11 @@ the supply, temperature, process and passive ranges, outside CI
 sign-off run, with the record of the benches changed for speed
 (doc/cpu_time.md).
 `make layout-plot` draws build/gds/ring_core.gds to doc/ring_core_layout.png.
+`make noise` estimates the LO's phase noise from a .noise analysis of one
+delay cell at tt and ss (doc/phase_noise.md, an estimate only). `make nonet`
+runs the phase bench at ss with phase_net disconnected in the extracted core
+and records it beside the sign-off samples (doc/nonet_phase.md); without the
+network the ring does not oscillate.
 
 ## 3 Ports
 

@@ -1,8 +1,9 @@
 # Bench design notes
 
 The failures below were met while the benches were cut down to the CI
-budget and then moved to the drawn core. Sections 8 and 9 describe the ring
-core bench; the others are each recorded with their cause and fix.
+budget and then moved to the drawn core. Sections 8, 11 and 12 describe
+benches and what they found; the others are each recorded with their cause
+and fix.
 
 ## 1 Phase samples near the edge of their lock range
 
@@ -222,3 +223,73 @@ lock_range, power, top), and freerun, range_high, range_low, dac and ring
 directly. The phase samples run at ss only, where the error at 100 ns is at
 most 0.3 % and leaves a sample off the centre of its lock range, which makes
 the figure pessimistic, so they keep 100 ns for CPU time.
+
+## 11 Phase-noise estimate
+
+bench/noise.sp holds cell 1 of the ring at the instant ph1 rises through
+mid-supply, with both inputs at the trip point found by a 1 mV dc sweep.
+Its outputs carry the next cell, phase_net with the other phases held at
+their levels, a phase buffer with its PA slice and tap load, and 37 fF of
+wiring each. vbp and vbn come from an operating point of starve_dac at the
+lock code of the lock bench in the CI run of a8a6801 (460 at tt, 694 at ss)
+and reach the cells through quiet sources. tools/phase_noise.py turns the
+output noise and the node impedance into a noise current, a transition
+jitter and the free-running phase noise, and writes doc/phase_noise.md.
+
+In `make noise` at tt and ss, 2026-12-21, the white noise current at ph1
+was 5.59 and 3.50 pA/rtHz, the flicker corner 28 and 13 MHz, and the
+estimate of the free-running ring -107.0 and -109.3 dBc/Hz at 1 MHz. The
+network resistors gave 11.8 % and 22.2 % of the white noise power. A lone
+res_high_po_1p41 of the network's length read 1.000 times 4kTR at both
+corners, so the kit's poly resistors make their thermal noise in .noise.
+The estimate rests on the slew of the locked ring; with the slew from the
+cell's DC current at the trip point it would be 15 to 30 dB worse, which
+bounds its uncertainty. The runs took 15 and 12 CPU seconds.
+
+## 12 Phase bench without phase_net
+
+`make nonet` extracts ring_core through `signoff extract`, and
+tools/nonet_netlist.py writes two copies in the build folder: the extraction
+unchanged, and one where both ends of each of the 16 network halves are
+tied to the link node between them, with a 1e15 ohm path to ground on each
+link node. No resistor instance is removed, so every device keeps its
+mismatch draw. bench/nonet/nonet.toml includes the sign-off configuration
+and gives ring_core one of the two copies as its netlist. With the whole
+extraction (`make nonet-check`, that is `signoff sim bench/nonet/nonet.toml
+phase --corner ss --samples 2 --at temp=0 -D network=net`, 2026-12-21)
+samples 1 and 2 read dev_ms_deg2 = 0.26507 and 0.80107 and trimmed to codes
+694 and 669, as in the CI run of a8a6801 (0.265072 and 0.801067), in 108
+and 111 CPU seconds.
+
+Without the network (`signoff sim bench/nonet/nonet.toml phase --corner ss
+--samples 20 -j 3`, 2026-12-21) all 40 samples failed in the first
+free-running trim run, which found no lo0 edge after 100 ns, in 1,027 CPU
+seconds together. A hand-run copy of the deck of sample 1 at 0 C, free
+running at code 420, oscillated for about two cycles and settled within
+8 ns with ph0 and ph4 both at 33 mV and ph1 at 1.61 V. Without the network
+the ring is a loop of eight inverters with a static state, and the cell's
+latch of about 4 % of the main pair is too weak to hold ph(k) and ph(k+4)
+apart. The phase spread without the network therefore cannot be measured on
+this cell; it would need a cell whose latch sustains the oscillation alone,
+which is another design. doc/nonet_phase.md lists the samples beside those
+of the CI run (mean dev_ms_deg2 0.408 deg2 over 40 samples with the
+network).
+
+## 13 Temperature set in the control section
+
+### Failure
+
+The first ss run of the noise bench read a lone res_high_po_1p41 at 1.099
+times 4kTR (`make noise`, 2026-12-21), where a resistor must read 1.000.
+
+### Cause
+
+The deck set the temperature by `option temp` inside .control. The
+analysis then ran at 0 C, but the resistor noise was still that of the
+27 C in the netlist, and 300.15/273.15 is 1.099.
+
+### Fix
+
+The temperature is set by `.option temp` in the netlist, which the make
+target edits for each corner; the control section keeps only a copy of it
+for printing. Both corners then read 1.000.
