@@ -14,7 +14,7 @@ KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 PYTHON_EXE ?= python3
 GDS        := $(BUILD)/gds/ring_core.gds
 
-.PHONY: all gds check test top sweep crossed layout-plot cpu-record clean
+.PHONY: all gds check test top flow sweep crossed layout-plot cpu-record clean
 
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
@@ -60,6 +60,12 @@ test: all
 
 top: all
 	$(SIGNOFF) sim $(CONFIG) top --corner tt
+
+# ----------------------------------------------------------------------------
+# Stock OpenROAD flow of lo_ctrl on sky130hd
+# ----------------------------------------------------------------------------
+flow:
+	bash flow/run.sh $(BUILD)/flow
 
 # ----------------------------------------------------------------------------
 # Starve-current sweep, with and without the phase network
