@@ -14,7 +14,7 @@ KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 PYTHON_EXE ?= python3
 GDS        := $(BUILD)/gds/ring_core.gds
 
-.PHONY: all gds check test top logic sweep noise nonet nonet-check nonet-record crossed layout-plot cpu-record clean
+.PHONY: all gds check test top logic flow sweep noise nonet nonet-check nonet-record crossed layout-plot cpu-record clean
 
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
@@ -66,6 +66,12 @@ top: all
 # ----------------------------------------------------------------------------
 logic:
 	SIGNOFF_DIR=$(BUILD)/logic bash tests/logic/run.sh
+
+# ----------------------------------------------------------------------------
+# Stock OpenROAD flow of lo_ctrl on sky130hd
+# ----------------------------------------------------------------------------
+flow:
+	bash flow/run.sh $(BUILD)/flow
 
 # ----------------------------------------------------------------------------
 # Starve-current sweep, with and without the phase network
