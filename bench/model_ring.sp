@@ -21,9 +21,12 @@
 
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
 
-* corner supply and temperature, the latter set by the bench script
+* Corner supply and temperature. The bench script drops the header's .temp,
+* which would override every later temperature, and sets tsim to it.
+.param tsim = 27
+.option temp = {tsim}
 .csparam vfit = {vdd}
-.csparam tfit = 27
+.csparam tfit = {tsim}
 
 * ----------------------------------------------------------------------------
 * Control
@@ -41,16 +44,18 @@ save lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
 compose codes values 16 400 656 1008 0 512 1023 400 400
 compose shifts values 0 0 0 0 0 0 0 0.02 0
 compose warmer values 0 0 0 0 0 0 0 0 10
-let middle = vfit/2
+let vnom   = vfit
+let tnom   = tfit
+let middle = vnom/2
 
 let run = 0
 while run < 9
   let code_run = codes[run]
-  let vdd_run  = vfit + shifts[run]
-  let temp_run = tfit + warmer[run]
+  let vdd_run  = vnom + shifts[run]
+  let temp_run = tnom + warmer[run]
   alterparam code = $&code_run
   alterparam vdd  = $&vdd_run
-  option temp = $&temp_run
+  alterparam tsim = $&temp_run
   reset
   let first = -1
   let last  = -1

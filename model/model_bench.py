@@ -41,16 +41,25 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 
 def prepare_deck(name, out, header, netlist, temp):
-    """Writes bench/NAME into OUT with signoff's header and cells in place."""
+    """Writes bench/NAME into OUT with signoff's header and cells in place.
+
+    A deck that sets its own temperature through tsim gets a copy of the
+    header without its .temp line, which would override it.
+    """
     text = (ROOT / "bench" / name).read_text()
+    own_temp = re.search(r"^\.param tsim\b", text, re.MULTILINE) is not None
+    if own_temp:
+        kept = [l for l in Path(header).read_text().splitlines() if not l.lower().startswith(".temp")]
+        header = out / "header_own_temp.spice"
+        header.write_text("\n".join(kept) + "\n")
     lines = []
     for line in text.splitlines():
         if line == ".include header.spice":
             line = f".include {header}"
         elif line == ".include cells.spice":
             line = f".include {netlist}"
-        elif line.startswith(".csparam tfit"):
-            line = f".csparam tfit = {temp}"
+        elif line.startswith(".param tsim"):
+            line = f".param tsim = {temp}"
         elif line.startswith(".include $"):
             line = os.path.expandvars(line)
         elif line.startswith(".include ../"):

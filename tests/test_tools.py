@@ -93,6 +93,22 @@ class CpuTimeTest(unittest.TestCase):
         self.assertIn(("prescaler", "tt", 40.0), rows)
         self.assertIn(("extra_stage: prescaler", "tt", 30.0), rows)
 
+    def test_command_bench_lists_each_ngspice_log(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = Path(folder, "spec", "model", "ss")
+            run.mkdir(parents=True)
+            Path(run, "command.log").write_text("Circuit: not ngspice's own log\n")
+            Path(run, "model_dac.log").write_text("Circuit: dac\nTotal elapsed time (seconds) = 7\n")
+            Path(run, "model_ring.log").write_text("Circuit: ring\nTotal elapsed time (seconds) = 400\n")
+            Path(run, "model_tb.log").write_text("cal_ms = 3.2\n")
+            Path(folder, "spec", "flow").mkdir(parents=True)
+            Path(folder, "spec", "flow", "tt").mkdir()
+            rows = cpu_time.runs(folder)
+            self.assertEqual(sorted(rows), [("model", "ss model_dac", 7.0), ("model", "ss model_ring", 400.0)])
+            Path(run, "model_ring.log").write_text("Circuit: ring\nstopped\n")
+            with self.assertRaises(SystemExit):
+                cpu_time.runs(folder)
+
     def test_changes_are_appended_and_a_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             Path(folder, "spec", "power", "tt").mkdir(parents=True)

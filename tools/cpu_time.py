@@ -16,7 +16,8 @@
                              figures of changed benches before and after
 
 The runs of planted faults (DIR/faults/NAME/run/spec) are listed with the fault's
-name before the bench.
+name before the bench. A command bench leaves no run.log; each ngspice log that
+its command wrote in its folder is listed under the deck's name.
 
 Every bench runs ngspice on one thread and signoff starts at most one run a
 core, so the elapsed time that ngspice reports is its CPU time.
@@ -48,17 +49,31 @@ def rate(text):
     return number(text, ELAPSED, "elapsed time") / number(text, SIMULATED, "simulated time")
 
 
+def ngspice_logs(run):
+    """The logs of ngspice in one run folder, with the point they stand for."""
+    if (run / "run.log").exists():
+        return [(run / "run.log", run.name)]
+    logs = []
+    for log in sorted(run.glob("*.log")):
+        text = log.read_text(errors="replace")
+        if log.name != "command.log" and re.search(r"^Circuit: ", text, re.M):
+            logs.append((log, f"{run.name} {log.stem}"))
+    return logs
+
+
 def runs(folder, unfinished=False):
     """(bench, point, seconds) for every run; seconds is None for a run
     without a total, which is an error unless unfinished runs are allowed."""
     rows = []
-    logs = [(log, "") for log in sorted(Path(folder, "spec").glob("*/*/run.log"))]
-    logs += [(log, f"{log.parents[4].name}: ") for log in sorted(Path(folder, "faults").glob("*/run/spec/*/*/run.log"))]
-    for log, fault in logs:
-        text = log.read_text(errors="replace")
-        finished = not unfinished or ELAPSED.search(text)
-        seconds = number(text, ELAPSED, f"elapsed time in {log}") if finished else None
-        rows.append((fault + log.parent.parent.name, log.parent.name, seconds))
+    folders = [(run, "") for run in sorted(Path(folder, "spec").glob("*/*/")) if run.is_dir()]
+    folders += [(run, f"{run.parents[3].name}: ") for run in sorted(Path(folder, "faults").glob("*/run/spec/*/*/"))
+                if run.is_dir()]
+    for run, fault in folders:
+        for log, point in ngspice_logs(run):
+            text = log.read_text(errors="replace")
+            finished = not unfinished or ELAPSED.search(text)
+            seconds = number(text, ELAPSED, f"elapsed time in {log}") if finished else None
+            rows.append((fault + run.parent.name, point, seconds))
     if not rows:
         raise SystemExit(f"no bench run under {folder}/spec")
     return rows
