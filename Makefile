@@ -14,7 +14,7 @@ KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 PYTHON_EXE ?= python3
 GDS        := $(BUILD)/gds/ring_core.gds
 
-.PHONY: all gds check test top logic flow sweep noise nonet nonet-check nonet-record crossed layout-plot cpu-record clean
+.PHONY: all gds check test top logic flow sweep noise nonet nonet-check nonet-record crossed layout-plot plots cpu-record clean
 
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
@@ -165,6 +165,20 @@ layout-plot: doc/ring_core_layout.png
 
 doc/ring_core_layout.png: $(GDS) tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $< $@ --labels
+
+# ----------------------------------------------------------------------------
+# Datasheet curves from a sign-off run folder
+# ----------------------------------------------------------------------------
+# python3 on these machines has no matplotlib, so it is installed in a
+# virtual environment under build.
+PLOT_RUN ?= $(BUILD)/signoff/ilro8
+PLOT_ENV := $(BUILD)/plotenv
+
+plots:
+	test -x $(PLOT_ENV)/bin/python || $(PYTHON) -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/python -c "import matplotlib" 2>/dev/null || $(PLOT_ENV)/bin/pip install -q matplotlib
+	$(PLOT_ENV)/bin/python tools/plot_datasheet.py --model $(PLOT_RUN)/spec/model \
+	  --phase $(PLOT_RUN)/spec/phase --lock $(PLOT_RUN)/spec/lock/tt --out doc
 
 # ----------------------------------------------------------------------------
 # CPU time of the last sign-off run

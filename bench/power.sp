@@ -59,8 +59,12 @@ meas tran edge_a when v(lo0)=0.9 rise=1   td=$&from
 meas tran edge_b when v(lo0)=0.9 rise=97 td=$&from
 let f_locked = 96e-6/(edge_b-edge_a)
 let core_mw  = -(idda + iddb)*supply*1e3
+let vdda_mw  = -idda*supply*1e3
+let vddb_mw  = -iddb*supply*1e3
 echo "f_locked_mhz = $&f_locked"
 echo "core_mw = $&core_mw"
+echo "vdda_mw = $&vdda_mw"
+echo "vddb_mw = $&vddb_mw"
 
 * run time for the CPU record
 rusage everything
