@@ -14,7 +14,7 @@ KIT_LIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 PYTHON_EXE ?= python3
 GDS        := $(BUILD)/gds/ring_core.gds
 
-.PHONY: all gds check test top logic flow sweep noise nonet nonet-check nonet-record crossed layout-plot plots cpu-record clean
+.PHONY: all gds check test top logic flow linearity sweep noise nonet nonet-check nonet-record crossed layout-plot plots cpu-record clean
 
 RTL := rtl/lo_ctrl_counter.sv rtl/lo_ctrl_window.sv rtl/lo_ctrl_sar.sv \
        rtl/lo_ctrl_sequencer.sv rtl/lo_ctrl_decoder.sv rtl/lo_ctrl.sv
@@ -165,6 +165,13 @@ layout-plot: doc/ring_core_layout.png
 
 doc/ring_core_layout.png: $(GDS) tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $< $@ --labels
+
+# ----------------------------------------------------------------------------
+# DAC linearity over all codes, from the model at each corner
+# ----------------------------------------------------------------------------
+linearity: all
+	$(SIGNOFF) sim $(CONFIG) model_dac --corner tt,ss,ff --out $(BUILD)/linearity
+	$(PYTHON) tools/linearity_record.py doc/linearity.md $(BUILD)/linearity/spec/model_dac tt ss ff
 
 # ----------------------------------------------------------------------------
 # Datasheet curves from a sign-off run folder

@@ -92,9 +92,13 @@ says what has been run against the fault so far.
      - Tracking window on wake in lo_ctrl (see C3 and C4).
      - freerun at two supplies and temperatures, and the model bench
        shifting vdda by 20 mV.
-     - Drift run: a held code tolerates about 20 mV of vdda or 9 C at ss
-       (doc/crossed_corners.md); the model case with a 20 mV shift is not
-       built yet (listed)
+     - Fixed: at each corner the model bench calibrates, shifts every
+       supply by 20 mV, and wakes twice. A plain wake stays unlocked, and a
+       wake with track high locks after the code moves by 28 (tt), -14 (ss)
+       and 32 (ff) codes (signoff sim of the model bench at tt, ss and ff,
+       2026-12-21). The measured sensitivity at code 400 is -0.199, +0.074
+       and -0.229 MHz per mV and +0.18, +0.46 and +0.08 MHz per C, so the
+       drift a held code tolerates is in the datasheet, section 9.
    * - R8
      - A 1/10 latch on the rails carries 1.5 to 3.5 times the starve current,
        so the cell stays latched or the latch sets the frequency.

@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import cpu_time  # noqa: E402
+import linearity_record  # noqa: E402
 import plot_layout  # noqa: E402
 import sweep_record  # noqa: E402
 
@@ -45,6 +46,42 @@ class SweepRecordTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(FileNotFoundError):
                 sweep_record.main(["sweep_record.py", str(Path(folder, "out.md")), str(Path(folder, "absent.log"))])
+
+
+class LinearityRecordTest(unittest.TestCase):
+    def write(self, folder, currents):
+        Path(folder, "tt").mkdir()
+        lines = ["code,i_ua,f_mhz"] + [f"{code},{value},0" for code, value in enumerate(currents)]
+        Path(folder, "tt", "linearity.csv").write_text("\n".join(lines) + "\n")
+
+    def test_one_short_unit_gives_its_code_and_size(self):
+        # 1 nA a code, with the unit at code 512 half a unit (32 LSB) short
+        currents = [20.0 + 0.001 * code - (0.032 if code >= 512 else 0.0) for code in range(1024)]
+        figures = linearity_record.linearity(currents)
+        lsb = (currents[-1] - currents[0]) / 1023
+        self.assertAlmostEqual(figures["lsb_na"], lsb * 1e3)
+        self.assertEqual(figures["dnl_min_code"], 512)
+        self.assertAlmostEqual(figures["dnl_min"], (0.001 - 0.032) / lsb - 1, places=6)
+        # the end-point line splits the 32 LSB between the codes either side
+        self.assertIn(figures["inl_code"], (511, 512))
+        self.assertAlmostEqual(abs(figures["inl"]), 16.5, delta=0.2)
+
+    def test_ideal_dac_has_no_error(self):
+        figures = linearity_record.linearity([10.0 + 0.01 * code for code in range(1024)])
+        self.assertAlmostEqual(figures["dnl_min"], 0.0, places=9)
+        self.assertAlmostEqual(figures["dnl_max"], 0.0, places=9)
+        self.assertAlmostEqual(figures["inl"], 0.0, places=9)
+
+    def test_missing_or_garbled_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(FileNotFoundError):
+                linearity_record.main(["linearity_record.py", str(Path(folder, "out.md")), folder, "tt"])
+            self.write(folder, [1.0] * 1000)
+            with self.assertRaises(SystemExit):
+                linearity_record.main(["linearity_record.py", str(Path(folder, "out.md")), folder, "tt"])
+            Path(folder, "tt", "linearity.csv").write_text("code,i_ua,f_mhz\n0,x,0\n")
+            with self.assertRaises(SystemExit):
+                linearity_record.main(["linearity_record.py", str(Path(folder, "out.md")), folder, "tt"])
 
 
 class CpuTimeTest(unittest.TestCase):

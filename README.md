@@ -141,6 +141,11 @@ the supply, temperature, process and passive ranges, outside CI
 sign-off run, with the record of the benches changed for speed
 (doc/cpu_time.md).
 `make layout-plot` draws build/gds/ring_core.gds to doc/ring_core_layout.png.
+`make plots` draws the datasheet's curves (doc/frequency_code.png,
+doc/phase_steps.png, doc/lock_transient.png) from a sign-off run folder,
+build/signoff/ilro8 unless PLOT_RUN names another; it installs matplotlib in
+a virtual environment under build. `make flow` runs lo_ctrl through the
+stock OpenROAD flow into build/flow.
 `make noise` estimates the LO's phase noise from a .noise analysis of one
 delay cell at tt and ss (doc/phase_noise.md, an estimate only). `make nonet`
 runs the phase bench at ss with phase_net disconnected in the extracted core
@@ -217,9 +222,11 @@ rule is explained in the lo_ctrl design notes, section 1.
 | ip/ | One SPICE subcircuit a block, lo_core.sp (the macro without its prescaler) and ilro8.sp, the analog top |
 | layout/ | ring_core.py, the klayout.db script that draws the ring core |
 | rtl/ | lo_ctrl and its modules in SystemVerilog |
+| model/ | Real-number model of the LO in SystemVerilog, its testbench and the model bench's fit script |
+| flow/ | Stock OpenROAD flow settings, constraints and script for lo_ctrl |
 | bench/ | ngspice testbenches, their common includes and measures, and the crossed-corner configuration |
 | signoff/ | Sign-off configuration, locked limits and open items |
-| doc/ | Design review, design notes and records |
+| doc/ | Datasheet, design review, design notes and records |
 | tests/ | Unit tests, the logic bench of lo_ctrl, test cases and planted faults |
 | tools/ | Generators of records and of the layout picture |
 
