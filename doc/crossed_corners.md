@@ -15,12 +15,52 @@ no mismatch). They are not part of CI.
 | ss_rc_low | ss | 1.62 | 0 | low |
 | ff_rc_high | ff | 1.98 | 70 | high |
 
-## 1 Results
+## 1 Results on the extracted core
 
-The free-running range was run twice, on commit 9d5bcc5 (phase_net at
-w=1) and on commit a1e02c1 (phase_net at the kit's width of 1.41 um, 5 %
-more node capacitance). The other benches ran once, on 9d5bcc5. The limits
-are the specification's (395 and 412 MHz) and the project's rows.
+The benches ran again on commit 1613969, 2026-12-21, with the drawn ring
+core simulated from its extraction, as in every sign-off bench
+(`signoff sim bench/crossed/crossed.toml BENCH --corner ss_hot,ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high --samples 0`
+for freerun, startup, prescaler, dac_loop and lock_range). The limits are
+the specification's (395 and 412 MHz) and the project's rows.
+
+| Crossing | f(0) (MHz) | f(1023) (MHz) | Start-up (us) | Prescaler | Phase margin (deg) | Lock range up, down (MHz) |
+|---|---:|---:|---:|---|---:|---|
+| ss_hot | 356.3 | 464.0 | 0.218 | divides 230 to 800 MHz | 65.4 | 3.78, **0.38** |
+| ss_cold_high | 293.4 | 429.4 | 0.159 | divides 230 to 800 MHz | 64.8 | 3.50, **0.42** |
+| ff_hot_low | 390.0 | 545.5 | 0.159 | divides 230 to 800 MHz | 52.7 | **0.53**, 3.34 |
+| ss_rc_low | 353.2 | 455.7 | 0.294 | divides 230 to 800 MHz | 52.8 | 2.67, 1.43 |
+| ff_rc_high | 280.2 | 419.1 | 0.086 | divides 230 to 800 MHz | 65.5 | 4.03, **-0.27** |
+
+Figures in bold miss a row. The free-running range now covers 395 to 412
+MHz at every crossing, with 5.0 MHz to spare at ff_hot_low (code 0) and
+7.1 MHz at ff_rc_high (code 1023). The span f(1023)/f(0) is 1.29 to 1.50,
+against 1.18 to 1.40 on the schematic core, and f(0) at the crossings where
+it was too high fell by 30 to 52 MHz. The cause was not isolated: the
+changes between the two runs are the drawn core's wiring load and the
+doubled main inverters and larger starve devices that it needed (Ring core
+design notes, section 10). Start-up, the prescaler and the DAC loop's phase
+margin hold at every crossing.
+
+The lock range bench reads one edge of 2.7 to 4.0 MHz and the other of
+-0.27 to 1.43 MHz. The two edges add up to 3.7 to 4.2 MHz, about twice the
+narrower edge of 1.42 MHz at the sign-off ss corner, so the lock range
+itself need not be narrower there. The asymmetry says that the probes ran
+1 to 2 MHz from where the trim put them, although the trim reported 403.47
+to 403.57 MHz at every crossing. The probes take their free-running drift
+from samples read from 5 ns, before the drawn core's bias has settled
+(Bench changes for the drawn core), which is the first suspect; it was not
+resolved. The narrower edge is listed as open (crossed_range in the open items).
+
+CPU time of these runs, from their logs: freerun 1,652 s for the five
+crossings, startup 302 s, prescaler 788 s, dac_loop 26 s and lock_range
+4,746 s.
+
+## 2 Results on the schematic core
+
+The first runs were made on the schematic core before it was drawn. The
+free-running range was run twice, on commit 9d5bcc5 (phase_net at w=1) and
+on commit a1e02c1 (phase_net at the kit's width of 1.41 um, 5 % more node
+capacitance). The other benches ran once, on 9d5bcc5.
 
 | Crossing | f(0), w=1 (MHz) | f(1023), w=1 (MHz) | f(0), w=1.41 (MHz) | f(1023), w=1.41 (MHz) | Start-up (us) | Prescaler | Phase margin (deg) | Lock range (MHz) |
 |---|---:|---:|---:|---:|---:|---|---:|---|
@@ -39,19 +79,11 @@ codes clamped at 0 and printed no meaningful edge (it reported -42.0 and
 230 to 800 MHz from both power-up states, and the DAC's carry steps at
 these crossings stay at 1.20 to 1.40 LSB.
 
-## 2 Finding
+The free-running frequency moved much more with supply and passives than
+the plan assumed, and the schematic core's span missed the range at four
+crossings. That finding no longer holds on the drawn core, section 1.
 
-The free-running frequency moves much more with supply and passives than
-the plan assumed. At ss and 0 C it falls by 60 to 90 MHz from 1.62 to
-1.98 V, because the starve current is fixed and the swing grows, and low
-passives raise it by about 50 MHz. The DAC span (f(1023)/f(0) of 1.32 to
-1.40) then covers the sign-off corners but not these crossings, at either
-width of phase_net. Mending it needs a wider span or a starve current that
-tracks the supply, with the carry steps kept under 0.3 MHz. It is listed as
-open (crossed_range_low in the open items), together with the lock range
-that cannot be measured there.
-
-## 3 Drift that a held code tolerates
+## 3 Drift that a held code tolerates, schematic core
 
 A code held from calibration stays locked while the free-running frequency
 stays inside the lock range, at least 1.95 MHz at ss (lock_range bench).
