@@ -233,3 +233,80 @@ The wake and loop figures below come from bench/dac_wake.sp (signoff sim with a 
 | Wake step overshoot of vpb (%) | 2.6 | 0.1 | 12.8 |
 
 The overshoot agrees with the margins: 52 deg at ff gives a visible overshoot of vpb, while 59 and 66 deg give almost none. The top bench has not been rerun with this DAC.
+
+## Frequency sigma on the extracted core
+
+### Failure
+
+In the CI run of a8a6801 (2026-12-21) range_high_sigma read 1.20 % at ff and range_low_sigma 1.44 % at tt, against a limit of 1 % (0.85 and 0.88 % on the schematic core). One sample sets most of it: sample 6 ran 10.7 MHz below the mean of the eight at tt and code 0 (326.0 MHz), and 10.4 MHz below at ff and code 1023.
+
+### Cause
+
+The CI decks of range_low (tt, ss) and range_high (ss, ff) were rerun by hand as operating points, once with every draw and once for each group of DAC devices with its draw removed, reading vbn and vbp. A group's draw is removed by giving its devices mult=1e12, which in the kit's models divides only the mismatch term, so every other device keeps its own draw. A fit of the sampled frequency as linear in vbn and vbp leaves 0.13 to 0.55 MHz rms, so the ring's own mismatch adds little. The share of each group, as sigma over mean of its part of the frequency over the eight samples, is given in the table below.
+
+| Group | range_low tt | range_low ss | range_high ss | range_high ff |
+|---|---|---|---|---|
+| vbn diode pair (xmndiode0, xmndiode1) | 1.18 | 0.95 | 0.68 | 0.96 |
+| vbn-to-vbp mirror (xmnmirror0, xmnmirror1) | 1.17 | 0.62 | 0.41 | 0.44 |
+| vbp diode (xmpdiode) | 0.55 | 0.29 | 0.20 | 0.21 |
+| Reference mirror (xmnref0 to xmnref7, xmnrep) | 0.56 | 0.46 | 0.38 | 0.52 |
+| Replica (xmprep0 to xmprep3) | 0.36 | 0.29 | 0.24 | 0.35 |
+| Fixed part (xmpi0) | 0.34 | 0.27 | 0.15 | 0.22 |
+| Follower, sources, split and switches | 0.01 | 0.01 | 0.03 | 0.04 |
+| Whole, sampled (%) | 1.44 | 1.13 | 0.85 | 1.20 |
+
+The ring's bias mirrors set the sigma. In sample 6 at tt the vbn diode pair takes 4.1 MHz, the mirror 2.7 MHz and the reference mirror 2.4 MHz. With the draws of the reference mirror, replica and fixed part all removed, the same eight samples would still read 1.39 % at tt and 0.97 % at ff, so no change to the DAC's current path alone can meet range_low_sigma. Halving the draws of the diode pair and the mirror would give 0.99 % at tt and 0.85 % at ff. The rise from the schematic core was not traced. ngspice takes the draws in netlist order, and the drawn core has other devices than the schematic, so the same seeds give other draws.
+
+### Attempts
+
+Both attempts keep every earlier device where it was and add the new devices at the end of the subcircuit, so the other devices keep their draws and the sample figures compare device for device. The figures come from signoff sim signoff/ilro8.toml with 8 samples for the range benches and 20 for dac_unit, 2026-12-21, and the wake from bench/dac_wake.sp through a configuration that includes signoff/ilro8.toml and adds the bench.
+
+| Figure | Before | Attempt 1 | Attempt 2 |
+|---|---|---|---|
+| range_high_sigma, ss / ff (%) | 0.85 / 1.20 | 0.73 / 1.15 | not run |
+| range_low_sigma, tt / ss (%) | 1.44 / 1.13 | 1.30 / 1.03 | not run |
+| range_high_mismatch, worst (MHz) | 422.3 (ss) | 424.1 (ss) | not run |
+| range_low_mismatch, worst (MHz) | 351.3 (tt) | 349.0 (tt) | not run |
+| Iout sigma at code 0, 20 samples, tt (%) | 0.76 | 0.56 | not run |
+| Iout at code 0, no mismatch, tt / ss / ff (uA) | 21.08 / 21.21 / 21.20 | not run | 19.94 / 20.24 / 19.78 |
+| Wake to 1 %, ss, codes 448 to 512 (us) | 0.39 to 0.40 | 0.72 to 0.73 | 0.44 to 0.45 |
+| Wake to 1 %, ss, code 1023 (us) | 0.36 | 0.74 | 0.46 |
+| Power-up to 1 %, ss (us) | 0.83 | 0.99 | 0.98 |
+| Phase margin, ff (deg) | 51.7 | 51.9 | not run |
+| startup, startup_mismatch, ss (us) | 0.292, 0.295 | 0.303, 0.308 | not run |
+
+Attempt 1 made each of the nine reference devices a stack of two W=4 L=16 devices, W/L of 1/8 at four times the area, since the kit's models end at L=20. The DAC current sigma fell as expected, but the gate area on iref grew from 288 to 1152 um2, and iref charges it from vss with 10 uA at every wake, so the wake from sleep doubled. It was withdrawn.
+
+Attempt 2 grew only the output side, as four W=2 L=16 devices, two in parallel over two in parallel, adding 96 um2 on iref. The stack does not act as one W/L=1/8 device: the upper pair sits above the lower one with its body on vss and carries 5.4 % less at tt, 4.6 % at ss and 6.7 % at ff, and the wake still slowed by 0.05 to 0.1 us. It was withdrawn without the range runs.
+
+### State
+
+The DAC is unchanged. Both rows stay open. A smaller sigma needs more gate area in the vbn diode pair and the vbn-to-vbp mirror (with the ring's starve devices kept at their ratio), or a reference mirror whose gate line does not start from vss on a wake.
+
+## Carry step with the extracted ring's gain
+
+### Failure
+
+carry_mismatch_step read 0.356 MHz at ss, sample 15, in the CI run of a8a6801 (2026-12-21), against 0.3 MHz. The same DAC read 0.297 MHz on the schematic core, when the bench scaled its steps by 12.5 MHz per uA rather than 15.
+
+### Cause
+
+The CI deck of that sample was rerun by hand with one group's draw removed at a time, as above. Its carry steps run from 1.36 to 2.30 LSB against 1.33 LSB without mismatch. With the thermometer draws removed every step reads 1.94 LSB, so 0.6 LSB is common to all carries: 0.30 LSB from the four binary feed devices and 0.27 LSB from the coarse split. The last 0.36 LSB comes from the unit of carry 14. The smallest step of all 60 samples is 0.32 LSB (ss, sample 19), so the spread, not its centre, must shrink. Halving it needs four times the area in the units, the feed devices and the coarse split at the same W/L, all with gates on vpb. The unit and feed devices are already at the kit's longest L, so that area needs series stacks, which left slow inner nodes before (see Slow wake tail of the binary sources at ss).
+
+### State
+
+Not attempted in this round. The row stays open.
+
+## Decks run by hand read other samples
+
+### Failure
+
+A copy of the CI deck of range_low, sample 6 at tt, run by hand with ngspice -b read 335.8 MHz, while the CI run of the same deck and seed read 326.0 MHz.
+
+### Cause
+
+signoff runs ngspice in its hsa compatibility mode, and the draws differ without it.
+
+### Fix
+
+Every deck run by hand for the work above had a .spiceinit with set ngbehavior=hsa beside it. The same copy then read 326.037 MHz, as in CI.
