@@ -279,9 +279,17 @@ Attempt 1 made each of the nine reference devices a stack of two W=4 L=16 device
 
 Attempt 2 grew only the output side, as four W=2 L=16 devices, two in parallel over two in parallel, adding 96 um2 on iref. The stack does not act as one W/L=1/8 device: the upper pair sits above the lower one with its body on vss and carries 5.4 % less at tt, 4.6 % at ss and 6.7 % at ff, and the wake still slowed by 0.05 to 0.1 us. It was withdrawn without the range runs.
 
+Attempt 3 gave the vbn diode pair, the vbn-to-vbp mirror and the vbp diode four times their area at the same W/L (W=9 L=3 for each NMOS half, W=36 L=3 for the vbp diode). The sigma fell as the table of shares predicts, to 0.96 % at tt (range_low, 8 samples) and 0.63 % at ff (range_high, 8 samples), and both 3-sigma rows held. But the ring's starve devices stay at L=1.5, and the mirror ratio between L=3 and L=1.5 devices is not their W ratio. The free-running frequency moved by a different amount at each corner, listed below, and f(1023) at ss fell to 381.7 MHz, below the range row's 412 MHz. It was withdrawn. The runs were `signoff sim signoff/ilro8.toml freerun --corner tt,ss,ff`, `range_low --corner tt --samples 8` and `range_high --corner ff --samples 8`, 2026-12-21, 1,975 CPU seconds in all.
+
+| Corner | f(0) before (MHz) | f(0), attempt 3 (MHz) | f(1023) before (MHz) | f(1023), attempt 3 (MHz) |
+|---|---:|---:|---:|---:|
+| tt | 336.4 | 282.4 | 479.6 | 416.3 |
+| ss | 330.6 | 274.2 | 432.9 | 381.7 |
+| ff | 306.4 | 332.0 | 441.0 | 436.5 |
+
 ### State
 
-The DAC is unchanged. Both rows stay open. A smaller sigma needs more gate area in the vbn diode pair and the vbn-to-vbp mirror (with the ring's starve devices kept at their ratio), or a reference mirror whose gate line does not start from vss on a wake.
+The DAC is unchanged after three attempts. Both rows stay open with their figures. Attempt 3 shows that four times the area in the vbn diode pair and the mirror would meet them, but only at L=1.5, the starve devices' length. At L=1.5 that area means four times the width, so either the ring's starve devices must grow four times as well, which the drawn core cannot hold, or the DAC's whole output current must grow four times at the same ratio, with four times the gate load on vpb and a slower wake. Neither fits this revision.
 
 ## Carry step with the extracted ring's gain
 
