@@ -5,10 +5,13 @@
 .subckt pulse_slimmer ref inj_en en injp injn vdd vss
 
 * delay line
-* A kit delay buffer and one inverter set the pulse width, about 0.38 ns at
-* tt and under half a ring period at the slow corner. The odd inversion
-* gives the edge detector its delayed complement.
-xdly ref  vss vss vdd vdd dly   sky130_fd_sc_hd__clkdlybuf4s50_1
+* Two kit delay buffers and one inverter set the pulse width, about 0.55 ns
+* at tt, 0.89 ns at ss and 0.42 ns at ff, under three quarters of a half
+* ring period at the slow corner. With one buffer (0.39 ns at tt) the drawn
+* core pulled in from the late side by only a sixth of its error a period.
+* The odd inversion gives the edge detector its delayed complement.
+xdly0 ref  vss vss vdd vdd dly0  sky130_fd_sc_hd__clkdlybuf4s50_1
+xdly1 dly0 vss vss vdd vdd dly   sky130_fd_sc_hd__clkdlybuf4s25_1
 xinv dly  vss vss vdd vdd refdb sky130_fd_sc_hd__inv_1
 
 * gated edge detector

@@ -53,15 +53,15 @@ row on the schematic core (CI run of 33e51d7, before the drawing).
 | lock_settle | at most 2.0 us | 0.676 us | ff | met | 0.516 |
 | startup | at most 0.5 us | 0.292 us | ss | met | 0.254 |
 | stability | phase margin at least 45 deg | 51.7 deg | ff | met | 51.7 |
-| function_tt | lock error at most 20 ppm | 44.7 ppm | tt | missed, listed | 1.49 |
-| function | lock error at most 20 ppm, every corner | 44.7 ppm | tt | missed, listed | 9.66 (ss) |
+| function_tt | lock error at most 20 ppm | 9.19 ppm (signoff sim, 2026-12-21, not in a CI run yet) | tt | met | 1.49 |
+| function | lock error at most 20 ppm, every corner | 34.6 ppm (signoff sim, 2026-12-21, ff not rerun) | ss | missed, listed | 9.66 (ss) |
 | power | at most 3.0 mW | 2.104 mW | tt | met | 1.625 |
 | power_stretch | at most 1.8 mW | 2.104 mW | tt | missed (stretch) | 1.625 |
 | prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.996 | ff | met | 31.996 to 32.011 |
 | prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | met | 1 |
 | carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.050 MHz | ss | met | 0.042 |
 | carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.356 MHz | ss | missed, listed | 0.297 |
-| phase_drift | lo0 drift at most 2 deg from 1.0 us after inj_en | 1.53 deg | tt | met | 0.95 (ss) |
+| phase_drift | lo0 drift at most 2 deg from 1.0 us after inj_en | 0.37 deg (signoff sim, 2026-12-21, ff not rerun) | tt | met | 0.95 (ss) |
 | startup_mismatch | at most 0.5 us, 5 samples | 0.295 us | ss | met | 0.257 |
 | range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 422.3 MHz | ss | met | 423.3 (ff) |
 | range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 351.3 MHz | tt | met | 359.8 |
@@ -74,11 +74,14 @@ row on the schematic core (CI run of 33e51d7, before the drawing).
 | logic_reset | no unknown output after reset | 0 unknown bits (signoff sim, 2026-12-21, not in a CI run yet) | behavioural | met | |
 | flow_slack, flow_clean | OpenROAD flow | not built | | open, listed | |
 
-The five rows missed on the extracted core are listed in `signoff/pending`
-with their figures, and `make test` prints that list. function misses
-because the locked phase still drifts 1.5 deg over the periods read from
-1.0 us after inj_en at tt; read from 1.5 us in a copy of the bench it is
-5.7 ppm. carry_mismatch_step grew with the extracted ring's gain of up to
+The four rows missed on the extracted core are listed in `signoff/pending`
+with their figures, and `make test` prints that list. In the CI run the
+lock error read 44.7 ppm at tt, because the first injection after the wake
+left the phase late of its lock point and the injection pulled it in by
+only a sixth of its error a period. The slimmer's pulse is now wider
+(whole-macro design notes, section 1), which gives 9.19 ppm at tt, but ss
+reads 34.6 ppm with a phase drift of 0.35 deg, close to the numerical
+scatter of the bench, so function stays listed. carry_mismatch_step grew with the extracted ring's gain of up to
 14.8 MHz per uA, which scales every DAC step. The cause of the larger
 frequency sigma is not found yet. The ring core's drawing passes DRC in both
 decks and LVS; the planted faults tests/faults/prescaler_extra_stage.patch

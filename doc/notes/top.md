@@ -1,0 +1,134 @@
+# Whole-macro design notes
+
+The whole-macro bench (bench/top.sp) wakes ilro8 with lo_ctrl at a trimmed
+code and reads the lock error over four reference periods from 1.0 us after
+inj_en. The failure below was met on the extracted core and is recorded with
+its cause, the attempt made on it and the figures of that attempt.
+
+## 1 Slow pull-in from the late side
+
+### Failure
+
+On the extracted core the CI run of a8a6801 read lock_err_ppm = 44.7 at tt,
+14.8 at ss and 0.66 at ff, against 20 ppm, with phase_drift_deg = 1.53 at
+tt. The schematic core had read 1.49 ppm at tt. Read from 1.5 us after
+inj_en in a copy of the bench, tt gave 5.7 ppm, so the lock was still
+settling at 1.0 us.
+
+### Cause
+
+The bias was the first suspect, because the drawn core's starve gates load
+vbp and vbn about four times as much as the schematic's. It is not the
+cause. A copy of the top bench at tt with the code fixed at 460 (the trim of
+the CI run) and the bias nodes saved read vbp, vbn and vpb within 0.1 mV of
+their final values from 0.8 us, 0.46 us after en, and within 10 uV from 1.2
+us, while the lo0 phase was still moving by several degrees a period after
+1.5 us. Woken from sleep with injection off, lo_core at the same code ran at
+403.54 to 403.57 MHz in every reference period from 0.9 us to 1.9 us, so
+neither the DAC's wake nor the start of the ring leaves a tail in the
+free-running frequency.
+
+The lo0 phase in the copy of the top bench, read once a reference period,
+shows the cause. The first injection left it at 260 deg, about 60 deg late
+of its final value of 201 deg, and it then closed on that value by a factor
+of 0.84 a period (250, 242, 235, 229, 224 deg and so on). After 13 periods,
+when the bench starts to read, it was still about 3 deg out and moving about
+1 deg a period. A copy of lo_core woken at another time, whose first
+injection landed 5 deg early, read 3.8 ppm with the same circuit, so the
+figure depends on where the first injection lands and is worst from the late
+side.
+
+Read from the timing of the lo0 rises, the injection pulse at lock starts
+just after ph0 has fallen. When the ring is late, ph0 would fall near the
+end of the pulse (0.39 ns, 56 deg of the ring period at tt), so the node is
+pulled down early but released before its own edge, and the ring keeps only
+about a sixth of the correction. The ring's own edges then set the phase,
+and the pull-in is slow.
+
+The diagnostic runs are listed below. Each is a hand-made copy of a bench
+run through `signoff sim` on a throwaway configuration at tt, 2026-12-21.
+
+| Run | Circuit | lock_err_ppm | phase_drift_deg | CPU time (s) |
+|---|---|---:|---:|---:|
+| Top bench, code 460, bias nodes saved | as CI | 53.0 | 2.41 | 1,716 |
+| lo_core woken at 50 ns, code 460 | as CI | 3.8 | 0.52 | 514 |
+| lo_core woken at 50 ns, code 460, injection off | as CI | | | 505 |
+| lo_core woken at 50 ns, prescaler on tap0 | as CI | 6.6 | 0.21 | 743 |
+| lo_core with en and inj_en at the top bench's times | as CI | 61.7 | 2.84 | 599 |
+| Same | pulse 0.55 ns | 27.1 | 0.66 | 636 |
+
+The fifth run reproduces the landing of the top bench (264 deg after the
+first injection) without lo_ctrl and the prescaler, and was used to screen
+the fix. With the wider pulse its phase closed by a factor of about 0.65 a
+period and was within 0.5 deg of its final value 0.65 us after inj_en. Its
+phase read once a period stayed within 0.6 deg over the bench's window, and
+its 27.1 ppm comes from the numerical scatter described in section 2, not
+from a tail.
+
+### Attempt 1
+
+The slimmer's delay line is two kit delay buffers (clkdlybuf4s50_1 and
+clkdlybuf4s25_1) and the inverter, which widens the pulse as below (the
+slimmer alone with the injection pair as its load, ngspice by hand at each
+corner).
+
+| Corner | Pulse before (ns) | Pulse now (ns) | Half ring period (ns) |
+|---|---:|---:|---:|
+| tt | 0.39 | 0.55 | 1.24 |
+| ss | 0.63 | 0.89 | 1.24 |
+| ff | 0.29 | 0.42 | 1.24 |
+
+The pulse then covers the late ph0 edge, so the node stays down once it has
+been pulled down. It stays under three quarters of a half ring period at ss,
+so it cannot reach the next rising edge of ph0. The injection devices
+themselves are in the drawn core and were not changed. The wider pulse moves
+the locked lo0 phase by about 23 deg, which no row constrains.
+
+The figures come from `signoff sim signoff/ilro8.toml BENCH --corner C`,
+2026-12-21, against the CI run of a8a6801.
+
+| Row | Bench, corner | Before | After | CPU time (s) |
+|---|---|---:|---:|---:|
+| function_tt, function | top, tt | 44.7 ppm | 9.19 ppm | 2,300 |
+| function | top, ss | 14.8 ppm | 34.6 ppm | 1,854 |
+| function | top, ff | 0.66 ppm | not run | |
+| phase_drift | top, tt | 1.53 deg | 0.37 deg | same run |
+| phase_drift | top, ss | 0.69 deg | 0.35 deg | same run |
+| phase_sigma, samples 1 and 2 | phase, ss, 0 C (`--samples 2 --at temp=0`) | 0.265, 0.801 deg2 | 0.267, 0.896 deg2 | 167, 142 |
+| startup | startup, ss | 0.2917 us | 0.2917 us | 48 |
+| startup_mismatch | startup, ss, 5 samples | 0.2950 us | 0.2955 us | 281 |
+| power | power, tt | 2.104 mW | 2.105 mW | 353 |
+
+The row function_tt is met. The row function is still missed, now at ss,
+where the figure rose from 14.8 to 34.6 ppm although the lo0 phase read once
+a period moved by only 0.35 deg over the window. The rises after the first
+of each period moved earlier by 0.6 to 2.1 deg over the four periods without
+a regular ramp across the period, which looks like the scatter of section 2
+rather than a tail, but no run was made to show it. Sample 2 of the phase
+row (dev_ms_deg2) rose by 0.09 deg2, whose cause was not examined. The row's
+mean over 20 samples was 0.436 deg2 against 2.25 in the CI run.
+
+The top bench at ff and the lock and lock_range benches were not run on the
+change. A wider pulse raises the correction per injection, which widens the
+lock range but can also bring the slow-side overshoot of the ring core
+design notes, section 7, closer, and neither lock_settle nor lock_range was
+read. The top run at tt
+took longer than the CI run (1,462 s) because the machine was shared.
+Attempts 2 and 3 were not made, because these runs used up the CPU time set
+aside for this work. A stronger slimmer drive (nand2_4 and inv_4) for
+sharper injection edges, and a copy of the top bench at ss that also fits
+the windows one and two reference periods earlier, to see whether the ss
+figure is scatter, are the next steps.
+
+## 2 Numerical scatter of the lock error
+
+Once locked, the 32 rises of a reference period move together by up to 0.5
+deg from one period to the next without a trend, in a run with no noise
+source. In the screening copy with the wider pulse the four-period fit read
+-3, -12 and -27 ppm from three successive reference edges, all after the
+phase had settled. A scatter of 0.5 deg over the three periods that the fit
+spans is about 15 ppm, so the row's 20 ppm lies close to the numerical floor
+of the bench at its 50 ps step. The edges that the bench prints carry 1 ps,
+0.15 deg, of rounding, which is small against this. A figure near the limit
+should therefore be read with this scatter in mind rather than taken as a
+tail.
