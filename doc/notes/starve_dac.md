@@ -295,7 +295,57 @@ The CI deck of that sample was rerun by hand with one group's draw removed at a 
 
 ### State
 
-Not attempted in this round. The row stays open.
+Three attempts were made and withdrawn (see Attempts on the carry step). The row stays open.
+
+## Attempts on the carry step
+
+Each attempt changed only the DAC and kept every earlier device at its place in the netlist, with any new device at the end of the subcircuit. The carry figures come from signoff sim signoff/ilro8.toml dac_unit --corner tt,ss,ff --samples 20, the wake from bench/dac_wake.sp through a configuration that includes signoff/ilro8.toml and adds the bench (--corner ss), and the margin from signoff sim signoff/ilro8.toml dac_loop --corner ff, all on 2026-12-21. The nominal currents and steps come from dac_unit with --samples 0. The unchanged DAC was run the same day for comparison (dac_unit --corner ss --samples 20, dac_wake --corner ss, dac_loop --corner ff). In every attempt the sample with the largest step and the carry that sets it stayed as before, so the earlier draws held.
+
+### Attempt 1, stacked sources
+
+Every half unit, feed device and replica device became a series stack of two W=4 L=20 devices, four times the area at the same W/L, with the bodies on vdd. The existing line kept the lower device and the upper one was added at the end. The replica was stacked with the sources so that the unit and feed currents still follow it. Against the stacked replica the fixed part gave 1.2 times its current (Iout at code 0 read 25.32 uA at tt), so xmpi0 was trimmed from W=30.73 to W=25.44, which brought code 0 to 21.13, 21.04 and 21.41 uA at tt, ss and ff.
+
+The carry rows were met. The wake and the bias loop were not. At every code the output current 1.27 us after en was 1.6 to 1.8 times its final value, and the 1 % wake time rose from 0.36 to 0.40 us to 2.54 us. The inner nodes of the stacks rest at vdd in sleep and discharge only through the stacks, and the four inner nodes of the replica add a slow pole inside the bias loop, which left no phase margin at ff. The attempt was withdrawn.
+
+### Attempt 2, larger feed and coarse split
+
+Only the common part was changed, with the units as before. Each feed device became two series pairs of W=2 L=20 in parallel, the lower device of each pair in a well on its own source to avoid body effect (16 feed devices, four times the area at the same W/L). The coarse split devices went from W=24 L=3 to W=48 L=6 (288 um2, W/L of 8).
+
+The sample-to-sample sigma of the mean carry step at ss fell from 0.29 to 0.17 LSB, as intended. The binary weight, however, came out 3.4 LSB heavy (nominal carry step -2.05 LSB at ss, -2.11 at tt, -2.25 at ff), and a run at ss with the feed pairs alone and the coarse split unchanged read -2.07 LSB, so the feed pairs carry about 5 % more than four single devices. Every step was negative. The coarse devices put four times the gate capacitance on ssplit, which slowed the wake to 0.61 to 0.98 us to 1 %, left a tail of 26 to 73 nA, and slowed power-up with en high to 3.58 us. The attempt was withdrawn without a trim of the feed, because the wake alone rules it out.
+
+### Attempt 3, nominal step moved
+
+The unit devices went from W=2 to W=1.99 (L=20), the smallest step on the layout grid, to move the nominal step towards the middle of the window (0 to about 1.94 LSB at ss). The nominal step fell by 0.24 LSB to 1.09, 1.10 and 1.05 LSB at tt, ss and ff, and Iout at code 1023 by 0.1 %. The wake and the margin were unchanged. The steps of the unchanged DAC at ss, which holds the extremes of all 60 samples, run from 1.01 LSB below to 0.97 LSB above the nominal step, a spread of 1.98 LSB against a window of 1.94 LSB, so no shift alone can meet both rows. The largest step fell to 0.318 MHz, still over the limit, while the smallest came down to 0.013 MHz. A larger shift of 0.36 LSB would bring ss sample 15 to the limit and take ss sample 19 below zero. The attempt was withdrawn.
+
+### Figures
+
+The figures of the three attempts and of the unchanged DAC are listed in the table below. Wake times are from the en edge to the last exit from the band, at ss.
+
+| Figure | Unchanged | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| Nominal carry step, ss (LSB) | 1.33 (Results after the split) | 1.14 | -2.05 | 1.10 |
+| carry_mismatch_step, worst (MHz) | 0.356 (ss, 15) | 0.266 (ss, 17) | -0.196 (ss, 2), no positive step | 0.318 (ss, 15) |
+| carry_mismatch_monotonic, worst (MHz) | 0.050 (ss, 19) | 0.072 (ss, 20) | -0.488 (ff, 19) | 0.013 (ss, 19) |
+| Wake to 1 %, codes 448 to 512 (us) | 0.39 to 0.40 | 2.54 | 0.61 to 0.86 | 0.39 to 0.40 |
+| Wake to 1 %, code 1023 (us) | 0.36 | 2.54 | 0.98 | 0.36 |
+| Tail, codes 448 to 1023 (nA) | 0.03 to 0.05 | 21,000 to 22,000 (not settled) | 26 to 73 | 0.03 to 0.05 |
+| Power-up to 1 % (us) | 0.83 | 4.12 | 3.58 | 0.83 |
+| Phase margin, ff (deg) | 51.7 | -2.1 | 51.5 | 51.7 |
+| Wake step overshoot of vpb, ff (%) | 26.4 | 117 | 34.4 | 26.6 |
+| Kept | | no | no | no |
+
+The CPU time of the runs (total elapsed time in each run.log, summed over corners and samples) is listed in the table below. No attempt met both carry rows with the wake and the margin no worse, so the dac, freerun and startup benches were not run.
+
+| Run | Unchanged (s) | Attempt 1 (s) | Attempt 2 (s) | Attempt 3 (s) |
+|---|---|---|---|---|
+| dac_unit, --samples 0, tt, ss, ff | | 24.4 (two trims) | 17.1 (with the feed-only run at ss) | 11.8 |
+| dac_unit, --samples 20, tt, ss, ff | 105.7 (ss only) | 259.6 | 207.3 | 197.4 |
+| dac_wake, ss | 53.3 | 66.5 | 66.3 | 62.6 |
+| dac_loop, ff | 3.9 | 5.3 | 4.6 | 4.7 |
+
+### State
+
+The DAC is unchanged. Attempt 1 shows that four times the source area is enough for the carry rows (0.266 MHz at ss), but a stack on the source gate line costs a slow wake and the bias loop's margin, and more area on ssplit costs the wake as well. A way out would need area on the sources without inner nodes that rest at vdd, for example stacks whose inner nodes are held near their running voltage in sleep, and a replica that stays a single device in the loop.
 
 ## Decks run by hand read other samples
 
