@@ -114,11 +114,106 @@ lock range but can also bring the slow-side overshoot of the ring core
 design notes, section 7, closer, and neither lock_settle nor lock_range was
 read. The top run at tt
 took longer than the CI run (1,462 s) because the machine was shared.
-Attempts 2 and 3 were not made, because these runs used up the CPU time set
-aside for this work. A stronger slimmer drive (nand2_4 and inv_4) for
-sharper injection edges, and a copy of the top bench at ss that also fits
-the windows one and two reference periods earlier, to see whether the ss
-figure is scatter, are the next steps.
+Attempts 2 and 3 and the run that shows the ss figure to be scatter follow
+below.
+
+### Lock error at ss from shifted windows
+
+A copy of the top bench at ss on the circuit of attempt 1, with the main
+run lengthened to 2.60 us and the fit of measure_lock_error.inc repeated
+from the bench's own reference edge and from the edges one and two periods
+earlier and later, read the figures below. The bench itself keeps its
+window. The copy's window 0 reproduces the 34.6 ppm of the signoff run to
+the last digit, so the longer run did not move the time points.
+
+| Window (periods from the bench's edge) | lock_err_ppm | phase_drift_deg |
+|---:|---:|---:|
+| -2 | 3.15 | 0.37 |
+| -1 | 8.72 | 0.23 |
+| 0 (the bench) | 34.65 | 0.35 |
+| +1 | 5.29 | 0.52 |
+| +2 | 4.41 | 0.50 |
+
+The same locked circuit thus reads 3.1 to 34.6 ppm depending only on which
+reference edge the fit starts from, a spread larger than the 20 ppm limit.
+Read over the eight periods that the five windows span, the mean phase of
+rises 2 to 32 of each period, taken from the first period, was 0, -0.04,
++0.59, -0.08, -0.15, -0.74, -0.09 and -0.19 deg, and the first rise of each
+period stayed within 0.6 deg of its first value. The bench's window covers
+the third to sixth of these periods, where the scatter happens to fall by
+1.3 deg in three periods, and no window shows a trend. The 34.6 ppm at ss is
+therefore the measure and not a tail of the lock. The run took 1,948 s
+(`signoff sim` on a throwaway configuration, bench copy at ss, 2026-12-21).
+
+### Attempt 2
+
+The slimmer's output cells were raised to the four-strength kit cells so
+the injection pair's gates switch faster, and the cells ahead of them were
+doubled to drive the larger inputs. The delay line was kept as in attempt 1.
+
+| Instance | Attempt 1 | Attempt 2 |
+|---|---|---|
+| xedge | nand3_1 | nand3_2 |
+| xinjp | nand2_2 | nand2_4 |
+| xbufn | inv_1 | inv_2 |
+| xinjn | inv_2 | inv_4 |
+
+The slimmer alone with the injection pair as its load (ngspice by hand)
+gave the edges and widths below. The pulse width and the injected charge
+hardly change, and injn now trails injp by 71 ps at ss against 53 ps.
+
+| Corner | injp rise, 20 to 80 % (ps) | injp fall (ps) | Width (ns) |
+|---|---:|---:|---:|
+| tt | 77 to 51 | 54 to 36 | 0.55 to 0.57 |
+| ss | 115 to 75 | 71 to 48 | 0.89 to 0.91 |
+| ff | 68 to 45 | 47 to 33 | 0.42 to 0.43 |
+
+`signoff sim signoff/ilro8.toml top --corner ss`, 2026-12-21, read
+lock_err_ppm = 63.5 and phase_drift_deg = 0.81 in 1,819 s. The mean phase
+of rises 2 to 32 moved by -0.38, +2.17 and +1.63 deg from the first period
+over the window, a larger scatter than with attempt 1, so the sharper edges
+did not steady the lock. The change was not kept and the slimmer was
+restored to attempt 1. It was not run at tt or on the power bench.
+
+### Attempt 3
+
+The second delay buffer was changed from clkdlybuf4s25_1 to
+clkdlybuf4s15_1, which places the pulse between the original and attempt 1
+(slimmer alone, ngspice by hand). At tt it still runs 0.11 ns past the
+point where a late ph0 edge fell with the original pulse, and at ss it ends
+at two thirds of a half ring period instead of three quarters.
+
+| Corner | Original (ns) | Attempt 1 (ns) | Attempt 3 (ns) |
+|---|---:|---:|---:|
+| tt | 0.39 | 0.55 | 0.50 |
+| ss | 0.63 | 0.89 | 0.80 |
+| ff | 0.29 | 0.42 | 0.38 |
+
+CPU time left no room for a whole top run, so attempt 3 was screened on the
+lo_core copy at the top bench's ss timing (en at 0.338 us, inj_en at 0.972
+us, code 694), with the same five windows, next to the same copy on the
+circuit of attempt 1. The lo_core copy is not the bench, and at tt it had
+read 27.1 ppm where the top bench read 9.19, so only the spread of the five
+windows is compared.
+
+The five windows of each run read as below (`signoff sim` on a throwaway
+configuration, lo_core copy at ss, 2026-12-21).
+
+| Window | Attempt 1 (ppm) | Attempt 3 (ppm) |
+|---:|---:|---:|
+| -2 | 29.7 | 6.5 |
+| -1 | 26.7 | 0.4 |
+| 0 | 18.8 | 14.0 |
+| +1 | 4.1 | 23.6 |
+| +2 | 6.0 | 16.8 |
+| Largest phase_drift_deg | 0.79 | 0.93 |
+| CPU time (s) | 489 | 481 |
+
+Both circuits scatter over about 25 ppm from one window to the next, and
+the largest figure falls from 29.7 to 23.6 ppm, which is within that
+scatter. The screen cannot show that attempt 3 meets the row at ss, and it
+was not run on the top bench at ss or tt, so the change was not kept and
+the slimmer stays as in attempt 1.
 
 ## 2 Numerical scatter of the lock error
 
@@ -132,3 +227,10 @@ of the bench at its 50 ps step. The edges that the bench prints carry 1 ps,
 0.15 deg, of rounding, which is small against this. A figure near the limit
 should therefore be read with this scatter in mind rather than taken as a
 tail.
+
+At ss the scatter alone exceeds the limit. On the circuit of attempt 1 the
+top bench's fit read 3.1 to 34.6 ppm from five successive reference edges
+of one run (section 1, Lock error at ss from shifted windows), with the
+mean phase of a period moving by up to 0.74 deg from one period to the
+next. The row reads one fixed window, so its figure at ss is set by where
+that window falls in the scatter more than by the circuit.
