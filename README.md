@@ -9,7 +9,8 @@ of about 9 kOhm, which averages the stage delays and filters mismatch. A
 10-bit segmented current-steering DAC sets the starve current, inverter phase
 buffers drive a 40 fF power-amplifier slice each, and a divide-by-32
 prescaler feeds the calibration logic lo_ctrl, which finds the code whose
-free-running frequency is nearest 403.52 MHz.
+free-running frequency is nearest 403.52 MHz. The datasheet is
+doc/datasheet.rst.
 
 ```
                       en                     inj_en
@@ -33,79 +34,89 @@ free-running frequency is nearest 403.52 MHz.
 ## 1 Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-a8a6801, 2026-12-21, with an empty HOME, which ended with exit 0: ilro8
-SIGNOFF OPEN and ring_core SIGNOFF PASS. The ring core (four delay cells and
+ffde7be, 2026-12-21, with an empty HOME. Every bench of ilro8 ran and
+was read, and its spec check then stopped with a signoff error, because
+the out_of_reach entries were written as text where signoff reads the
+paths of attempt records; commit 44ac8a2 mended that and changed no
+circuit, bench or limit. The ring core (four delay cells and
 phase_net) is simulated from the capacitance extraction of its drawing in
 every bench. The DAC, slimmer, buffers, prescaler and the kit cells of the
-logic interface are schematics with estimated wire loads. Worst values are
-over the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and ff
-(1.98 V, 70 C, low passives). The last column gives the figure of the same
-row on the schematic core (CI run of 33e51d7, before the drawing).
+logic interface are schematics with estimated wire loads. The model rows
+come from the real-number model, fitted at each corner in the same run, and
+the logic rows from Icarus and the OpenROAD flow. Worst values are over the
+corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and ff (1.98 V,
+70 C, low passives). The last column gives the figure of the same row on
+the schematic core (CI run of 33e51d7, before the drawing).
 
-| Row | Limit | Worst figure, extracted core | Corner | State | Schematic core |
-|---|---|---|---|---|---|
-| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.436 deg2 | ss, 0 C | met | 0.598 |
-| phase_sigma_stretch | at most 1.0 deg2 | 0.436 deg2 | ss, 0 C | met (stretch) | 0.598 |
-| range_low | f(0) at most 395 MHz | 336.4 MHz | tt | met | 350.5 |
-| range_high | f(1023) at least 412 MHz | 432.9 MHz | ss | met | 432.9 |
-| monotonic | smallest carry step at least 0 | 0.151 MHz | ss | met | 0.126 |
-| carry_step | largest carry step at most 0.3 MHz | 0.198 MHz | tt | met | 0.160 |
-| lock_settle | at most 2.0 us | 0.676 us | ff | met | 0.516 |
-| startup | at most 0.5 us | 0.292 us | ss | met | 0.254 |
-| stability | phase margin at least 45 deg | 51.7 deg | ff | met | 51.7 |
-| function_tt | lock error at most 20 ppm | 9.19 ppm (signoff sim, 2026-12-21, not in a CI run yet) | tt | met | 1.49 |
-| function | lock error at most 20 ppm, every corner | 34.6 ppm (signoff sim, 2026-12-21, ff not rerun) | ss | missed, listed | 9.66 (ss) |
-| power | at most 3.0 mW | 2.104 mW | tt | met | 1.625 |
-| power_stretch | at most 1.8 mW | 2.104 mW | tt | missed (stretch) | 1.625 |
-| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.996 | ff | met | 31.996 to 32.011 |
-| prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | met | 1 |
-| carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.050 MHz | ss | met | 0.042 |
-| carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.356 MHz | ss | missed, listed | 0.297 |
-| phase_drift | lo0 drift at most 2 deg from 1.0 us after inj_en | 0.37 deg (signoff sim, 2026-12-21, ff not rerun) | tt | met | 0.95 (ss) |
-| startup_mismatch | at most 0.5 us, 5 samples | 0.295 us | ss | met | 0.257 |
-| range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 422.3 MHz | ss | met | 423.3 (ff) |
-| range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 351.3 MHz | tt | met | 359.8 |
-| range_high_sigma | sigma of f(1023) at most 1 % | 1.20 % | ff | missed, listed | 0.85 |
-| range_low_sigma | sigma of f(0) at most 1 % | 1.44 % | tt | missed, listed | 0.88 |
-| lock_range | narrower lock-range edge at least 1.0 MHz | 1.42 MHz (held offset, a lower bound) | ss | met | 1.92 |
-| phase_symmetry (ring_core) | largest step error at most 0.5 deg | 0.268 deg | ss | met | not drawn |
-| model_agree, cal_error, cal_time | model bench | not built | | open, listed | |
-| logic_bench | no failed check in the logic bench | 0 failures (signoff sim, 2026-12-21, not in a CI run yet) | behavioural | met | |
-| logic_reset | no unknown output after reset | 0 unknown bits (signoff sim, 2026-12-21, not in a CI run yet) | behavioural | met | |
-| flow_slack, flow_clean | OpenROAD flow | not built | | open, listed | |
+| Row | Limit | Worst figure | Corner | Source | State | Schematic core |
+|---|---|---|---|---|---|---|
+| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.471 deg2 | ss, 0 C | extracted | met | 0.598 |
+| phase_sigma_stretch | at most 1.0 deg2 | 0.471 deg2 | ss, 0 C | extracted | met (stretch) | 0.598 |
+| range_low | f(0) at most 395 MHz | 336.4 MHz | tt | extracted | met | 350.5 |
+| range_high | f(1023) at least 412 MHz | 433.0 MHz | ss | extracted | met | 432.9 |
+| monotonic | smallest carry step at least 0 | 0.151 MHz | ss | extracted | met | 0.126 |
+| carry_step | largest carry step at most 0.3 MHz | 0.199 MHz | tt | extracted | met | 0.160 |
+| lock_settle | at most 2.0 us | 0.676 us | ff | extracted | met | 0.516 |
+| startup | at most 0.5 us | 0.292 us | ss | extracted | met | 0.254 |
+| stability | phase margin at least 45 deg | 51.7 deg | ff | extracted | met | 51.7 |
+| function_tt | lock error at most 20 ppm | 9.19 ppm | tt | extracted | met | 1.49 |
+| function | lock error at most 20 ppm, every corner | 34.6 ppm | ss | extracted | missed, listed | 9.66 (ss) |
+| power | at most 3.0 mW | 2.105 mW | tt | extracted | met | 1.625 |
+| power_stretch | at most 1.8 mW | 2.105 mW | tt | extracted | missed (stretch) | 1.625 |
+| model_agree | model within 1 % of transistors at codes 0, 512, 1023 | 0.011 % | tt | model and extracted | met | |
+| cal_error | at most 0.3 MHz after the search | 0.082 MHz | ff | model | met | |
+| cal_time | at most 3.5 ms | 3.219 ms | ff | model | met | |
+| logic_bench | no failed check | 0 failures | behavioural | Icarus | met | |
+| logic_reset | no unknown output after reset | 0 unknown bits | behavioural | Icarus | met | |
+| flow_slack | no negative slack, slow and fast, 5 % derate | 0.095 ns | fast, hold | OpenROAD flow | met | |
+| flow_clean | no routing or antenna violation | 0 | | OpenROAD flow | met | |
+| model_monotonic | model's DAC steps at least 0 over all codes | 0.990 LSB | ff | model | met | |
+| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.995 | ss | extracted | met | 31.996 to 32.011 |
+| prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | schematic | met | 1 |
+| carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.050 MHz | ss | schematic DAC | met | 0.042 |
+| carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.356 MHz | ss | schematic DAC | missed, out of reach | 0.297 |
+| phase_drift | lo0 drift at most 2 deg from 1.0 us after inj_en | 0.373 deg | tt | extracted | met | 0.95 (ss) |
+| startup_mismatch | at most 0.5 us, 5 samples | 0.296 us | ss | extracted | met | 0.257 |
+| range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 422.7 MHz | ss | extracted | met | 423.3 (ff) |
+| range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 351.3 MHz | tt | extracted | met | 359.8 |
+| range_high_sigma | sigma of f(1023) at most 1 % | 1.17 % | ff | extracted | missed, out of reach | 0.85 |
+| range_low_sigma | sigma of f(0) at most 1 % | 1.42 % | tt | extracted | missed, out of reach | 0.88 |
+| lock_range | narrower lock-range edge at least 1.0 MHz | 1.42 MHz (held offset, a lower bound) | ss | extracted | met | 1.92 |
+| phase_symmetry (ring_core) | largest step error at most 0.5 deg | 0.268 deg | ss | extracted | met | not drawn |
 
-The four rows missed on the extracted core are listed in `signoff/pending`
-with their figures, and `make test` prints that list. In the CI run the
-lock error read 44.7 ppm at tt, because the first injection after the wake
-left the phase late of its lock point and the injection pulled it in by
-only a sixth of its error a period. The slimmer's pulse is now wider
-(whole-macro design notes, section 1), which gives 9.19 ppm at tt, but ss
-reads 34.6 ppm with a phase drift of 0.35 deg, close to the numerical
-scatter of the bench, so function stays listed. carry_mismatch_step grew with the extracted ring's gain of up to
-14.8 MHz per uA, which scales every DAC step. The cause of the larger
-frequency sigma is not found yet. The ring core's drawing passes DRC in both
-decks and LVS; the planted faults tests/faults/prescaler_extra_stage.patch
-(caught by prescaler_margin) and tests/faults/layout_missing_via.patch (a
-via to the bus left out, caught by LVS) were caught in the same run.
+The four rows missed are listed in `signoff/pending` with their figures,
+and `make test` prints that list. Three of them carry three recorded
+attempts each in their `out_of_reach` records (doc/attempts), so a release
+may stand with them printed as unmet. The frequency sigma is set mostly by
+the vbn diode pair and the vbn-to-vbp mirror. Four times their area meets
+both sigma rows, but only at the starve devices' length of 1.5 um, which
+the drawn core and the DAC's output current would have to follow (DAC
+design notes, Frequency sigma on the extracted core). The carry step under
+mismatch needs four times the source area, and every way of adding it
+tried so far slows the DAC's wake (DAC design notes, Attempts on the carry
+step). function is missed at ss, where a copy of the top bench read 3.1 to
+34.6 ppm from five successive reference edges of one locked run, so the
+bench's four-period fit scatters by more than the limit there (whole-macro
+design notes, section 1). Its limit file is locked and has no out-of-reach
+record, so it stays listed. The planted faults prescaler_extra_stage
+(prescaler_margin), dac_unit_swapped_drain (model_monotonic),
+sar_clear_at_window (logic_bench) and layout_missing_via (LVS of the ring
+core) were caught in the same run.
 
-The run took 48 minutes on 8 cores and 5.15 CPU hours of ngspice (ilro8
-5.07 hours, the ring bench 301 s), against CI's limit of 120 minutes and
-the project's ceiling of 6 CPU hours and 60 minutes; the specification's
-aim of 30 minutes is not met. The top, lock, dac, lock_range and range
-benches are over their budgets in architecture section 8 (top 4,311 s
-against 3,000, lock 3,037 against 2,700, range_high and range_low 1,600
-against 1,000, dac 791 against 600, lock_range 639 against 500), because
-the drawn core's bias is read from 200 ns instead of 100 ns. The CPU time
-of every run, and the figure of each changed bench before and after its
-change, are in doc/cpu_time.md (`make cpu-record` on the logs of that run).
-A machine with fewer than 8 cores cannot finish these runs within CI's
-limit.
+That run shared the machine with other simulations (about ten processes on
+8 cores), so the elapsed seconds that ngspice reports for each run are not
+its CPU time, and doc/cpu_time.md still holds the record of the CI run of
+a8a6801 (5.15 CPU hours of ngspice, 48 minutes). The benches added since
+then cost, measured alone: the model bench 1,434 CPU seconds for its three
+corners (`signoff sim` of the model bench, 2026-12-21, 9 minutes on 3
+cores), model_dac about 20 s, the logic bench about 55 s and the flow 265
+to 700 s. A machine with fewer than 8 cores cannot finish these runs
+within CI's limit.
 
-The crossed corners (`make crossed`, doc/crossed_corners.md) were run on the
-schematic core before the drawing. There the free-running range missed 395
-to 412 MHz at four of five crossings of supply, temperature and passives.
-They have not been run on the extracted core; both facts are listed as
-open.
+The crossed corners were run again on the extracted core (`make crossed`
+benches, doc/crossed_corners.md). The free-running range now covers 395 to
+412 MHz at all five crossings. The lock range bench reads an asymmetric
+lock there, whose cause is not found, and that is listed as open.
 
 ## 2 Use
 
@@ -177,7 +188,8 @@ cells on vddd.
 
 lo_ctrl has the ports below. Tracking on wake is needed whenever vdda or the
 temperature may have moved since calibration by more than the drift that a
-held code tolerates (about 20 mV of vdda or 9 C at ss, doc/crossed_corners.md).
+held code tolerates, 5 to 16 mV of supply or 2.6 to 15 C over the corners
+(datasheet, section 9).
 ready tells the transmitter that the LO is locked.
 
 | Port | Direction | Description |
