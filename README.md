@@ -103,15 +103,14 @@ record, so it stays listed. The planted faults prescaler_extra_stage
 sar_clear_at_window (logic_bench) and layout_missing_via (LVS of the ring
 core) were caught in the same run.
 
-That run shared the machine with other simulations (about ten processes on
-8 cores), so the elapsed seconds that ngspice reports for each run are not
-its CPU time, and doc/cpu_time.md still holds the record of the CI run of
-a8a6801 (5.15 CPU hours of ngspice, 48 minutes). The benches added since
-then cost, measured alone: the model bench 1,434 CPU seconds for its three
-corners (`signoff sim` of the model bench, 2026-12-21, 9 minutes on 3
-cores), model_dac about 20 s, the logic bench about 55 s and the flow 265
-to 700 s. A machine with fewer than 8 cores cannot finish these runs
-within CI's limit.
+The CI run of 44ac8a2 (same circuits, out_of_reach as record files) ended
+with exit 0 in 70.8 minutes: ilro8 SIGNOFF OPEN, with only the pending rows
+failing and its three planted faults caught, and ring_core SIGNOFF PASS.
+It used 7.38 CPU hours of ngspice for ilro8 and 446 s for the ring bench
+(doc/cpu_time.md, `make cpu-record` on its logs), over the project's
+ceiling of 6 CPU hours and 60 minutes though within CI's 120 minutes; top
+(6,553 s), phase (6,955 s) and lock (3,991 s) grew most. A machine with
+fewer than 8 cores cannot finish these runs within CI's limit.
 
 The crossed corners were run again on the extracted core (`make crossed`
 benches, doc/crossed_corners.md). The free-running range now covers 395 to
