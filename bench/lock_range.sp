@@ -33,7 +33,8 @@
 * ring cycle and away from the injected edge. Two runs set the ring 2 MHz fast
 * and then 2 MHz slow. The free-running samples before inj_en give the drift
 * per period, and each injected step less that drift is the correction of
-* one injection.
+* one injection. The two free-running steps must agree within 6 deg
+* (0.2 MHz), or the ring has not settled and the run fails.
 *
 * A run whose last four samples lie within 2 deg of their mean has locked, so
 * its edge is at least the offset that it holds. A run that slips through a
@@ -54,7 +55,11 @@ set periods = 16
 
 let tref   = 1/12.61e6
 let tring  = tref/32
-let tfirst = 5n
+* The reference and the samples start at 160 ns, so the first sample falls
+* at 200 ns with the trims' window. Read from 5 ns, the drift took in the
+* ring's start-up and the settling of the drawn core's bias, which moved
+* both edges by up to 2 MHz.
+let tfirst = 160n
 let last   = $free + $periods
 let tinj   = tfirst + ($free + 0.75)*tref
 let tstop  = tfirst + (last + 0.5)*tref + 4n
@@ -102,16 +107,35 @@ foreach direction 1 -1
   * free-running drift
   let f_expected = $f_trim + $slope*($code_probe - $code_trim)
   let expected   = -11520*(1 - 12.61*32/f_expected)
-  let drift = 0
-  let index = 1
+
+  * A sample wraps at one period of the running ring, not at 360 deg, so
+  * differences of samples are unwrapped by that turn. With 360 a step across
+  * the wrap was off by 1.8 deg at 2 MHz.
+  let turn = 360*12.61*32/f_expected
+
+  let drift   = 0
+  let fastest = 0
+  let slowest = 0
+  let index   = 1
   while index <= $free
     let step  = phase[index] - phase[index - 1] - expected
-    let step  = step - 360*floor((step + 180)/360) + expected
+    let step  = step - turn*floor((step + turn/2)/turn) + expected
     let drift = drift + step/$free
+    if index eq 1 or step lt fastest
+      let fastest = step
+    end
+    if index eq 1 or step gt slowest
+      let slowest = step
+    end
+    echo "free-running step $&step deg"
     let index = index + 1
   end
   let f_probe = 12.61*32/(1 + drift/11520)
   echo "probe code $code_probe: free-running $&f_probe MHz, drift $&drift deg per reference period"
+  if slowest - fastest gt 6
+    echo "free-running steps differ by more than 6 deg, ring not settled"
+    set failed = 1
+  end
 
   * correction per injection
   let extreme  = 0
@@ -120,7 +144,7 @@ foreach direction 1 -1
   let index    = $free + 1
   while index <= $last
     let correction = phase[index] - phase[index - 1] - drift
-    let correction = correction - 360*floor((correction + 180)/360)
+    let correction = correction - turn*floor((correction + turn/2)/turn)
     let injected   = phase[index - 1] + drift/2
     let injected   = injected - 360*floor(injected/360)
     let travel     = travel + drift + correction
@@ -139,7 +163,7 @@ foreach direction 1 -1
   let index = $last - 3
   while index <= $last
     let error = phase[index] - phase[$last]
-    let error = error - 360*floor((error + 180)/360)
+    let error = error - turn*floor((error + turn/2)/turn)
     let mean  = mean + error/4
     let index = index + 1
   end
@@ -147,7 +171,7 @@ foreach direction 1 -1
   let index  = $last - 3
   while index <= $last
     let error = phase[index] - phase[$last]
-    let error = error - 360*floor((error + 180)/360) - mean
+    let error = error - turn*floor((error + turn/2)/turn) - mean
     if abs(error) > spread
       let spread = abs(error)
     end
@@ -158,11 +182,11 @@ foreach direction 1 -1
   let hold = -drift
   if spread > 2
     let hold = extreme
-    if abs(travel) < 360
+    if abs(travel) < turn
       echo "neither locked nor slipped a whole turn, spread $&spread deg"
       set failed = 1
     end
-    if largest > 180
+    if largest > turn/2
       echo "a step of $&largest deg is too large to unwrap"
       set failed = 1
     end
