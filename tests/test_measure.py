@@ -214,5 +214,79 @@ class LockErrorMeasureTest(unittest.TestCase):
         self.assertNotIn("lock_err_ppm", figures)
 
 
+def lock_range(**params):
+    """Runs the lock range case with the control section of the bench."""
+    deck = (ROOT / "bench" / "lock_range.sp").read_text()
+    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    control = control.replace(".include trim.inc", f".include {ROOT}/bench/trim.inc")
+    text = (ROOT / "tests" / "cases" / "measure_lock_range.sp").read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"(?m)^\.param {name} += .*$", f".param {name} = {value}", text)
+        if count != 1:
+            raise KeyError(name)
+    text = text.replace("\n.end\n", f"\n{control}\n\n.end\n")
+    with tempfile.TemporaryDirectory() as folder:
+        case = Path(folder, "case.sp")
+        case.write_text(text)
+        done = subprocess.run(["ngspice", "-b", str(case)], capture_output=True, text=True, timeout=120, cwd=folder)
+    output = done.stdout + done.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(lock_\w+) = (\S+)$", output)}
+    return figures, output
+
+
+def slip_edge(frequency, share):
+    """Edge in MHz of a probe at frequency that corrects share of its drift."""
+    drift = -11520*(1 - 403.52/frequency)
+    hold = -share*drift
+    return abs(403.52*hold/(11520 - hold))
+
+
+class LockRangeMeasureTest(unittest.TestCase):
+    # The trim puts code 535 at 403.5 MHz, and the probes at codes 555 and
+    # 515 run at 405.5 and 401.5 MHz plus the skew.
+    def test_held_offsets(self):
+        figures, output = lock_range()
+        self.assertNotIn("failed", output)
+        self.assertAlmostEqual(figures["lock_up_mhz"], 1.98, delta=0.005)
+        self.assertAlmostEqual(figures["lock_down_mhz"], 2.02, delta=0.005)
+        self.assertAlmostEqual(figures["lock_range_mhz"], 1.98, delta=0.005)
+
+    def test_skew_moves_the_edges_apart_in_both_orders(self):
+        figures, output = lock_range(skew=0.5)
+        self.assertAlmostEqual(figures["lock_up_mhz"], 2.48, delta=0.015)
+        self.assertAlmostEqual(figures["lock_down_mhz"], 1.52, delta=0.015)
+        self.assertAlmostEqual(figures["lock_range_mhz"], 1.52, delta=0.015)
+        figures, output = lock_range(skew=-0.5)
+        self.assertAlmostEqual(figures["lock_up_mhz"], 1.48, delta=0.015)
+        self.assertAlmostEqual(figures["lock_down_mhz"], 2.52, delta=0.015)
+        self.assertAlmostEqual(figures["lock_range_mhz"], 1.48, delta=0.015)
+
+    def test_slip_reads_the_correction(self):
+        figures, output = lock_range(share=0.35)
+        self.assertNotIn("failed", output)
+        self.assertNotIn("locked within", output)
+        self.assertAlmostEqual(figures["lock_up_mhz"], slip_edge(405.5, 0.35), delta=0.01)
+        self.assertAlmostEqual(figures["lock_down_mhz"], slip_edge(401.5, 0.35), delta=0.01)
+        self.assertAlmostEqual(figures["lock_range_mhz"], slip_edge(405.5, 0.35), delta=0.01)
+
+    def test_start_up_before_the_window_is_ignored(self):
+        # 5 MHz fast at the start would read 1.2 MHz fast from 45 ns
+        figures, output = lock_range(kick=5, tau="30n")
+        self.assertNotIn("failed", output)
+        self.assertAlmostEqual(figures["lock_up_mhz"], 1.98, delta=0.005)
+        self.assertAlmostEqual(figures["lock_down_mhz"], 2.02, delta=0.005)
+
+    def test_unsettled_drift_fails(self):
+        figures, output = lock_range(kick=5, tau="150n")
+        self.assertIn("ring not settled", output)
+        self.assertIn("lock range measure failed", output)
+        self.assertEqual(figures["lock_range_mhz"], 0)
+
+    def test_missing_edge_fails(self):
+        figures, output = lock_range(stop="1u")
+        self.assertIn("lock range measure failed", output)
+        self.assertEqual(figures["lock_range_mhz"], 0)
+
+
 if __name__ == "__main__":
     unittest.main()
