@@ -58,7 +58,7 @@ let tring  = tref/32
 * The reference and the samples start at 160 ns, so the first sample falls
 * at 200 ns with the trims' window. Read from 5 ns, the drift took in the
 * ring's start-up and the settling of the drawn core's bias, which moved
-* both edges by up to 2 MHz.
+* the edges by about 2 MHz, one up and the other down.
 let tfirst = 160n
 let last   = $free + $periods
 let tinj   = tfirst + ($free + 0.75)*tref

@@ -20,18 +20,20 @@ no mismatch). They are not part of CI.
 The benches ran again on commit 1613969, 2026-12-21, with the drawn ring
 core simulated from its extraction, as in every sign-off bench
 (`signoff sim bench/crossed/crossed.toml BENCH --corner ss_hot,ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high --samples 0`
-for freerun, startup, prescaler, dac_loop and lock_range). The limits are
-the specification's (395 and 412 MHz) and the project's rows.
+for freerun, startup, prescaler and dac_loop). The lock range column comes
+from the same command for lock_range on commit 4f4c556, 2026-12-21, after
+the bench change of section 1.1. The limits are the specification's (395
+and 412 MHz) and the project's rows.
 
 | Crossing | f(0) (MHz) | f(1023) (MHz) | Start-up (us) | Prescaler | Phase margin (deg) | Lock range up, down (MHz) |
 |---|---:|---:|---:|---|---:|---|
-| ss_hot | 356.3 | 464.0 | 0.218 | divides 230 to 800 MHz | 65.4 | 3.78, **0.38** |
-| ss_cold_high | 293.4 | 429.4 | 0.159 | divides 230 to 800 MHz | 64.8 | 3.50, **0.42** |
-| ff_hot_low | 390.0 | 545.5 | 0.159 | divides 230 to 800 MHz | 52.7 | **0.53**, 3.34 |
-| ss_rc_low | 353.2 | 455.7 | 0.294 | divides 230 to 800 MHz | 52.8 | 2.67, 1.43 |
-| ff_rc_high | 280.2 | 419.1 | 0.086 | divides 230 to 800 MHz | 65.5 | 4.03, **-0.27** |
+| ss_hot | 356.3 | 464.0 | 0.218 | divides 230 to 800 MHz | 65.4 | 2.04, 2.08 |
+| ss_cold_high | 293.4 | 429.4 | 0.159 | divides 230 to 800 MHz | 64.8 | 2.05, 1.79 |
+| ff_hot_low | 390.0 | 545.5 | 0.159 | divides 230 to 800 MHz | 52.7 | 2.65, 1.59 |
+| ss_rc_low | 353.2 | 455.7 | 0.294 | divides 230 to 800 MHz | 52.8 | 1.99, 2.11 |
+| ff_rc_high | 280.2 | 419.1 | 0.086 | divides 230 to 800 MHz | 65.5 | 1.75, 2.24 |
 
-Figures in bold miss a row. The free-running range now covers 395 to 412
+Every figure meets its row. The free-running range now covers 395 to 412
 MHz at every crossing, with 5.0 MHz to spare at ff_hot_low (code 0) and
 7.1 MHz at ff_rc_high (code 1023). The span f(1023)/f(0) is 1.29 to 1.50,
 against 1.18 to 1.40 on the schematic core, and f(0) at the crossings where
@@ -41,19 +43,78 @@ doubled main inverters and larger starve devices that it needed (Ring core
 design notes, section 10). Start-up, the prescaler and the DAC loop's phase
 margin hold at every crossing.
 
-The lock range bench reads one edge of 2.7 to 4.0 MHz and the other of
--0.27 to 1.43 MHz. The two edges add up to 3.7 to 4.2 MHz, about twice the
-narrower edge of 1.42 MHz at the sign-off ss corner, so the lock range
-itself need not be narrower there. The asymmetry says that the probes ran
-1 to 2 MHz from where the trim put them, although the trim reported 403.47
-to 403.57 MHz at every crossing. The probes take their free-running drift
-from samples read from 5 ns, before the drawn core's bias has settled
-(Bench changes for the drawn core), which is the first suspect; it was not
-resolved. The narrower edge is listed as open (crossed_range in the open items).
+Both probes of the lock range bench held their lock at every crossing, so
+each edge is at least the offset it held, 1.59 to 2.65 MHz. The edges
+differ because the probes landed at different offsets, not because the lock
+is off-centre (section 1.1).
 
 CPU time of these runs, from their logs: freerun 1,652 s for the five
 crossings, startup 302 s, prescaler 788 s, dac_loop 26 s and lock_range
-4,746 s.
+5,731 s (4,746 s on commit 1613969, before the change of section 1.1).
+
+### 1.1 Lock range at the crossings
+
+On commit 1613969 the lock range bench read the narrower edge below its row
+at four crossings, while the two edges added up to 3.7 to 4.2 MHz. The
+probes had read their free-running drift from phase samples at 45, 124 and
+203 ns after the ring started. For about its first reference period the
+ring runs several MHz fast while the starved rails and the bias settle, so
+the drift read too fast in both probes. A held offset is read from that
+drift, so one edge read about 2 MHz too wide and the other 2 MHz too narrow.
+
+The probe runs of ff_rc_high were repeated with six free-running samples
+from 45 ns before inj_en, in a copy of the bench on commit c0b0dbb. The
+table below gives the free-running frequency read over each reference
+period and the trim's estimate for the same code.
+
+| Probe | Code | 45 to 124 ns (MHz) | 124 to 203 ns (MHz) | 203 to 282 ns (MHz) | 282 to 520 ns (MHz) | Trim's estimate (MHz) |
+|---|---:|---:|---:|---:|---:|---:|
+| Upper | 927 | 410.14 | 404.93 | 405.25 | 405.25 to 405.31 | 405.47 |
+| Lower | 899 | 406.68 | 400.99 | 401.30 | 401.26 to 401.30 | 401.52 |
+
+The drift read from 45 ns gave 407.52 and 403.81 MHz, about 2.2 MHz fast,
+and the unchanged bench on commit c0b0dbb read 4.00 and -0.29 MHz at
+ff_rc_high. With the drift read from 362 to 520 ns, the same runs held 1.79
+and 2.23 MHz. At ss_hot the copy read 407.30 and 403.12 MHz from 45 ns
+against 405.60 and 401.44 MHz once settled. The bench now starts the reference and its samples at
+160 ns, so the first sample is read at 200 ns as in the trims, and a run
+whose two free-running steps differ by more than 6 deg (0.2 MHz) fails as
+unsettled. A sample wraps at one period of the running ring, and
+differences of samples are now unwrapped by that period rather than by
+360 deg, which removes an error of up to 1.8 deg on a step across the wrap.
+
+The table below gives both edges, the upper first, before and after the
+change, and the free-running frequency that each probe held after it.
+
+| Crossing | Before, 1613969 (MHz) | After, 4f4c556 (MHz) | Upper probe (MHz) | Lower probe (MHz) |
+|---|---|---|---:|---:|
+| ss_hot | 3.78, 0.38 | 2.04, 2.08 | 405.56 | 401.44 |
+| ss_cold_high | 3.50, 0.42 | 2.05, 1.79 | 405.57 | 401.73 |
+| ff_hot_low | 0.53, 3.34 | 2.65, 1.59 | 406.17 | 401.93 |
+| ss_rc_low | 2.67, 1.43 | 1.99, 2.11 | 405.51 | 401.41 |
+| ff_rc_high | 4.03, -0.27 | 1.75, 2.24 | 405.27 | 401.28 |
+
+The before figures were read on commit 1613969, whose slimmer pulse was
+narrower (about 0.39 ns at tt against 0.55 ns now). The unchanged bench on
+the present circuit read 4.00 and -0.29 MHz at ff_rc_high, so the change of
+bench, not of circuit, moved the edges. Every probe held within 1.5 deg, so
+none of these runs locates an edge, and the lock range at each crossing is
+at least the narrower figure. The bench design notes, section 14, record
+the failure with its cause and fix.
+The spread of the held offsets (1.59 to 2.65 MHz) comes from where the
+probes landed. At ff_hot_low the trimmed code (85, far from the trim's
+first point at code 512) ran about 0.5 MHz above the trim's own estimate,
+which moved both probes up. At ss_cold_high the trimmed code ran about
+0.1 MHz fast, and the lower probe's 15 codes gave 1.92 MHz at 0.128 MHz per
+code.
+
+At the sign-off corner ss the row reads 1.88 MHz, with 1.88 and 2.10 MHz
+held (`signoff sim signoff/ilro8.toml lock_range --corner ss` on commit
+4f4c556, 1,017 CPU seconds on a loaded machine), against 1.42 MHz in the CI
+run of 44ac8a2 (773 CPU seconds). Each probe run is 0.155 us longer, about
+9 % more simulated time for the bench. At ff_rc_high the lower probe took
+332,973 iterations over 75,926 time points, against 302,586 and 69,058
+before the change, 10 % more for a run 10.5 % longer.
 
 ## 2 Results on the schematic core
 

@@ -293,3 +293,38 @@ analysis then ran at 0 C, but the resistor noise was still that of the
 The temperature is set by `.option temp` in the netlist, which the make
 target edits for each corner; the control section keeps only a copy of it
 for printing. Both corners then read 1.000.
+
+## 14 Lock range drift read during start-up
+
+### Failure
+
+At four crossings of the corners the lock_range bench read its narrower
+edge below 1 MHz (-0.29 MHz at ff_rc_high) while the two edges added up to
+3.7 to 4.2 MHz, and both probes reported a held lock. At ff_rc_high the
+lower probe, set 2 MHz slow, read a free-running frequency of 403.81 MHz.
+
+### Cause
+
+Each probe run starts the ring from its initial condition at t = 0, and the
+free-running drift was read from the phase samples at 45, 124 and 203 ns.
+For its first reference period after start-up the ring runs several MHz
+fast (410.1 against 405.3 MHz at ff_rc_high), while the starved rails and
+the bias settle. The drift was then about 2.2 MHz too fast in both probes,
+so one held offset read 2.2 MHz larger and the other 2.2 MHz smaller, and
+their sum was unchanged. The trims already read from 200 ns.
+
+A second, smaller error came from the unwrapping. A sample is the delay to
+the next lo0 rise, so it wraps at one period of the running ring, not at
+360 deg of the locked period, and a step across the wrap was off by about
+1.8 deg (0.06 MHz) at a 2 MHz offset.
+
+### Fix
+
+The reference and the samples start at 160 ns, so the first sample is read
+at 200 ns as in the trims, and differences of samples are unwrapped by the
+ring's own period. A run whose two free-running steps differ by more than
+6 deg (0.2 MHz) has not settled and fails. The known-answer case
+tests/cases/measure_lock_range.sp drives the bench's own control section
+with an ideal ring (held offsets, skewed probes in both orders, a slip, a
+start-up error, an unsettled ring and a missing edge). Each probe run is
+0.155 us longer, which adds about 9 % to the simulated time of the bench.
