@@ -111,10 +111,14 @@ code.
 At the sign-off corner ss the row reads 1.88 MHz, with 1.88 and 2.10 MHz
 held (`signoff sim signoff/ilro8.toml lock_range --corner ss` on commit
 4f4c556, 1,017 CPU seconds on a loaded machine), against 1.42 MHz in the CI
-run of 44ac8a2 (773 CPU seconds). Each probe run is 0.155 us longer, about
-9 % more simulated time for the bench. At ff_rc_high the lower probe took
-332,973 iterations over 75,926 time points, against 302,586 and 69,058
-before the change, 10 % more for a run 10.5 % longer.
+run of 44ac8a2 (773 CPU seconds). The unchanged bench, run at ss on commit
+c0b0dbb beside a second run of the new one, read 2.58 and 1.42 MHz in
+846 CPU seconds, and the new one read 1.88 and 2.10 MHz again in 852 CPU
+seconds. Each probe run is 0.155 us longer, about 9 % more simulated time
+for the bench. The lower probe at ss took 249,458 iterations over 60,220
+time points, against 225,797 and 54,424 before the change, and at
+ff_rc_high 332,973 and 75,926 against 302,586 and 69,058, so the work grows
+by about 10 % with the longer run, roughly 70 CPU seconds at ss in CI.
 
 ## 2 Results on the schematic core
 
