@@ -35,11 +35,12 @@
 * injected edge lies 180 deg from the final phase of the first run. Both runs
 * end at the same final phase, so it is taken from the run whose last four
 * samples lie closer together. The phase closes on its final value by about
-* 0.6 a reference period, so runs end 0.9 us after inj_en, where the mean of
-* the last four samples is within about 0.5 deg of it.
+* 0.6 a reference period, so samples are taken up to 0.9 us after inj_en,
+* where the mean of the last four is within about 0.5 deg of it.
 * The samples carry about 1 deg of numerical scatter. Injection starts half
 * a reference period after the first reference edge, so sample 0 gives the
-* free-running phase.
+* free-running phase. Each run stops three ring periods after its last
+* sample, which leaves room for the start shift and the sample's own edge.
 .control
 set num_threads=1
 save lo0
@@ -50,8 +51,9 @@ set trim_stop = 262n
 let tref    = 1/12.61e6
 let tring   = tref/32
 let tinj    = 30n + 0.5*tref
-let tstop   = tinj + 0.9u
-let last    = floor((tstop - 30n - 2*tring)/tref)
+let tread   = tinj + 0.9u
+let last    = floor((tread - 30n - 2*tring)/tref)
+let tstop   = 30n + last*tref + 3*tring
 let code_hi = $code_trim + ceil(($target + 0.3 - $f_trim) / $slope) + 1
 let code_lo = $code_trim - ceil(($f_trim - $target + 0.3) / $slope) - 1
 set tref = $&tref
