@@ -23,16 +23,28 @@
 .include controls.inc
 .include code.inc
 
-* Ring started from one side of the twist, injection off
+* Ring started from one side of the twist, injection off. The starved rails
+* start at their running level (a fit over codes and corners, within 20 mV),
+* so the rails do not kick the bias when the ring starts. A schematic core
+* names its rails otherwise, so there they are skipped with a warning.
+.param rail_top = {1.478 + 0.14*(vdd - 1.8) + (0.055 + 0.139*(vdd - 1.8))*code/1023}
+.param rail_bot = {0.222 + 0.42*(vdd - 1.8)}
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+.ic v(xdut.xring.xcell0_vtop)={rail_top}
+.ic v(xdut.xring.xcell1_vtop)={rail_top}
+.ic v(xdut.xring.xcell2_vtop)={rail_top}
+.ic v(xdut.xring.xcell3_vtop)={rail_top}
+.ic v(xdut.xring.xcell0_vbot)={rail_bot}
+.ic v(xdut.xring.xcell1_vbot)={rail_bot}
+.ic v(xdut.xring.xcell2_vbot)={rail_bot}
+.ic v(xdut.xring.xcell3_vbot)={rail_bot}
 
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* The ring's start kicks vbp and vbn through the starve gates. With the
-* starve devices of the drawn core, the frequency at ff and code 0 is 3 %
-* low at 100 ns and settled by 200 ns, so 20 lo0 cycles are timed from
-* there.
+* Started with its rails at their running level, the ring at code 0 still
+* carries a slow bias transient of about 0.1 % at 100 ns (ff), down to
+* 0.03 % at 140 ns, so 20 lo0 cycles are timed from 140 ns.
 .control
 set num_threads=1
 alterparam code = 0
@@ -40,9 +52,9 @@ reset
 save lo0
 let first = -1
 let last  = -1
-tran 20p 290n 0 50p
-meas tran first when v(lo0)=0.9 rise=1  td=200n
-meas tran last  when v(lo0)=0.9 rise=21 td=200n
+tran 20p 230n 0 50p
+meas tran first when v(lo0)=0.9 rise=1  td=140n
+meas tran last  when v(lo0)=0.9 rise=21 td=140n
 
 * A ring that stops or never starts leaves first and last at -1 and prints
 * no figure, which signoff takes as a failed run.
@@ -50,7 +62,7 @@ if last > first
   let f_mhz = 20e-6/(last-first)
   echo "f_code0_mhz = $&f_mhz"
 else
-  echo "error: lo0 has fewer than 21 rising edges after 200 ns"
+  echo "error: lo0 has fewer than 21 rising edges after 140 ns"
 end
 
 * run time for the CPU record
