@@ -25,27 +25,42 @@
 .include controls.inc
 .include code.inc
 
-* Ring started from one side of the twist, injection off
+* Ring started from one side of the twist, injection off. The starved rails
+* start at their running level (a fit over codes and corners, within 20 mV),
+* so the rails do not kick the bias when the ring starts. A schematic core
+* names its rails otherwise, so there they are skipped with a warning.
+.param rail_top = {1.478 + 0.14*(vdd - 1.8) + (0.055 + 0.139*(vdd - 1.8))*code/1023}
+.param rail_bot = {0.222 + 0.42*(vdd - 1.8)}
 .ic v(xdut.xcore.ph0)=0 v(xdut.xcore.ph4)={vdd}
+.ic v(xdut.xcore.xring.xcell0_vtop)={rail_top}
+.ic v(xdut.xcore.xring.xcell1_vtop)={rail_top}
+.ic v(xdut.xcore.xring.xcell2_vtop)={rail_top}
+.ic v(xdut.xcore.xring.xcell3_vtop)={rail_top}
+.ic v(xdut.xcore.xring.xcell0_vbot)={rail_bot}
+.ic v(xdut.xcore.xring.xcell1_vbot)={rail_bot}
+.ic v(xdut.xcore.xring.xcell2_vbot)={rail_bot}
+.ic v(xdut.xcore.xring.xcell3_vbot)={rail_bot}
 
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* Frequency over 30 lo0 cycles from 200 ns, after the ring's start has
-* stopped moving vbp (3 % at ff and code 0 at 100 ns). Two successive div
-* edges after 190 ns must hold exactly 32 lo0 cycles, which also catches a
-* prescaler that drops edges only at the ends of the range.
+* Frequency over 30 lo0 cycles from 140 ns, where the bias transient left
+* after a start with the rails at their running level is about 0.03 % (ff,
+* code 0). One whole div period after 130 ns, between the first and third
+* crossings, must hold exactly 32 lo0 cycles, which also catches a
+* prescaler that drops edges only at the ends of the range. div toggles
+* every 16 cycles, so either edge may start the period.
 .control
 set num_threads=1
 save lo0 div
 foreach setting 0 1023
   alterparam code = $setting
   reset
-  tran 20p 430n 0 50p
-  meas tran first    when v(lo0)=0.9 rise=1  td=200n
-  meas tran last     when v(lo0)=0.9 rise=31 td=200n
-  meas tran divfirst when v(div)=0.9 rise=1  td=190n
-  meas tran divnext  when v(div)=0.9 rise=2  td=190n
+  tran 20p 300n 0 50p
+  meas tran first    when v(lo0)=0.9 rise=1  td=140n
+  meas tran last     when v(lo0)=0.9 rise=31 td=140n
+  meas tran divfirst when v(div)=0.9 cross=1 td=130n
+  meas tran divnext  when v(div)=0.9 cross=3 td=130n
   let period = (last-first)/30
   let f_mhz  = 1e-6/period
   let cycles = (divnext-divfirst)/period
@@ -58,7 +73,7 @@ foreach setting 0 1023
 end
 
 * run time for the CPU record
-echo "simulated_us = 0.86"
+echo "simulated_us = 0.6"
 rusage everything
 .endc
 
