@@ -23,8 +23,21 @@
 .include controls.inc
 .include code.inc
 
-* Ring started from one side of the twist, injection off
+* Ring started from one side of the twist, injection off. The starved rails
+* start at their running level (a fit over codes and corners, within 20 mV),
+* so the rails do not kick the bias when the ring starts. A schematic core
+* names its rails otherwise, so there they are skipped with a warning.
+.param rail_top = {1.478 + 0.14*(vdd - 1.8) + (0.055 + 0.139*(vdd - 1.8))*code/1023}
+.param rail_bot = {0.222 + 0.42*(vdd - 1.8)}
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+.ic v(xdut.xring.xcell0_vtop)={rail_top}
+.ic v(xdut.xring.xcell1_vtop)={rail_top}
+.ic v(xdut.xring.xcell2_vtop)={rail_top}
+.ic v(xdut.xring.xcell3_vtop)={rail_top}
+.ic v(xdut.xring.xcell0_vbot)={rail_bot}
+.ic v(xdut.xring.xcell1_vbot)={rail_bot}
+.ic v(xdut.xring.xcell2_vbot)={rail_bot}
+.ic v(xdut.xring.xcell3_vbot)={rail_bot}
 
 * ----------------------------------------------------------------------------
 * Control
@@ -35,7 +48,8 @@
 * free-running runs, so a step is never read smaller than the ring makes it
 * and a negative step keeps its sign. The DAC output is the current of the
 * vbn diode pair that ends it, always from an operating point, because in a
-* running ring the starve pulses ripple it by about 0.5 %.
+* running ring the starve pulses ripple it by about 0.5 %. The gain runs
+* time 20 lo0 cycles from 140 ns, as range_low does.
 .control
 set num_threads=1
 save lo0
@@ -47,11 +61,11 @@ set gain_ua = ( )
 foreach setting 0 128 512 1023
   alterparam code = $setting
   reset
-  tran 20p 290n 0 50p
-  meas tran supply find v(vdda) at=190n
+  tran 20p 230n 0 50p
+  meas tran supply find v(vdda) at=130n
   let middle = supply/2
-  meas tran edge_a when v(lo0)=$&middle rise=1  td=200n
-  meas tran edge_b when v(lo0)=$&middle rise=21 td=200n
+  meas tran edge_a when v(lo0)=$&middle rise=1  td=140n
+  meas tran edge_b when v(lo0)=$&middle rise=21 td=140n
   let f_mhz = 20e-6/(edge_b - edge_a)
   set f_mhz = $&f_mhz
   op
