@@ -19,7 +19,21 @@
 .include controls.inc
 .include code.inc
 
+* Ring started from one side of the twist. The starved rails
+* start at their running level (a fit over codes and corners, within 20 mV),
+* so the rails do not kick the bias when the ring starts. A schematic core
+* names its rails otherwise, so there they are skipped with a warning.
+.param rail_top = {1.478 + 0.14*(vdd - 1.8) + (0.055 + 0.139*(vdd - 1.8))*code/1023}
+.param rail_bot = {0.222 + 0.42*(vdd - 1.8)}
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+.ic v(xdut.xring.xcell0_vtop)={rail_top}
+.ic v(xdut.xring.xcell1_vtop)={rail_top}
+.ic v(xdut.xring.xcell2_vtop)={rail_top}
+.ic v(xdut.xring.xcell3_vtop)={rail_top}
+.ic v(xdut.xring.xcell0_vbot)={rail_bot}
+.ic v(xdut.xring.xcell1_vbot)={rail_bot}
+.ic v(xdut.xring.xcell2_vbot)={rail_bot}
+.ic v(xdut.xring.xcell3_vbot)={rail_bot}
 
 * Corner supply and temperature. The bench script drops the header's .temp,
 * which would override every later temperature, and sets tsim to it.
@@ -33,8 +47,8 @@
 * ----------------------------------------------------------------------------
 * Four fit codes, the three check codes (0, 512 and 1023, never used by the
 * fit), and fit code 400 twice more, 20 mV up on every supply and 10 C warmer.
-* Each run reads 20 lo0 cycles from 200 ns, as the range benches do, which
-* takes 66 ns at 306 MHz. The first run at code 400 also reads the eight
+* Each run reads 20 lo0 cycles from 140 ns, as range_low does, which takes
+* 66 ns at 306 MHz. The first run at code 400 also reads the eight
 * phase steps, each phase's time being the mean of its first ten crossings.
 .control
 set num_threads=1
@@ -59,13 +73,13 @@ while run < 9
   reset
   let first = -1
   let last  = -1
-  tran 20p 275n 0 50p
-  meas tran first when v(lo0)=$&middle rise=1  td=200n
-  meas tran last  when v(lo0)=$&middle rise=21 td=200n
+  tran 20p 215n 0 50p
+  meas tran first when v(lo0)=$&middle rise=1  td=140n
+  meas tran last  when v(lo0)=$&middle rise=21 td=140n
   if last > first
     let f_run_mhz = 20e-6/(last-first)
   else
-    echo "error: lo0 has fewer than 21 rising edges after 200 ns at code $&code_run"
+    echo "error: lo0 has fewer than 21 rising edges after 140 ns at code $&code_run"
     quit 1
   end
   print code_run vdd_run temp_run f_run_mhz
@@ -80,7 +94,7 @@ while run < 9
         let edge = -1
         meas tran edge when v(lo$k)=$&middle rise=$&n td=$&start
         if edge < start
-          echo "error: lo$k has fewer than ten crossings after 200 ns"
+          echo "error: lo$k has fewer than ten crossings after 140 ns"
           quit 1
         end
         let sum = sum + edge
