@@ -88,3 +88,98 @@ on the extracted core, 2026-12-21.
 The phase samples still read their trims from 100 ns. At ss the error there
 is at most 0.3 % (70 C), which leaves a sample off the centre of its lock
 range and so makes the figure pessimistic.
+
+## Bench changes for the CPU ceiling
+
+The CI run of 44ac8a2 took 26,557 CPU seconds against the project's
+ceiling of 21,600. The changes below cut simulated time that no figure
+reads. Each was read at one corner before (`signoff sim` on c0b0dbb) and
+after (`signoff sim` on the commit named), 2026-12-21. The machine carried
+4 to 8 other ngspice runs throughout, so its 8 cores were mostly full, and CPU
+times swing by about 20 % with that load. Where a bench ran twice at once
+(before and after together, or hand-run copies of the deck of one sample),
+the two times compare directly; the others compare within that swing.
+ngspice's iteration count, which does not depend on load, fell from
+42,745 to 29,538 for range_high's sample 1 and from 49,336 to 40,713 for
+range_low's.
+
+| Bench | Corner | Change | Figure before | Figure after | CPU before (s) | CPU after (s) | Runs |
+|---|---|---|---|---|---:|---:|---|
+| lock | ss | each run stops three ring periods after its last phase sample, not 0.9 us after inj_en | settle_us 0.198255, 0.198819, 0.198255, 0.119676 | identical | 1,188 | 977 | `lock --corner ss`, eda0c60 |
+| range_high | ss | rails started at their running level, 20 cycles from 120 ns, run 180 ns (was 260 ns) | f(1023) 433.036, 435.208 MHz (samples 1, 2) | 433.031, 435.204 MHz | 47.7, 54.8 (54.3 together) | 56.1, 62.9 (36.4 together) | `range_high --corner ss --samples 2`, 02a3404 |
+| range_low | tt | rails started at their running level, 20 cycles from 140 ns, run 230 ns (was 290 ns) | f(0) 336.180, 341.085 MHz | 336.245, 341.186 MHz | 68.7, 84.1 (57.5 together) | 72.2, 74.5 (48.5 together) | `range_low --corner tt --samples 2`, d0c585d |
+| freerun | ff | rails started at their running level, 30 cycles from 140 ns, one div period between the first and third crossings after 130 ns, run 300 ns (was 430 ns) | f(0) 306.389, f(1023) 441.027 MHz, div_cycles 31.9987, 31.9954 | 306.251, 441.036 MHz, 32.0071, 32.0000 | 480 | 226 | `freerun --corner ff`, e0ae6c4 |
+| dac | ff | gain runs as range_low, run 230 ns (was 290 ns) | step 0.178362 to 0.179745 MHz, 13.8265 MHz per uA | 0.178386 to 0.179769 MHz, 13.8284 MHz per uA | 384 | 348 | `dac --corner ff`, 5f043fc, both at once |
+| model | ff | model_ring as range_low, run 215 ns (was 275 ns) | f_err_pct 0.0052, cal_err_mhz 0.082062, cal_ms 3.21855 | 0.0130, 0.038974, 3.21855 | 734 | 585 | `model --corner ff`, b0e3d59, both at once (model_ring's time) |
+| phase | ss, 0 C | the locked run stops 1.05 reference periods after the window start (was 1.1) | dev_ms_deg2 0.266846, code 693 (sample 1) | identical | 199.0 | 200.7 | hand-run copies of sample 1's deck of `phase --corner ss --samples 2 --at temp=0`, together; 9868a4d |
+
+The lock runs read the same samples from the same time points, so their
+figures are identical. The time saved is 5 % of the simulated time a
+corner (4.17 us against 4.40 us), and the larger drop measured here is
+load. The phase bench's last window ends 0.03 reference periods after the
+last of its crossings, and its figures are identical too. That cut saves
+0.6 % of a sample's simulated time, which the two times above do not
+resolve. The range_high figures
+moved by 0.005 MHz, within the reading's scatter of about 0.01 MHz from
+window to window.
+
+The code 0 figures moved by more than that scatter because the old reading
+was not settled either. Read from 200 ns after the old start, f(0) at ff
+lay 0.07 % above its value read from 300 ns (306.21 MHz in a hand-run copy
+of lo_core); the new reading lies 0.015 % above it, so freerun's f(0) at ff
+fell by 0.14 MHz (0.045 %). At tt the settled f(0) of sample 1 is 336.21
+MHz, and the old and new readings lie 0.03 MHz below and above it. Every
+figure moved by less than 0.05 %, which is far inside its row's margin
+(f(0) at most 395 MHz, f(1023) at least 412 MHz, 31.75 to 32.25 cycles).
+The dac bench's ring gain comes from the span from code 512 to 1023, whose
+readings moved by 0.003 and 0.005 %. Its 34 operating points, which the
+change leaves alone, take about half of its time. The model's ring readings
+moved by 0.002 to 0.05 %, the most at codes 0 and 16, and its supply and
+temperature slopes by less than 0.2 %. Its figures moved accordingly:
+f_err_pct stays about 75 times inside its limit, and cal_err_mhz, which is
+read on the fitted model after its search, moved by 0.043 MHz as the
+model's curve moved by 0.02 to 0.15 MHz across the codes.
+
+Two cuts were tried and not kept. The phase bench read 2 reference periods
+after the first injection in place of 3: samples 1 and 2 at ss and 0 C read
+dev_ms_deg2 0.2404 and 0.8192 against 0.2668 and 0.8959, and the second
+moves by more than the scatter of about 0.05 found between reads after 3
+and 8 periods (`phase --corner ss --samples 2 --at temp=0`, before and
+with the change, uncommitted). Stepping the code inside one free-running
+run, in place of a run a code, excites the DAC's loop more than a start
+does (bench notes, section 14).
+
+The per-bench totals of the CI run of 44ac8a2, scaled by the ratios above,
+are listed below. The lock bench is scaled by its ratio of simulated time
+(0.947) rather than by the measured 0.823, range_high, range_low and the
+phase bench by their runs made together, and model by model_ring's time.
+Benches left unchanged keep their totals.
+
+| Bench | 44ac8a2 (s) | Ratio | Estimate (s) |
+|---|---:|---:|---:|
+| phase | 6,955 | 1.00 | 6,955 |
+| top | 6,553 | 1.00 | 6,553 |
+| lock | 3,991 | 0.947 | 3,779 |
+| model | 2,101 | 0.797 | 1,675 |
+| range_high | 1,147 | 0.671 | 770 |
+| freerun | 1,123 | 0.472 | 530 |
+| dac | 1,118 | 0.907 | 1,014 |
+| range_low | 850 | 0.844 | 717 |
+| lock_range | 773 | 1.00 | 773 |
+| startup | 575 | 1.00 | 575 |
+| prescaler, with its planted fault | 772 | 1.00 | 772 |
+| power | 333 | 1.00 | 333 |
+| dac_unit, dac_loop, model_dac | 266 | 1.00 | 266 |
+| Total | 26,557 | | 24,712 |
+
+The estimate is 24,712 CPU seconds (6.86 CPU hours), 1,845 s below the CI
+run of 44ac8a2 and still 3,112 s above the ceiling of 21,600 s, before the
+top and lock range benches grow. The cuts found here are not enough on
+their own. The largest remaining share that no figure reads is the
+settling before each free-running trim: the phase samples spend 2 x 162 ns
+of about 690 ns in their trims, and the trims of lock, lock_range, power
+and top read from 200 ns. Started with the rails at their running level,
+those trims could read from 140 ns, but the trimmed codes, and with them
+the lock and phase figures, would move by a code or so, so that cut needs
+its own reading of those figures.
+

@@ -86,8 +86,11 @@ from it.
 
 ### Fix
 
-The runs end 0.9 us after inj_en, and the final phase is taken from the
-run whose last four samples lie closer together.
+The samples are taken up to 0.9 us after inj_en, and the final phase is
+taken from the run whose last four samples lie closer together. The last
+sample falls 0.83 us after inj_en, and each run stops three ring periods
+after it, which leaves room for the start shift of the second run and for
+the sample's own lo0 edge.
 
 ## 5 Whole-macro run shorter than its window
 
@@ -217,10 +220,12 @@ fast.
 
 ### Fix
 
-Every trim and every free-running figure except the phase samples is now
-read from 200 ns: trim.inc through the benches that set trim_from (lock,
-lock_range, power, top), and freerun, range_high, range_low, dac and ring
-directly. The phase samples run at ss only, where the error at 100 ns is at
+Every trim and every free-running figure except the phase samples was
+then read from 200 ns: trim.inc through the benches that set trim_from
+(lock, lock_range, power, top), and freerun, range_high, range_low, dac and
+ring directly. freerun, range_high, range_low, dac and model_ring now start
+the ring with its rails at their running level and read from 120 or 140 ns
+(section 14). The phase samples run at ss only, where the error at 100 ns is at
 most 0.3 % and leaves a sample off the centre of its lock range, which makes
 the figure pessimistic, so they keep 100 ns for CPU time.
 
@@ -293,3 +298,71 @@ analysis then ran at 0 C, but the resistor noise was still that of the
 The temperature is set by `.option temp` in the netlist, which the make
 target edits for each corner; the control section keeps only a copy of it
 for printing. Both corners then read 1.000.
+
+## 14 Starved rails started at their running level
+
+The ring starts from an operating point in which only the cell that drives
+ph0 and ph4 carries current. The rails of the other cells (vtop and vbot)
+sit near the supplies with their starve devices in triode. When the ring
+starts, the rails fall to their running level, the starve devices enter
+saturation and give up part of their channel charge to vbp and vbn, and the
+DAC restores the bias over about 100 ns. That kick is most of what the
+200 ns wait of section 10 covered.
+
+The running level of the rails was read from hand-run copies of the
+range_high deck of the extracted core, as the mean over 100 ns from 200 ns.
+The ss rows are mismatch sample 1 and the ff rows have no mismatch.
+
+| Corner | Code | vtop (V) | vbot (V) |
+|---|---:|---:|---:|
+| ss, 1.62 V, 0 C | 0 | 1.433 | 0.150 |
+| ss, 1.62 V, 0 C | 512 | 1.450 | 0.143 |
+| ss, 1.62 V, 0 C | 1023 | 1.463 | 0.135 |
+| tt, 1.80 V, 27 C | 0 | 1.478 | 0.222 |
+| ff, 1.98 V, 70 C | 0 | 1.483 | 0.300 |
+| ff, 1.98 V, 70 C | 512 | 1.531 | 0.306 |
+| ff, 1.98 V, 70 C | 1023 | 1.563 | 0.305 |
+
+The decks of freerun, range_high, range_low, dac and model_ring set the
+eight rails by `.ic` to
+
+    rail_top = 1.478 + 0.14 (vdd - 1.8) + (0.055 + 0.139 (vdd - 1.8)) code/1023
+    rail_bot = 0.222 + 0.42 (vdd - 1.8)
+
+which meet the table within 20 mV. The node names are those of the
+extracted core. A schematic core names its rails otherwise, so there the
+`.ic` entries are skipped with a warning and the ring starts as before.
+ngspice rejects a whole `.ic` line at the first node it does not know, so
+each rail has a line of its own. A change of the cell that moves the rails
+must refit these two lines, since a stale fit only brings the kick back and
+makes the readings less settled without failing them.
+
+The frequency over 20 lo0 cycles from a given time, in hand-run copies, is
+listed below. The settled value is the mean of the readings from 200 to
+340 ns (tt) or the reading from 300 ns (ss, ff).
+
+| Case | Start | 60 ns | 100 ns | 140 ns | 200 ns | Settled |
+|---|---|---:|---:|---:|---:|---:|
+| ss, code 1023, sample 1 | operating point | 433.961 | 433.219 | 433.054 | 433.036 | 433.06 |
+| ss, code 1023, sample 1 | rails at 1.464 and 0.136 V | 432.834 | 433.005 | 433.063 | 433.115 | 433.05 |
+| tt, code 0, sample 1 | rails from the fit | | 336.199 | 336.245 | 336.208 | 336.21 |
+| ff, code 0 | operating point | 299.758 | 299.860 | 304.471 | 306.415 | 306.21 |
+| ff, code 0 | rails at the table's values | 306.647 | 306.486 | 306.283 | 306.176 | 306.20 |
+| ff, code 0 | rails 0.3 and 0.14 V off | 300.330 | 303.857 | 305.848 | 306.364 | 306.21 |
+
+At code 1023 the rails' start leaves the reading within 0.01 % of its
+settled value by 100 ns, so range_high reads from 120 ns. At code 0 a slow
+transient of about 0.1 % remains at 60 to 100 ns even with exact rails,
+because the starve pulses shift the mean of vbp and vbn and the DAC's loop
+follows with a time constant of about 50 ns. The benches that run code 0
+(freerun, range_low, dac, model_ring) therefore read from 140 ns, where the
+error is about 0.03 % at ff and 0.01 % at tt. Read from 200 ns after the old
+start, the ff reading was 0.07 % above its settled value.
+
+Stepping the code inside one run, in place of a new run for each code, was
+tried and rejected. In a hand-run copy at ff that stepped the code from 0 to
+512, 1023 and 16 every 200 ns, the frequency overshot by about 2 % after
+each step, and 110 to 130 ns after a step it still moved by 0.06 to 0.8 %
+between readings 20 ns apart. A step therefore needs about as long as a
+new run, and the DAC's own step is the larger disturbance.
+
