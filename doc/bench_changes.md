@@ -107,6 +107,7 @@ range_low's.
 |---|---|---|---|---|---:|---:|---|
 | lock | ss | each run stops three ring periods after its last phase sample, not 0.9 us after inj_en | settle_us 0.198255, 0.198819, 0.198255, 0.119676 | identical | 1,188 | 977 | `lock --corner ss`, eda0c60 |
 | range_high | ss | rails started at their running level, 20 cycles from 120 ns, run 180 ns (was 260 ns) | f(1023) 433.036, 435.208 MHz (samples 1, 2) | 433.031, 435.204 MHz | 47.7, 54.8 (54.3 together) | 56.1, 62.9 (36.4 together) | `range_high --corner ss --samples 2`, 02a3404 |
+| range_high | ff | the same, read at its other corner | f(1023) 442.177, 444.602 MHz | 442.239, 444.632 MHz | 68.1, 56.6 | 61.8, 65.0 | `range_high --corner ff --samples 2`, 02a3404 |
 | range_low | tt | rails started at their running level, 20 cycles from 140 ns, run 230 ns (was 290 ns) | f(0) 336.180, 341.085 MHz | 336.245, 341.186 MHz | 68.7, 84.1 (57.5 together) | 72.2, 74.5 (48.5 together) | `range_low --corner tt --samples 2`, d0c585d |
 | freerun | ff | rails started at their running level, 30 cycles from 140 ns, one div period between the first and third crossings after 130 ns, run 300 ns (was 430 ns) | f(0) 306.389, f(1023) 441.027 MHz, div_cycles 31.9987, 31.9954 | 306.251, 441.036 MHz, 32.0071, 32.0000 | 480 | 226 | `freerun --corner ff`, e0ae6c4 |
 | dac | ff | gain runs as range_low, run 230 ns (was 290 ns) | step 0.178362 to 0.179745 MHz, 13.8265 MHz per uA | 0.178386 to 0.179769 MHz, 13.8284 MHz per uA | 384 | 348 | `dac --corner ff`, 5f043fc, both at once |
@@ -120,8 +121,9 @@ load. The phase bench's last window ends 0.03 reference periods after the
 last of its crossings, and its figures are identical too. That cut saves
 0.6 % of a sample's simulated time, which the two times above do not
 resolve. The range_high figures
-moved by 0.005 MHz, within the reading's scatter of about 0.01 MHz from
-window to window.
+moved by 0.005 MHz at ss, within the reading's scatter of about 0.01 MHz
+from window to window, and by 0.03 and 0.06 MHz (0.014 % at most) at ff,
+where the iteration count fell from 55,404 to 40,603 for sample 1.
 
 The code 0 figures moved by more than that scatter because the old reading
 was not settled either. Read from 200 ns after the old start, f(0) at ff
