@@ -23,9 +23,21 @@
 .include controls.inc
 .include code.inc
 
-* Ring started from one side of the twist, injection off
-
+* Ring started from one side of the twist, injection off. The starved rails
+* start at their running level (a fit over codes and corners, within 20 mV),
+* so the rails do not kick the bias when the ring starts. A schematic core
+* names its rails otherwise, so there they are skipped with a warning.
+.param rail_top = {1.478 + 0.14*(vdd - 1.8) + (0.055 + 0.139*(vdd - 1.8))*code/1023}
+.param rail_bot = {0.222 + 0.42*(vdd - 1.8)}
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+.ic v(xdut.xring.xcell0_vtop)={rail_top}
+.ic v(xdut.xring.xcell1_vtop)={rail_top}
+.ic v(xdut.xring.xcell2_vtop)={rail_top}
+.ic v(xdut.xring.xcell3_vtop)={rail_top}
+.ic v(xdut.xring.xcell0_vbot)={rail_bot}
+.ic v(xdut.xring.xcell1_vbot)={rail_bot}
+.ic v(xdut.xring.xcell2_vbot)={rail_bot}
+.ic v(xdut.xring.xcell3_vbot)={rail_bot}
 
 * ----------------------------------------------------------------------------
 * Control
@@ -35,12 +47,13 @@
 * from the third injection, so the injection and the sawtooth are counted in
 * full and the residual of the lock transient moves the frequency by far
 * less than 0.1 %. vdda also carries the 10 uA reference. f_locked_mhz is
-* taken over three whole reference periods.
+* taken over three whole reference periods. With the rails started at their
+* running level the trims read from 140 ns, as range_low does.
 .control
 set num_threads=1
 save lo0 vvdda#branch vvddb#branch
-set trim_from = 200n
-set trim_stop = 262n
+set trim_from = 140n
+set trim_stop = 202n
 .include trim.inc
 let tinj  = 20n + 0.5/12.61e6
 let tstop = 20n + 7/12.61e6
