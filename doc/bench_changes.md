@@ -112,6 +112,7 @@ range_low's.
 | freerun | ff | rails started at their running level, 30 cycles from 140 ns, one div period between the first and third crossings after 130 ns, run 300 ns (was 430 ns) | f(0) 306.389, f(1023) 441.027 MHz, div_cycles 31.9987, 31.9954 | 306.251, 441.036 MHz, 32.0071, 32.0000 | 480 | 226 | `freerun --corner ff`, e0ae6c4 |
 | dac | ff | gain runs as range_low, run 230 ns (was 290 ns) | step 0.178362 to 0.179745 MHz, 13.8265 MHz per uA | 0.178386 to 0.179769 MHz, 13.8284 MHz per uA | 384 | 348 | `dac --corner ff`, 5f043fc, both at once |
 | model | ff | model_ring as range_low, run 215 ns (was 275 ns) | f_err_pct 0.0052, cal_err_mhz 0.082062, cal_ms 3.21855 | 0.0130, 0.038974, 3.21855 | 734 | 585 | `model --corner ff`, b0e3d59, both at once (model_ring's time) |
+| power | tt | rails started at their running level, trims from 140 ns to 202 ns (were 200 and 262 ns) | core_mw 2.10498, f_locked_mhz 403.528, trim code 460 | 2.10499, 403.509, 460 | 280 | 258 | `power --corner tt`, 7c50f66, both at once |
 | phase | ss, 0 C | the locked run stops 1.05 reference periods after the window start (was 1.1) | dev_ms_deg2 0.266846, code 693 (sample 1) | identical | 199.0 | 200.7 | hand-run copies of sample 1's deck of `phase --corner ss --samples 2 --at temp=0`, together; 9868a4d |
 
 The lock runs read the same samples from the same time points, so their
@@ -133,7 +134,10 @@ fell by 0.14 MHz (0.045 %). At tt the settled f(0) of sample 1 is 336.21
 MHz, and the old and new readings lie 0.03 MHz below and above it. Every
 figure moved by less than 0.05 %, which is far inside its row's margin
 (f(0) at most 395 MHz, f(1023) at least 412 MHz, 31.75 to 32.25 cycles).
-The dac bench's ring gain comes from the span from code 512 to 1023, whose
+The power bench's trim chose the same code, and core_mw moved by 0.00001
+mW. f_locked_mhz over three reference periods moved by 47 ppm, inside the
+floor of a reading over so few periods (Tool notes, section 4). The dac
+bench's ring gain comes from the span from code 512 to 1023, whose
 readings moved by 0.003 and 0.005 %. Its 34 operating points, which the
 change leaves alone, take about half of its time. The model's ring readings
 moved by 0.002 to 0.05 %, the most at codes 0 and 16, and its supply and
@@ -170,18 +174,18 @@ Benches left unchanged keep their totals.
 | lock_range | 773 | 1.00 | 773 |
 | startup | 575 | 1.00 | 575 |
 | prescaler, with its planted fault | 772 | 1.00 | 772 |
-| power | 333 | 1.00 | 333 |
+| power | 333 | 0.923 | 307 |
 | dac_unit, dac_loop, model_dac | 266 | 1.00 | 266 |
-| Total | 26,557 | | 24,712 |
+| Total | 26,557 | | 24,686 |
 
-The estimate is 24,712 CPU seconds (6.86 CPU hours), 1,845 s below the CI
-run of 44ac8a2 and still 3,112 s above the ceiling of 21,600 s, before the
+The estimate is 24,686 CPU seconds (6.86 CPU hours), 1,871 s below the CI
+run of 44ac8a2 and still 3,086 s above the ceiling of 21,600 s, before the
 top and lock range benches grow. The cuts found here are not enough on
 their own. The largest remaining share that no figure reads is the
 settling before each free-running trim: the phase samples spend 2 x 162 ns
 of about 690 ns in their trims, and the trims of lock, lock_range, power
-and top read from 200 ns. Started with the rails at their running level,
-those trims could read from 140 ns, but the trimmed codes, and with them
-the lock and phase figures, would move by a code or so, so that cut needs
-its own reading of those figures.
+and top read from 200 ns. The power bench's trims read from 140 ns kept
+their code, but a trim that moves by one code moves the lock figures, so
+the lock, lock_range, top and phase benches need their own readings before
+their trims follow.
 

@@ -223,9 +223,9 @@ fast.
 Every trim and every free-running figure except the phase samples was
 then read from 200 ns: trim.inc through the benches that set trim_from
 (lock, lock_range, power, top), and freerun, range_high, range_low, dac and
-ring directly. freerun, range_high, range_low, dac and model_ring now start
-the ring with its rails at their running level and read from 120 or 140 ns
-(section 14). The phase samples run at ss only, where the error at 100 ns is at
+ring directly. freerun, range_high, range_low, dac, model_ring and power now
+start the ring with its rails at their running level and read from 120 or
+140 ns (section 14). The phase samples run at ss only, where the error at 100 ns is at
 most 0.3 % and leaves a sample off the centre of its lock range, which makes
 the figure pessimistic, so they keep 100 ns for CPU time.
 
@@ -323,8 +323,8 @@ The ss rows are mismatch sample 1 and the ff rows have no mismatch.
 | ff, 1.98 V, 70 C | 512 | 1.531 | 0.306 |
 | ff, 1.98 V, 70 C | 1023 | 1.563 | 0.305 |
 
-The decks of freerun, range_high, range_low, dac and model_ring set the
-eight rails by `.ic` to
+The decks of freerun, range_high, range_low, dac, model_ring and power set
+the eight rails by `.ic` to
 
     rail_top = 1.478 + 0.14 (vdd - 1.8) + (0.055 + 0.139 (vdd - 1.8)) code/1023
     rail_bot = 0.222 + 0.42 (vdd - 1.8)
@@ -355,7 +355,8 @@ settled value by 100 ns, so range_high reads from 120 ns. At code 0 a slow
 transient of about 0.1 % remains at 60 to 100 ns even with exact rails,
 because the starve pulses shift the mean of vbp and vbn and the DAC's loop
 follows with a time constant of about 50 ns. The benches that run code 0
-(freerun, range_low, dac, model_ring) therefore read from 140 ns, where the
+(freerun, range_low, dac, model_ring) and the power bench's trims therefore
+read from 140 ns, where the
 error is about 0.03 % at ff and 0.01 % at tt. Read from 200 ns after the old
 start, the ff reading was 0.07 % above its settled value.
 
