@@ -121,10 +121,10 @@ corner (4.17 us against 4.40 us), and the larger drop measured here is
 load. The phase bench's last window ends 0.03 reference periods after the
 last of its crossings, and its figures are identical too. That cut saves
 0.6 % of a sample's simulated time, which the two times above do not
-resolve. The range_high figures
-moved by 0.005 MHz at ss, within the reading's scatter of about 0.01 MHz
-from window to window, and by 0.03 and 0.06 MHz (0.014 % at most) at ff,
-where the iteration count fell from 55,404 to 40,603 for sample 1.
+resolve. The range_high figures moved by 0.005 MHz at ss, within the
+reading's scatter of about 0.01 MHz from window to window, and by 0.03 and
+0.06 MHz (0.014 % at most) at ff, where the iteration count fell from
+55,404 to 40,603 for sample 1.
 
 The code 0 figures moved by more than that scatter because the old reading
 was not settled either. Read from 200 ns after the old start, f(0) at ff
