@@ -360,3 +360,82 @@ only the specification and the plan, working each case by reading.
        2 deg.
      - CPU record of the lock bench.
      - Met: 2,532 s for three corners (CI run of 33e51d7)
+
+5 Review of the drawn and modelled macro
+========================================
+
+The macro with its drawn core, model, logic flow and datasheet was read at
+review: the sign-off configuration and its pending list, the out-of-reach
+records, the CI script, the netlists, the layout picture, the whole-macro
+and DAC design notes, the datasheet and the CPU record. Review decks were
+run on a copy of the project beside its own benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - G1
+     - function read 34.6 ppm at ss, but a locked lo_core at ss read once
+       a reference period scattered by 0.30 deg rms at the 50 ps step
+       limit, so four-period fits of one run read 3.1 to 34.6 ppm. The
+       figure was set by the simulator.
+     - Serious
+     - The top bench fits 16 reference periods from the first reference
+       edge 0.65 us after inj_en, once the phase has settled, and ends its
+       main run one ring cycle after the window. Known-answer cases of the
+       fit with a clean 10 ppm error of both signs and with 0.3 deg of
+       seeded scatter a period.
+     - Seven windows shifted across one locked run at ss (whole-macro
+       design notes, section 3), and function at tt, ss and ff.
+     - @G1@
+   * - G2
+     - The lock range bench read the narrower edge at 0.38, 0.42, 0.53
+       and -0.27 MHz at four crossings, while the two edges added up to
+       3.7 to 4.2 MHz.
+     - Serious
+     - The probes read their free-running drift from 5 ns, while the ring
+       still ran about 5 MHz fast during start-up, which moved one edge up
+       and the other down. They now read it from 200 ns, unwrap by the
+       ring's own period, and fail a run whose drift has not settled. The
+       lock itself was not off-centre.
+     - ``make crossed`` with both edges at each crossing
+       (doc/crossed_corners.md), and the row lock_range.
+     - @G2@
+   * - G3
+     - The CPU record of 44ac8a2 was 26,557 s (7.38 CPU hours) against
+       the ceiling of 21,600 s.
+     - Moderate
+     - Runs end where their last reading ends, and the free-running
+       benches start the ring with its starved rails at their running
+       level, so they read from 120 to 140 ns instead of 200 ns. Each cut
+       was read at one corner before and after (doc/bench_changes.md).
+     - CPU record of the CI run (doc/cpu_time.md).
+     - @G3@
+   * - G4
+     - A held code stays locked for only 5 to 16 mV of vdda and 2.6 to
+       15 C, so a 20 mV step unlocks a plain wake at every corner, and
+       each wake after such a change needs a tracking window of 320 us.
+     - Serious for the product, not a row
+     - None in this revision. A supply-compensated starve current or a
+       regulated ring supply is the fix, after the specification is
+       signed off.
+     - The datasheet's drift table (section 9) and the model bench's
+       drift wake, which shows the plain wake unlocked and the tracking
+       wake locked after a 20 mV step.
+     - Open, recorded as a finding for later design work
+   * - G5
+     - On a fresh clone ``make top`` ran for 73 minutes and printed
+       nothing between its start and its verdict.
+     - Moderate
+     - ``make top`` follows the bench's log and prints each run of the
+       bench as it is reached, with the minutes since the start. The
+       README gives the time of each of its two commands.
+     - ``make top`` on the bench at tt (whole-macro design notes,
+       section 3).
+     - @G5@

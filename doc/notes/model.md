@@ -35,7 +35,7 @@ same bench:
 | Parameter | Runs | How |
 |---|---|---|
 | i0, wb[k], wt[j] | starve_dac alone with its starve-gate load, DC at codes 1, 2, 3, 4, 8, 16, 32 and 64k+1 | solved exactly: i0 from codes 1, 2 and 3, each binary bit from its own code, each thermometer unit from two adjacent levels |
-| g0, g1, g2 | lo_core free-running at codes 16, 400, 656 and 1008, 20 lo0 cycles from 200 ns | least squares against the model's own DAC current |
+| g0, g1, g2 | lo_core free-running at codes 16, 400, 656 and 1008, 20 lo0 cycles from 140 ns, its starved rails started at their running level (bench design notes, section 15) | least squares against the model's own DAC current |
 | sv | code 400 with every supply 20 mV up | difference |
 | st | code 400 at 10 C more | difference |
 | offset[k] | code 400, free-running, mean of ten crossings of each lo[k] | step less 45 deg |
@@ -60,4 +60,4 @@ a free-running ring without mismatch. Noise is not modelled.
 |---|---|---|
 | The warmer ring run read the same frequency as the nominal one | signoff's corner header sets .temp, which overrides any later temperature, including an option set in the control block | the bench writes a copy of the header without .temp, and the deck sets its temperature through a parameter, tsim, which the run steps with alterparam |
 | The supply-shifted run's nominal supply moved with it | a .csparam is evaluated again at each reset, so vfit followed the altered vdd | the deck copies vfit and tfit to vectors before the first run |
-| Code 0 had fewer than 21 edges at tt by 260 ns | 20 cycles of a 336 MHz ring from 200 ns need 60 ns | every run goes to 275 ns, enough for 306 MHz |
+| Code 0 had fewer than 21 edges at tt by 260 ns | 20 cycles of a 336 MHz ring from 200 ns need 60 ns | every run went to 275 ns, enough for 306 MHz; since the rails start at their running level it reads from 140 ns and goes to 215 ns |
