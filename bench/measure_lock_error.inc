@@ -13,7 +13,12 @@
 * phase drift is read once per reference period at the same ring cycle, and
 * phase_drift_deg is the largest distance of a sample from the first in
 * degrees of the locked period.
+*
+* A rise more than one and a half ring periods after the one before counts
+* as missing, because a skipped rise would shift every later rise into the
+* wrong ring cycle of the fit.
 let tref  = 1/12.61e6
+let tring = tref/32
 let edges = 32*$periods
 let mean_n = ($periods - 1)/2
 let sum_nt = 0
@@ -27,6 +32,10 @@ while k < edges
     echo "Error: lo0 rise $&rise after $from is missing"
     quit 1
   end
+  if edge - last gt 1.5*tring
+    echo "Error: lo0 rise before rise $&rise after $from is missing"
+    quit 1
+  end
   let last   = edge
   let n      = floor(k/32)
   let sum_nt = sum_nt + (n - mean_n)*(edge - $from)
@@ -37,7 +46,6 @@ let period = sum_nt/sum_nn
 let lock_err_ppm = abs(tref/period - 1)*1e6
 echo "lock_err_ppm = $&lock_err_ppm"
 
-let tring = tref/32
 let drift = 0
 let first = 0
 let n = 0

@@ -174,12 +174,18 @@ xb5  b5_a direct_b5 select 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__mux2_2
 * Two short free-running runs on direct drive (trim.inc) give the code for
 * 403.52 MHz. The main run then sets it as lo_ctrl's manual code, wakes the
 * macro at 50 ns and lets lo_ctrl raise inj_en 8 reference cycles after en
-* (en about 0.34 us and inj_en about 0.97 us into the run at tt).
-* lock_err_ppm and phase_drift_deg are read over four whole reference periods
-* from the first reference edge 1.0 us after inj_en (measure_lock_error.inc):
-* the frequency is a least-squares fit over all 128 lo0 rises with one
+* (en about 0.34 us and inj_en about 0.97 us into the run at every corner).
+* lock_err_ppm and phase_drift_deg are read over 16 whole reference periods
+* from the first reference edge 0.65 us after inj_en (measure_lock_error.inc).
+* The frequency is a least-squares fit over all 512 lo0 rises with one
 * intercept for each ring cycle of a period, and the drift is taken once per
 * reference period, so a bias still settling after the wake shows as drift.
+*
+* The locked phase scatters by about 0.3 deg a period at the 50 ps step, so
+* a fit over four periods read anywhere from 3 to 35 ppm at ss. Sixteen
+* periods hold that scatter under a third of the limit. The main run ends
+* one ring cycle after the window, at 2.96 us. A later inj_en moves the
+* window past the run, and the read then fails on a missing rise.
 .control
 set num_threads=1
 
@@ -190,24 +196,30 @@ set xtrtol=7
 save lo0 en inj_en
 
 * free-running trim
+echo "top: trim run 1 of 2"
 alterparam direct = 1
 set trim_from = 200n
 set trim_stop = 262n
 .include trim.inc
 
 * wake and lock
+echo "top: main run at code $code_trim, to 2.96 us"
 alterparam direct = 0
 alterparam code_manual = $code_trim
 reset
-tran 20p 2.42u 0 50p
+tran 20p 2.96u 0 50p
 let tref = 1/12.61e6
 meas tran en_rise  when v(en)=0.9 rise=1
 meas tran inj_rise when v(inj_en)=0.9 rise=1
-let from = 20n + ceil((inj_rise + 1.0u - 20n)/tref)*tref
+let from = 20n + ceil((inj_rise + 0.65u - 20n)/tref)*tref
 let inj_after_en = (inj_rise - en_rise)/tref
 echo "inj_en_after_en_cycles = $&inj_after_en"
+
+* lock error and drift
+let from_us = from*1e6
+echo "top: read of 16 periods from $&from_us us"
 set from = $&from
-set periods = 4
+set periods = 16
 set middle = 0.9
 .include measure_lock_error.inc
 
