@@ -58,8 +58,26 @@ test: all
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'
 	$(MAKE) check
 
+# signoff prints nothing until its verdict, so the target follows the
+# bench's log and prints each run of the bench as it is reached, with the
+# minutes since the start.
+TOP_OUT ?= $(BUILD)/signoff/ilro8
+TOP_LOG := $(TOP_OUT)/spec/top/tt/run.log
+
 top: all
-	$(SIGNOFF) sim $(CONFIG) top --corner tt
+	@rm -f $(TOP_LOG)
+	@$(SIGNOFF) sim $(CONFIG) top --corner tt --out $(TOP_OUT) & sim=$$!; start=$$(date +%s); \
+	trap 'kill $$sim 2>/dev/null' INT TERM; \
+	until [ -f $(TOP_LOG) ] || ! kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	tail -n +1 -F --pid=$$sim $(TOP_LOG) 2>/dev/null | while IFS= read -r line; do \
+	  minutes=$$(( ($$(date +%s) - start)/60 )); \
+	  case "$$line" in \
+	    "top: "* | "lock_err_ppm = "* | "phase_drift_deg = "*) echo "[$$minutes min] $$line" ;; \
+	    "Initial Transient Solution"*) runs=$$((runs + 1)); \
+	      if [ $$runs = 2 ]; then echo "[$$minutes min] top: trim run 2 of 2"; fi ;; \
+	  esac; \
+	done; \
+	wait $$sim
 
 # ----------------------------------------------------------------------------
 # Logic bench and reset test of lo_ctrl in Icarus
