@@ -187,30 +187,41 @@ class TrimMeasureTest(unittest.TestCase):
 
 class LockErrorMeasureTest(unittest.TestCase):
     def test_known_error_both_signs(self):
-        # 100 ppm is 1.152 deg of drift per reference period, 4.608 over four
-        for ppm in (100, -100):
+        # 10 ppm is 0.1152 deg of drift per reference period, 1.843 over sixteen.
+        # meas returns an edge in six decimals, 1 ps (0.15 deg) past 1 us, so the
+        # drift is held to 0.1 deg.
+        for ppm in (10, -10):
             figures, errors = run_case("measure_lock_error.sp", params={"ppm": ppm})
             self.assertEqual(errors, [])
-            self.assertAlmostEqual(figures["lock_err_ppm"], 100, delta=0.1)
-            self.assertAlmostEqual(figures["phase_drift_deg"], 4.608, delta=0.05)
-
-    def test_small_error(self):
-        figures, errors = run_case("measure_lock_error.sp")
-        self.assertAlmostEqual(figures["lock_err_ppm"], 10, delta=0.05)
-        self.assertAlmostEqual(figures["phase_drift_deg"], 0.4608, delta=0.01)
+            self.assertAlmostEqual(figures["lock_err_ppm"], 10, delta=0.05)
+            self.assertAlmostEqual(figures["phase_drift_deg"], 1.843, delta=0.1)
 
     def test_sawtooth_of_a_locked_ring_reads_no_error(self):
         # an 18 deg jump at every reference edge biases a plain fit by about 12 ppm
         figures, errors = run_case("measure_lock_error.sp", params={"ppm": 0, "ramp": 0.05})
         self.assertEqual(errors, [])
         self.assertLess(figures["lock_err_ppm"], 0.1)
-        self.assertLess(figures["phase_drift_deg"], 0.02)
+        self.assertLess(figures["phase_drift_deg"], 0.1)
         figures, errors = run_case("measure_lock_error.sp", params={"ppm": 10, "ramp": 0.05})
         self.assertAlmostEqual(figures["lock_err_ppm"], 10, delta=0.05)
 
+    def test_scatter_of_a_locked_ring(self):
+        # the case's 0.30 deg rms per period fits to a slope of 1.52 ppm, and its
+        # largest distance from the first period is 0.95 deg
+        figures, errors = run_case("measure_lock_error.sp", params={"ppm": 0, "spread": 1})
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["lock_err_ppm"], 1.52, delta=0.1)
+        self.assertAlmostEqual(figures["phase_drift_deg"], 0.95, delta=0.1)
+
+    def test_missing_rise_fails(self):
+        # lo0 stops 0.5 us into the window and starts again a few cycles later
+        figures, errors = run_case("measure_lock_error.sp", params={"tdead": "0.52u"})
+        self.assertTrue(any("missing" in error for error in errors))
+        self.assertNotIn("lock_err_ppm", figures)
+
     def test_window_past_the_run_fails(self):
-        figures, errors = run_case("measure_lock_error.sp", lists={"periods": 8})
-        self.assertNotEqual(errors, [])
+        figures, errors = run_case("measure_lock_error.sp", lists={"periods": 17})
+        self.assertTrue(any("missing" in error for error in errors))
         self.assertNotIn("lock_err_ppm", figures)
 
 

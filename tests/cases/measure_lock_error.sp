@@ -6,15 +6,15 @@ Known-answer case for bench/measure_lock_error.inc
 * lo0 runs ppm off 32 times the reference, and its phase jumps back by ramp
 * cycles at every reference edge, the sawtooth of a ring locked with a
 * detuning. scatter (deg) moves every rise of a reference period late by one
-* value a period when spread is 1, and lo0 stops at tdead. The test runner
-* replaces the parameters.
-.param ppm    = 10
-.param ramp   = 0
+* value a period when spread is 1, and lo0 stops for 10 ns at tdead. The test
+* runner replaces the parameters.
+.param ppm = 10
+.param ramp = 0
 .param spread = 0
-.param tdead  = 1
-.param flo    = {403.52e6*(1 + ppm*1e-6)}
-.param tref   = {32/403.52e6}
-blo0 lo0 0 v = time > tdead ? 0 : 0.9 + 0.9*tanh(40*sin(2*pi*(flo*time + ramp*(time/tref - floor(time/tref) - 0.5) - spread*v(scatter)/360) + 0.3))
+.param tdead = 1
+.param flo = {403.52e6*(1 + ppm*1e-6)}
+.param tref = {32/403.52e6}
+blo0 lo0 0 v = time > tdead && time < tdead + 10n ? 0 : 0.9 + 0.9*tanh(40*sin(2*pi*(flo*time + ramp*(time/tref - floor(time/tref) - 0.5) - spread*v(scatter)/360) + 0.3))
 rlo0 lo0 0 1meg
 
 * 0.30 deg rms, Gaussian draws of seed 1 scaled to that rms
