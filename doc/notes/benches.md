@@ -105,7 +105,12 @@ near 2.37 us.
 
 ### Fix
 
-The main run ends at 2.42 us.
+The main run ended at 2.42 us. The read now covers 16 reference periods
+from the first reference edge 0.65 us after inj_en (whole-macro design
+notes, section 3), which is 1.685 us at every corner, so the main run ends
+at 2.96 us, one ring cycle after the window. An inj_en one reference cycle
+late moves the window past the run, and the read then fails on a missing
+lo0 rise instead of reading a shorter window.
 
 ## 6 DAC current read from a running ring
 

@@ -1,9 +1,11 @@
 # Whole-macro design notes
 
 The whole-macro bench (bench/top.sp) wakes ilro8 with lo_ctrl at a trimmed
-code and reads the lock error over four reference periods from 1.0 us after
-inj_en. The failure below was met on the extracted core and is recorded with
-its cause, the attempt made on it and the figures of that attempt.
+code and reads the lock error over 16 reference periods from the first
+reference edge 0.65 us after inj_en (section 3). The failure in section 1
+was met on the extracted core, when the bench still read four periods from
+1.0 us after inj_en, and is recorded with its cause, the attempts made on
+it and their figures.
 
 ## 1 Slow pull-in from the late side
 
@@ -234,3 +236,68 @@ of one run (section 1, Lock error at ss from shifted windows), with the
 mean phase of a period moving by up to 0.74 deg from one period to the
 next. The row reads one fixed window, so its figure at ss is set by where
 that window falls in the scatter more than by the circuit.
+
+## 3 Lock error read over sixteen periods
+
+### Read
+
+The bench reads lo0 over 16 whole reference periods from the first
+reference edge at least 0.65 us after inj_en. inj_en rises 0.972 us into
+the main run at every corner, so the window starts at 1.685 us, 0.713 us
+after inj_en, and the main run ends at 2.96 us, one ring cycle after the
+window's last rise. The fit itself is unchanged (bench design notes,
+section 7). A rise more than one and a half ring periods after the one
+before it now fails the read, because it would shift every later rise into
+the wrong ring cycle of the fit.
+
+The two reads compare as below.
+
+| Item | Four-period read | 16-period read |
+|---|---|---|
+| Window start | first reference edge 1.0 us after inj_en (2.003 us) | first reference edge 0.65 us after inj_en (1.685 us) |
+| lo0 rises in the fit | 128 | 512 |
+| phase_drift_deg samples | 5 | 17 |
+| Main run | 2.42 us | 2.96 us |
+| Simulated time a corner, with the two trims | 2.94 us | 3.48 us |
+
+The start follows the settling of attempt 1 (section 1), where the phase
+was within 0.5 deg of its final value 0.65 us after inj_en at tt. The length
+follows the lo_core run at ss behind section 2, whose worst fit at the 50 ps
+step fell from 22.7 ppm over four periods to 4.0 ppm over sixteen.
+
+### Numerical floor at ss
+
+A copy of the bench at ss, with the main run lengthened to 3.20 us, printed
+the mean phase of the 32 lo0 rises of each reference period against the
+reference grid and repeated the read from seven reference edges, from three
+periods before the bench's own edge to three after. The earliest window
+starts 0.475 us after inj_en. The copy was run with `signoff sim` on a
+throwaway configuration whose top bench is that copy of bench/top.sp at
+3bb719b, 2026-12-21, and took 2,824 s. It trimmed to code 694, the code
+of the earlier runs at ss.
+
+The seven windows read as below.
+
+| Window (periods from the bench's edge) | Start after inj_en (us) | lock_err_ppm | phase_drift_deg |
+|---:|---:|---:|---:|
+| -3 | 0.475 | 3.17 | 0.97 |
+| -2 | 0.554 | 1.59 | 1.24 |
+| -1 | 0.634 | 0.39 | 1.51 |
+| 0 (the bench) | 0.713 | 2.58 | 1.06 |
+| +1 | 0.793 | 3.76 | 0.67 |
+| +2 | 0.872 | 2.91 | 0.69 |
+| +3 | 0.951 | 2.58 | 0.85 |
+
+The numerical floor of lock_err_ppm at ss is therefore 3.76 ppm, under a
+third of the 20 ppm limit (6.67 ppm). Over the 22 periods of the copy the
+mean phase of a period had 0.54 deg rms about its mean and moved by 0.45
+deg rms from one period to the next, with no trend from 0.475 us after
+inj_en on. Four-period fits of those same mean phases read 3.2 to 43.0 ppm
+over the 19 windows that fit in the run, which is the scatter the old read
+sat on.
+
+phase_drift_deg takes one rise a period against the first, so over 17
+samples it picks up the full swing of that scatter. Its floor at ss is 1.51
+deg of the 2 deg limit, against 0.23 to 0.52 deg for the five four-period
+windows of section 1. A bias still settling by more than about half a
+degree over the window would now push it over the limit.
