@@ -301,3 +301,48 @@ samples it picks up the full swing of that scatter. Its floor at ss is 1.51
 deg of the 2 deg limit, against 0.23 to 0.52 deg for the five four-period
 windows of section 1. A bias still settling by more than about half a
 degree over the window would now push it over the limit.
+
+### Figures at the three corners
+
+The bench was run with `signoff sim signoff/ilro8.toml top --corner C` on
+3bb719b, 2026-12-21, three runs at a time on the shared machine. The ss run
+read exactly window 0 of the copy above. The figures before are those of
+the CI run of 44ac8a2 at tt and ss and of the CI run of a8a6801 at ff.
+
+| Corner | Code | lock_err_ppm before | lock_err_ppm now | phase_drift_deg now | CPU time before (s) | CPU time now (s) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 460 | 9.19 | 0.71 | 0.97 | 2,293 | 3,241 |
+| ss | 694 | 34.6 | 2.58 | 1.06 | 1,831 | 2,544 |
+| ff | 757 | 0.66 | 2.81 | 0.48 | 2,430 | 3,468 |
+
+function is met at tt, ss and ff with a numerical floor of 3.76 ppm at ss,
+and phase_drift is met at every corner (worst 1.06 deg at ss, against 0.373
+deg at tt in the CI run of 44ac8a2).
+
+### Cost
+
+The read adds 0.54 us of locked ring to the main run, 18 % of the simulated
+time of a corner. The main run now ends one ring cycle after the window
+instead of 0.10 us after it, which is the only cut found that leaves every
+figure as it was. No other part of the bench can be shortened without a
+figure. The trims need their 200 ns of bias settling, and lo_ctrl sets the
+wake and the eight reference cycles to inj_en. The CPU times above are
+39 to 43 % over the CI run, but they come from a machine shared by up to
+eight ngspice processes.
+
+### make top
+
+`make top` runs the bench at tt as before and follows its log, printing
+each run of the bench as it is reached with the minutes since the start,
+then the two figures and signoff's own lines. The tt run above was started
+through it (3bb719b with the target of f939a04) and printed the lines
+below before signoff's verdict, 54 minutes in all.
+
+```
+[0 min] top: trim run 1 of 2
+[4 min] top: trim run 2 of 2
+[8 min] top: main run at code 460, to 2.96 us
+[53 min] top: read of 16 periods from 1.68534 us
+[54 min] lock_err_ppm = 0.705491
+[54 min] phase_drift_deg = 0.972403
+```
