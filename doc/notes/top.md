@@ -304,8 +304,9 @@ degree over the window would now push it over the limit.
 
 ### Figures at the three corners
 
-The bench was run with `signoff sim signoff/ilro8.toml top --corner C` on
-3bb719b, 2026-12-21, three runs at a time on the shared machine. The ss run
+The bench was run with `signoff sim signoff/ilro8.toml top --corner C` with
+bench/top.sp and bench/measure_lock_error.inc as committed in 3bb719b,
+2026-12-21, three runs at a time on the shared machine. The ss run
 read exactly window 0 of the copy above. The figures before are those of
 the CI run of 44ac8a2 at tt and ss and of the CI run of a8a6801 at ff.
 
@@ -335,8 +336,8 @@ eight ngspice processes.
 `make top` runs the bench at tt as before and follows its log, printing
 each run of the bench as it is reached with the minutes since the start,
 then the two figures and signoff's own lines. The tt run above was started
-through it (3bb719b with the target of f939a04) and printed the lines
-below before signoff's verdict, 54 minutes in all.
+through it (target of f939a04) and printed the lines below before
+signoff's verdict, 54 minutes in all.
 
 ```
 [0 min] top: trim run 1 of 2
