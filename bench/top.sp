@@ -181,11 +181,11 @@ xb5  b5_a direct_b5 select 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__mux2_2
 * intercept for each ring cycle of a period, and the drift is taken once per
 * reference period, so a bias still settling after the wake shows as drift.
 *
-* The locked phase scatters by about 0.3 deg a period at the 50 ps step, so
-* a fit over four periods read anywhere from 3 to 35 ppm at ss. Sixteen
-* periods hold that scatter under a third of the limit. The main run ends
-* one ring cycle after the window, at 2.96 us. A later inj_en moves the
-* window past the run, and the read then fails on a missing rise.
+* The locked phase scatters by about half a degree a period at the 50 ps
+* step. Over one locked run at ss, four-period fits read 3 to 43 ppm and
+* 16-period fits 0.4 to 3.8 ppm. The main run ends one ring cycle after the
+* window. An inj_en one reference cycle late moves the window past the run,
+* and the read then fails on a missing rise.
 .control
 set num_threads=1
 
