@@ -329,7 +329,13 @@ figure as it was. No other part of the bench can be shortened without a
 figure. The trims need their 200 ns of bias settling, and lo_ctrl sets the
 wake and the eight reference cycles to inj_en. The CPU times above are
 39 to 43 % over the CI run, but they come from a machine shared by up to
-eight ngspice processes.
+eight ngspice processes. The four-period bench of c0b0dbb, run the same way
+at tt after them (`signoff sim` on a throwaway configuration naming that
+deck), read 9.19 ppm and 0.373 deg as in CI and took 2,343 s, against
+3,241 s for the new bench. That run shared the machine with fewer processes
+over its last part, so the 38 % between the two is an upper bound, and the
+18 % of added simulated time the expected cost. The bench therefore costs
+more CPU than before, and the CPU record stays over its ceiling.
 
 ### make top
 
