@@ -334,8 +334,9 @@ at tt after them (`signoff sim` on a throwaway configuration naming that
 deck), read 9.19 ppm and 0.373 deg as in CI and took 2,343 s, against
 3,241 s for the new bench. That run shared the machine with fewer processes
 over its last part, so the 38 % between the two likely overstates the cost.
-The added 18 % of simulated time is all locked ring, the dearest part of a
-run. Either way the bench costs more CPU than before, and the CPU record
+The added 18 % of simulated time is all locked ring, which costs more per
+us than the sleeping start of a run. Either way the bench costs more CPU
+than before, and the CPU record
 stays over its ceiling.
 
 ### make top
