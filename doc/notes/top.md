@@ -336,8 +336,7 @@ deck), read 9.19 ppm and 0.373 deg as in CI and took 2,343 s, against
 over its last part, so the 38 % between the two likely overstates the cost.
 The added 18 % of simulated time is all locked ring, which costs more per
 us than the sleeping start of a run. Either way the bench costs more CPU
-than before, and the CPU record
-stays over its ceiling.
+than before, and the CPU record stays over its ceiling.
 
 ### make top
 
