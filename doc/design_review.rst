@@ -393,7 +393,9 @@ run on a copy of the project beside its own benches.
        seeded scatter a period.
      - Seven windows shifted across one locked run at ss (whole-macro
        design notes, section 3), and function at tt, ss and ff.
-     - @G1@
+     - Met: floor 3.76 ppm at ss over seven shifted windows; function
+       0.71, 2.58 and 2.81 ppm at tt, ss and ff (``signoff sim ... top``
+       on 3bb719b)
    * - G2
      - The lock range bench read the narrower edge at 0.38, 0.42, 0.53
        and -0.27 MHz at four crossings, while the two edges added up to
@@ -406,7 +408,9 @@ run on a copy of the project beside its own benches.
        lock itself was not off-centre.
      - ``make crossed`` with both edges at each crossing
        (doc/crossed_corners.md), and the row lock_range.
-     - @G2@
+     - Met: both edges 1.59 to 2.65 MHz at every crossing on the
+       extracted core (``make crossed`` benches on 4f4c556), and
+       lock_range 1.88 MHz at ss
    * - G3
      - The CPU record of 44ac8a2 was 26,557 s (7.38 CPU hours) against
        the ceiling of 21,600 s.
@@ -416,7 +420,9 @@ run on a copy of the project beside its own benches.
        level, so they read from 120 to 140 ns instead of 200 ns. Each cut
        was read at one corner before and after (doc/bench_changes.md).
      - CPU record of the CI run (doc/cpu_time.md).
-     - @G3@
+     - Open: the cuts saved about 1,900 s, and the 16-period read of G1
+       added about 18 % of simulated time to the top bench, so the
+       record stays over the ceiling (doc/cpu_time.md)
    * - G4
      - A held code stays locked for only 5 to 16 mV of vdda and 2.6 to
        15 C, so a 20 mV step unlocks a plain wake at every corner, and
@@ -438,4 +444,5 @@ run on a copy of the project beside its own benches.
        README gives the time of each of its two commands.
      - ``make top`` on the bench at tt (whole-macro design notes,
        section 3).
-     - @G5@
+     - Fixed: ``make top`` printed each run of the bench with its minute
+       and ended after 54 minutes on a shared machine (tt, f939a04)
