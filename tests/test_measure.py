@@ -12,6 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "measure_phase.sp"
 
 
+def simulate(text):
+    """Runs a deck in a folder of its own and returns all it printed."""
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder, "case.sp")
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=folder)
+    return done.stdout + done.stderr
+
+
 def run_case(case, params=None, lists=None):
     """Runs a case deck with some .param or set lines replaced, and returns
     its printed figures and every error line."""
@@ -22,11 +31,7 @@ def run_case(case, params=None, lists=None):
             text, count = re.subn(rf"(?m)^{pattern.format(name)}$", line + str(value), text)
             if count != 1:
                 raise KeyError(name)
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder, "case.sp")
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=folder)
-    output = done.stdout + done.stderr
+    output = simulate(text)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
     return figures, re.findall(r"(?m)^Error.*$", output)
 
@@ -236,11 +241,7 @@ def lock_range(**params):
         if count != 1:
             raise KeyError(name)
     text = text.replace("\n.end\n", f"\n{control}\n\n.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        case = Path(folder, "case.sp")
-        case.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(case)], capture_output=True, text=True, timeout=120, cwd=folder)
-    output = done.stdout + done.stderr
+    output = simulate(text)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(lock_\w+) = (\S+)$", output)}
     return figures, output
 
