@@ -76,7 +76,7 @@ let target   = lo0_next - centre - $lock_lead*period/360
 let turns    = ceil((40n - target)/period)
 let tfirst   = target + turns*period
 let from     = tfirst + $lock_periods*tref
-let tstop    = from + 1.05*tref
+let tstop    = from + 1.1*tref
 set tfirst = $&tfirst
 set from = $&from
 set tstop = $&tstop

@@ -127,6 +127,17 @@ make top
 make test
 ```
 
+`make top` builds the Verilator model of lo_ctrl and the ring-core GDS in
+about 20 s and then runs the bench, one ngspice process, for about 45 to
+55 minutes (54 minutes beside other runs on an 8-core machine). While it
+runs it prints each run of the bench as it is reached, with the minutes
+since the start (two trim runs, the main run at the trimmed code, and the
+read of 16 reference periods), then lock_err_ppm, phase_drift_deg and the
+bench's verdict. `make test` takes @CI_MIN@ minutes on 8 cores, as long as
+a CI run. It prints the unit tests as they run, the open items, and then
+signoff's lines for each configuration as its checks end, with no output
+during the longest of them.
+
 The project needs the `signoff` command of this machine as its sign-off
 tool, ngspice 45 with XSPICE d_cosim, Verilator (lo_ctrl in the
 whole-circuit bench), Icarus Verilog, Magic and Netgen (signoff's DRC, LVS

@@ -113,7 +113,14 @@ range_low's.
 | dac | ff | gain runs as range_low, run 230 ns (was 290 ns) | step 0.178362 to 0.179745 MHz, 13.8265 MHz per uA | 0.178386 to 0.179769 MHz, 13.8284 MHz per uA | 384 | 348 | `dac --corner ff`, 5f043fc, both at once |
 | model | ff | model_ring as range_low, run 215 ns (was 275 ns) | f_err_pct 0.0052, cal_err_mhz 0.082062, cal_ms 3.21855 | 0.0130, 0.038974, 3.21855 | 734 | 585 | `model --corner ff`, b0e3d59, both at once (model_ring's time) |
 | power | tt | rails started at their running level, trims from 140 ns to 202 ns (were 200 and 262 ns) | core_mw 2.10498, f_locked_mhz 403.528, trim code 460 | 2.10499, 403.509, 460 | 280 | 258 | `power --corner tt`, 7c50f66, both at once |
-| phase | ss, 0 C | the locked run stops 1.05 reference periods after the window start (was 1.1) | dev_ms_deg2 0.266846, code 693 (sample 1) | identical | 199.0 | 200.7 | hand-run copies of sample 1's deck of `phase --corner ss --samples 2 --at temp=0`, together; 9868a4d |
+| phase | ss, 0 C | the locked run stops 1.05 reference periods after the window start (was 1.1) | dev_ms_deg2 0.266846, code 693 (sample 1) | identical | 199.0 | 200.7 | withdrawn, see below; hand-run copies of sample 1's deck of `phase --corner ss --samples 2 --at temp=0`, together; 9868a4d |
+
+The phase cut was withdrawn after the CI run of c3ca739. There 6 of the 40
+samples (the first at ss, 0 C, sample 5) ended before their last phase's
+32nd crossing, whose meas then failed, so phase_sigma had no value and the
+run failed. Sample 1, on which the cut was read, has its last crossing 0.03
+reference periods before the new end, and the others lie later. The
+phase bench stops 1.1 reference periods after the window start again.
 
 The lock runs read the same samples from the same time points, so their
 figures are identical. The time saved is 5 % of the simulated time a
