@@ -208,8 +208,13 @@ plots:
 # ----------------------------------------------------------------------------
 # CPU time of the last sign-off run
 # ----------------------------------------------------------------------------
+# CPU_RUN names the run for the record's header, for example "the CI run of
+# d4e387c"; CPU_DIR may point at a copy of that run's folder.
+CPU_DIR ?= $(BUILD)/signoff/ilro8
+CPU_RUN ?= the last make check in this folder
+
 cpu-record:
-	$(PYTHON) tools/cpu_time.py table $(BUILD)/signoff/ilro8 doc/cpu_time.md --unfinished --changes doc/bench_changes.md
+	$(PYTHON) tools/cpu_time.py table $(CPU_DIR) doc/cpu_time.md --unfinished --run "$(CPU_RUN)" --changes doc/bench_changes.md
 
 clean:
 	rm -rf $(BUILD)

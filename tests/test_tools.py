@@ -109,6 +109,11 @@ class CpuTimeTest(unittest.TestCase):
         self.assertLess(text.index("| lock | 2"), text.index("| freerun | 2"))
         self.assertIn("460 CPU seconds", text)
 
+    def test_header_names_the_run(self):
+        rows = [("lock", "tt", 300.0)]
+        self.assertIn("`build/signoff/ilro8` of the CI run of abc1234;", cpu_time.table(rows, "build/signoff/ilro8", "the CI run of abc1234"))
+        self.assertIn("`build/signoff/ilro8`; do not", cpu_time.table(rows, "build/signoff/ilro8"))
+
     def test_unfinished_run_fails_unless_allowed(self):
         with tempfile.TemporaryDirectory() as folder:
             for point, text in (("tt", "Total elapsed time (seconds) = 60\n"), ("ss", "no total here\n")):
