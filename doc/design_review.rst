@@ -393,9 +393,9 @@ run on a copy of the project beside its own benches.
        seeded scatter a period.
      - Seven windows shifted across one locked run at ss (whole-macro
        design notes, section 3), and function at tt, ss and ff.
-     - Met: floor 3.76 ppm at ss over seven shifted windows; function
-       0.71, 2.58 and 2.81 ppm at tt, ss and ff (``signoff sim ... top``
-       on 3bb719b)
+     - Met: function 0.71, 2.58 and 2.81 ppm at tt, ss and ff (CI run
+       of d4e387c), floor 3.76 ppm at ss over seven shifted windows
+       (whole-macro design notes, section 3)
    * - G2
      - The lock range bench read the narrower edge at 0.38, 0.42, 0.53
        and -0.27 MHz at four crossings, while the two edges added up to
@@ -410,7 +410,7 @@ run on a copy of the project beside its own benches.
        (doc/crossed_corners.md), and the row lock_range.
      - Met: both edges 1.59 to 2.65 MHz at every crossing on the
        extracted core (``make crossed`` benches on 4f4c556), and
-       lock_range 1.88 MHz at ss
+       lock_range 1.88 MHz at ss (CI run of d4e387c)
    * - G3
      - The CPU record of 44ac8a2 was 26,557 s (7.38 CPU hours) against
        the ceiling of 21,600 s.
@@ -420,9 +420,10 @@ run on a copy of the project beside its own benches.
        level, so they read from 120 to 140 ns instead of 200 ns. Each cut
        was read at one corner before and after (doc/bench_changes.md).
      - CPU record of the CI run (doc/cpu_time.md).
-     - Open: the cuts saved about 1,900 s, and the 16-period read of G1
-       added about 18 % of simulated time to the top bench, so the
-       record stays over the ceiling (doc/cpu_time.md)
+     - Open: 22,771 CPU seconds and 68 minutes in the CI run of
+       d4e387c. The cuts saved about 1,900 s, and the 16-period read of
+       G1 added 0.54 us of locked ring to each top run. doc/cpu_time.md
+       names the benches that hold the record over the ceiling
    * - G4
      - A held code stays locked for only 5 to 16 mV of vdda and 2.6 to
        15 C, so a 20 mV step unlocks a plain wake at every corner, and

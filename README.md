@@ -34,88 +34,96 @@ doc/datasheet.rst.
 ## 1 Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-ffde7be, 2026-12-21, with an empty HOME. Every bench of ilro8 ran and
-was read, and its spec check then stopped with a signoff error, because
-the out_of_reach entries were written as text where signoff reads the
-paths of attempt records; commit 44ac8a2 mended that and changed no
-circuit, bench or limit. The ring core (four delay cells and
-phase_net) is simulated from the capacitance extraction of its drawing in
-every bench. The DAC, slimmer, buffers, prescaler and the kit cells of the
-logic interface are schematics with estimated wire loads. The model rows
-come from the real-number model, fitted at each corner in the same run, and
-the logic rows from Icarus and the OpenROAD flow. Worst values are over the
-corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and ff (1.98 V,
-70 C, low passives). The last column gives the figure of the same row on
-the schematic core (CI run of 33e51d7, before the drawing).
+d4e387c, 2026-12-21, with an empty HOME (exit 0 after 68 minutes, ilro8 SIGNOFF OPEN and ring_core SIGNOFF PASS). The ring core (four
+delay cells and phase_net) is simulated from the capacitance extraction of
+its drawing in every bench. The DAC, slimmer, buffers, prescaler and the
+kit cells of the logic interface are schematics with estimated wire loads.
+The model rows come from the real-number model, fitted at each corner in
+the same run, and the logic rows from Icarus and the OpenROAD flow. Worst
+values are over the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high
+passives) and ff (1.98 V, 70 C, low passives). The last column gives the
+figure of the same row on the schematic core (CI run of 33e51d7, before the
+drawing).
 
 | Row | Limit | Worst figure | Corner | Source | State | Schematic core |
 |---|---|---|---|---|---|---|
 | phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.471 deg2 | ss, 0 C | extracted | met | 0.598 |
 | phase_sigma_stretch | at most 1.0 deg2 | 0.471 deg2 | ss, 0 C | extracted | met (stretch) | 0.598 |
-| range_low | f(0) at most 395 MHz | 336.4 MHz | tt | extracted | met | 350.5 |
+| range_low | f(0) at most 395 MHz | 336.5 MHz | tt | extracted | met | 350.5 |
 | range_high | f(1023) at least 412 MHz | 433.0 MHz | ss | extracted | met | 432.9 |
 | monotonic | smallest carry step at least 0 | 0.151 MHz | ss | extracted | met | 0.126 |
-| carry_step | largest carry step at most 0.3 MHz | 0.199 MHz | tt | extracted | met | 0.160 |
+| carry_step | largest carry step at most 0.3 MHz | 0.198 MHz | tt | extracted | met | 0.160 |
 | lock_settle | at most 2.0 us | 0.676 us | ff | extracted | met | 0.516 |
 | startup | at most 0.5 us | 0.292 us | ss | extracted | met | 0.254 |
 | stability | phase margin at least 45 deg | 51.7 deg | ff | extracted | met | 51.7 |
-| function_tt | lock error at most 20 ppm | 9.19 ppm | tt | extracted | met | 1.49 |
-| function | lock error at most 20 ppm, every corner | 34.6 ppm | ss | extracted | missed, listed | 9.66 (ss) |
+| function_tt | lock error at most 20 ppm | 0.71 ppm | tt | extracted | met | 1.49 |
+| function | lock error at most 20 ppm, every corner | 2.81 ppm | ff | extracted | met | 9.66 (ss) |
 | power | at most 3.0 mW | 2.105 mW | tt | extracted | met | 1.625 |
 | power_stretch | at most 1.8 mW | 2.105 mW | tt | extracted | missed (stretch) | 1.625 |
-| model_agree | model within 1 % of transistors at codes 0, 512, 1023 | 0.011 % | tt | model and extracted | met | |
-| cal_error | at most 0.3 MHz after the search | 0.082 MHz | ff | model | met | |
-| cal_time | at most 3.5 ms | 3.219 ms | ff | model | met | |
+| model_agree | model within 1 % of transistors at codes 0, 512, 1023 | 0.013 % | ff | model and extracted | met | |
+| cal_error | at most 0.3 MHz after the search | 0.072 MHz | tt | model | met | |
+| cal_time | at most 3.5 ms | 3.219 ms | ss | model | met | |
 | logic_bench | no failed check | 0 failures | behavioural | Icarus | met | |
 | logic_reset | no unknown output after reset | 0 unknown bits | behavioural | Icarus | met | |
 | flow_slack | no negative slack, slow and fast, 5 % derate | 0.095 ns | fast, hold | OpenROAD flow | met | |
 | flow_clean | no routing or antenna violation | 0 | | OpenROAD flow | met | |
 | model_monotonic | model's DAC steps at least 0 over all codes | 0.990 LSB | ff | model | met | |
-| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.995 | ss | extracted | met | 31.996 to 32.011 |
+| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 32.010 | tt | extracted | met | 31.996 to 32.011 |
 | prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | schematic | met | 1 |
 | carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.050 MHz | ss | schematic DAC | met | 0.042 |
 | carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.356 MHz | ss | schematic DAC | missed, out of reach | 0.297 |
-| phase_drift | lo0 drift at most 2 deg from 1.0 us after inj_en | 0.373 deg | tt | extracted | met | 0.95 (ss) |
+| phase_drift | lo0 drift at most 2 deg over 16 periods from 0.65 us after inj_en | 1.056 deg | ss | extracted | met | 0.95 (ss) |
 | startup_mismatch | at most 0.5 us, 5 samples | 0.296 us | ss | extracted | met | 0.257 |
 | range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 422.7 MHz | ss | extracted | met | 423.3 (ff) |
-| range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 351.3 MHz | tt | extracted | met | 359.8 |
+| range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 351.4 MHz | tt | extracted | met | 359.8 |
 | range_high_sigma | sigma of f(1023) at most 1 % | 1.17 % | ff | extracted | missed, out of reach | 0.85 |
 | range_low_sigma | sigma of f(0) at most 1 % | 1.42 % | tt | extracted | missed, out of reach | 0.88 |
-| lock_range | narrower lock-range edge at least 1.0 MHz | 1.42 MHz (held offset, a lower bound) | ss | extracted | met | 1.92 |
+| lock_range | narrower lock-range edge at least 1.0 MHz | 1.88 MHz (held offset, a lower bound) | ss | extracted | met | 1.92 |
 | phase_symmetry (ring_core) | largest step error at most 0.5 deg | 0.268 deg | ss | extracted | met | not drawn |
 
-The four rows missed are listed in `signoff/pending` with their figures,
-and `make test` prints that list. Three of them carry three recorded
-attempts each in their `out_of_reach` records (doc/attempts), so a release
-may stand with them printed as unmet. The frequency sigma is set mostly by
-the vbn diode pair and the vbn-to-vbp mirror. Four times their area meets
-both sigma rows, but only at the starve devices' length of 1.5 um, which
-the drawn core and the DAC's output current would have to follow (DAC
-design notes, Frequency sigma on the extracted core). The carry step under
-mismatch needs four times the source area, and every way of adding it
-tried so far slows the DAC's wake (DAC design notes, Attempts on the carry
-step). function is missed at ss, where a copy of the top bench read 3.1 to
-34.6 ppm from five successive reference edges of one locked run, so the
-bench's four-period fit scatters by more than the limit there (whole-macro
-design notes, section 1). Its limit file is locked and has no out-of-reach
-record, so it stays listed. The planted faults prescaler_extra_stage
-(prescaler_margin), dac_unit_swapped_drain (model_monotonic),
-sar_clear_at_window (logic_bench) and layout_missing_via (LVS of the ring
-core) were caught in the same run.
+The three rows missed are listed in `signoff/pending` with their figures,
+and `make test` prints that list. Each carries three recorded attempts in
+its `out_of_reach` records (doc/attempts), so a release may stand with them
+printed as unmet. The frequency sigma is set mostly by the vbn diode pair
+and the vbn-to-vbp mirror. Four times their area meets both sigma rows, but
+only at the starve devices' length of 1.5 um, which the drawn core and the
+DAC's output current would have to follow (DAC design notes, Frequency
+sigma on the extracted core). The carry step under mismatch needs four
+times the source area, and every way of adding it tried so far slows the
+DAC's wake (DAC design notes, Attempts on the carry step).
 
-The CI run of 44ac8a2 (same circuits, out_of_reach as record files) ended
-with exit 0 in 70.8 minutes: ilro8 SIGNOFF OPEN, with only the pending rows
-failing and its three planted faults caught, and ring_core SIGNOFF PASS.
-It used 7.38 CPU hours of ngspice for ilro8 and 446 s for the ring bench
-(doc/cpu_time.md, `make cpu-record` on its logs), over the project's
-ceiling of 6 CPU hours and 60 minutes though within CI's 120 minutes; top
-(6,553 s), phase (6,955 s) and lock (3,991 s) grew most. A machine with
-fewer than 8 cores cannot finish these runs within CI's limit.
+function is now met at every corner. The whole-circuit bench fits lo0 over
+16 reference periods from the first reference edge 0.65 us after inj_en.
+Seven windows shifted across one locked run at ss read 0.39 to 3.76 ppm, so
+the numerical floor of the read is 3.76 ppm, under a third of the limit,
+where the former four-period read scattered from 3.1 to 34.6 ppm
+(whole-macro design notes, section 3). The lock range bench now reads the
+probes' free-running drift from 200 ns, after the ring has started, and
+both edges hold at least 1.59 MHz at every crossing of the corners
+(doc/crossed_corners.md).
 
-The crossed corners were run again on the extracted core (`make crossed`
-benches, doc/crossed_corners.md). The free-running range now covers 395 to
-412 MHz at all five crossings. The lock range bench reads an asymmetric
-lock there, whose cause is not found, and that is listed as open.
+The planted faults prescaler_extra_stage (prescaler_margin),
+dac_unit_swapped_drain (model_monotonic), sar_clear_at_window (logic_bench)
+and layout_missing_via (LVS of the ring core) were caught in the same run.
+
+That run used 6.33 CPU hours of ngspice for ilro8 (22,771 s) and
+68 minutes in all. That is 3,786 s below the CI run of 44ac8a2, but
+still 1,171 s over the project's ceiling of 6 CPU hours, and over its
+60 minutes, though within CI's 120 minutes (doc/cpu_time.md, `make
+cpu-record` on its logs). The whole-circuit bench holds it there. It took
+6,857 s against its budget of 3,000 s, because each of its three runs
+simulates 3.48 us of the whole macro, and the runs start about 18 minutes
+into the spec check and end last. A machine with fewer than 8 cores
+cannot finish these runs within CI's limit.
+
+An earlier CI run, of c3ca739, failed on phase_sigma, because a cut to the
+phase bench left 6 of its 40 samples without a value. The cut was withdrawn
+in d4e387c (doc/bench_changes.md).
+
+`signoff run --release` was not run to its end on this work. A release run
+of c3ca739 was started beside the CI runs and stopped when that commit
+failed, and the session's time left no room for a second whole run after
+the CI run of d4e387c.
 
 ## 2 Use
 
@@ -128,15 +136,17 @@ make test
 ```
 
 `make top` builds the Verilator model of lo_ctrl and the ring-core GDS in
-about 20 s and then runs the bench, one ngspice process, for about 45 to
-55 minutes (54 minutes beside other runs on an 8-core machine). While it
+about 20 s and then runs the bench, one ngspice process, for 40 to 55
+minutes (38 minutes of ngspice at tt in the CI run of d4e387c, and 54
+minutes in all through `make top` beside other runs). While it
 runs it prints each run of the bench as it is reached, with the minutes
 since the start (two trim runs, the main run at the trimmed code, and the
 read of 16 reference periods), then lock_err_ppm, phase_drift_deg and the
-bench's verdict. `make test` takes @CI_MIN@ minutes on 8 cores, as long as
+bench's verdict. `make test` takes about 68 minutes on 8 cores, as long as
 a CI run. It prints the unit tests as they run, the open items, and then
-signoff's lines for each configuration as its checks end, with no output
-during the longest of them.
+signoff's lines for each configuration as its checks end. The spec check
+of ilro8 takes most of that time and prints nothing until it ends, while
+the log of each of its runs appears under build/signoff/ilro8/spec.
 
 The project needs the `signoff` command of this machine as its sign-off
 tool, ngspice 45 with XSPICE d_cosim, Verilator (lo_ctrl in the

@@ -196,3 +196,35 @@ their code, but a trim that moves by one code moves the lock figures, so
 the lock, lock_range, top and phase benches need their own readings before
 their trims follow.
 
+
+## Record against the ceiling
+
+The CI run of d4e387c used 22,771 CPU seconds (6.33 CPU hours) and took
+68 minutes, against the project's ceiling of 21,600 s and 60 minutes,
+so the ceiling is not met. The four largest benches are listed below with
+their share of that run.
+
+| Bench | CPU time (s) | Budget (s) | Why it costs what it does |
+|---|---:|---:|---|
+| top | 6,857 | 3,000 | three runs of 3.48 us of the whole macro with its prescaler and lo_ctrl |
+| phase | 6,018 | 8,000 | 40 mismatch samples by the row, each two trims and a locked run |
+| lock | 3,067 | 2,700 | four lock transients a corner, each from its worst start to its final phase |
+| model | 1,424 | 1,500 | ring runs at four codes and two supply and temperature runs a corner |
+
+The whole-macro bench is the largest share and sets the wall time as well.
+Its main run must cover the wake through lo_ctrl and a read of 16 locked
+reference periods, because a shorter read sits on the simulator's floor
+(whole-macro design notes, section 3), and the macro with its prescaler
+runs at about 550 to 750 CPU seconds per simulated us (ss to ff). In the CI runs
+its three runs started only after the phase, freerun, dac and lock runs,
+about 20 minutes in, so the last of them ended well past the 60 minutes.
+Listing the top bench first in the configuration did not change that order
+(CI run of c3ca739). The phase samples are
+40 runs by the row's definition, and about half of each is its two trims.
+The lock bench runs four lock transients a corner from the worst start.
+
+The cuts still open are the starved-rail start for the trims of the top,
+lock, lock range and phase benches (the free-running benches read from 120
+to 140 ns with it, against 200 ns), and a whole-macro main run without the
+direct-drive multiplexers, which serve only the trims. Each moves the
+trimmed code by up to one LSB and needs its own reading before and after.
