@@ -421,8 +421,8 @@ run on a copy of the project beside its own benches.
        was read at one corner before and after (doc/bench_changes.md).
      - CPU record of the CI run (doc/cpu_time.md).
      - Open: 22,771 CPU seconds and 68 minutes in the CI run of
-       d4e387c. The cuts saved about 1,900 s, and the 16-period read of
-       G1 added 0.54 us of locked ring to each top run. doc/cpu_time.md
+       d4e387c, 3,786 s below 44ac8a2 though the 16-period read of G1
+       added 0.54 us of locked ring to each top run. doc/cpu_time.md
        names the benches that hold the record over the ceiling
    * - G4
      - A held code stays locked for only 5 to 16 mV of vdda and 2.6 to
