@@ -329,9 +329,7 @@ figure as it was. No other part of the bench can be shortened without a
 figure. The trims need their 200 ns of bias settling, and lo_ctrl sets the
 wake and the eight reference cycles to inj_en. The CPU times above are
 39 to 43 % over the CI run, but they come from a machine shared by up to
-eight ngspice processes. In the CI run of d4e387c, 2026-12-21, the bench took 2,299,
-1,937 and 2,621 s at tt, ss and ff, against 2,293, 1,831 and 2,430 s in
-the CI run of 44ac8a2, so the longer read costs about 5 % there. The four-period bench of c0b0dbb, run the same way
+eight ngspice processes. The four-period bench of c0b0dbb, run the same way
 at tt after them (`signoff sim` on a throwaway configuration naming that
 deck), read 9.19 ppm and 0.373 deg as in CI and took 2,343 s, against
 3,241 s for the new bench. That run shared the machine with fewer processes
@@ -339,6 +337,11 @@ over its last part, so the 38 % between the two likely overstates the cost.
 The added 18 % of simulated time is all locked ring, which costs more per
 us than the sleeping start of a run. Either way the bench costs more CPU
 than before, and the CPU record stays over its ceiling.
+
+In the CI run of d4e387c, 2026-12-21, the bench took 2,299, 1,937 and
+2,621 s at tt, ss and ff, against 2,293, 1,831 and 2,430 s in the CI run
+of 44ac8a2, so on a machine that runs only the sign-off the longer read
+costs about 5 %.
 
 ### make top
 
