@@ -34,8 +34,8 @@
 * Each code runs twice, from an arbitrary start and from a start whose first
 * injected edge lies 180 deg from the final phase of the first run. Both runs
 * end at the same final phase, so it is taken from the run whose last four
-* samples lie closer together. The phase closes on its final value by about
-* 0.6 a reference period, so samples are taken up to 0.9 us after inj_en,
+* samples lie closer together. The phase closes on its final value by a factor of
+* about 0.6 a reference period, so samples are taken up to 0.9 us after inj_en,
 * where the mean of the last four is within about 0.5 deg of it.
 * The samples carry about 1 deg of numerical scatter. Injection starts half
 * a reference period after the first reference edge, so sample 0 gives the

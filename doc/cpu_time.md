@@ -272,7 +272,7 @@ The lock bench first ran its four runs 0.65 us after inj_en on the circuit
 of db23b84 (`signoff sim ... lock --corner tt`). The runs at the lower code
 had not settled by their end (last four samples spread over 3.6 and 3.8
 deg), so the bench reported 99 for one of them. The phase closes on its
-final value by about 0.6 a reference period, so the runs now end 0.9 us
+final value by a factor of about 0.6 a reference period, so the runs now end 0.9 us
 after inj_en. That version was not run on the circuit of db23b84.
 
 The lock and top benches were not read before and after on one circuit.
