@@ -23,21 +23,10 @@
 .include controls.inc
 .include code.inc
 
-* Ring started from one side of the twist, injection off. The starved rails
-* start at their running level (a fit over codes and corners, within 20 mV),
-* so the rails do not kick the bias when the ring starts. A schematic core
-* names its rails otherwise, so there they are skipped with a warning.
-.param rail_top = {1.478 + 0.14*(vdd - 1.8) + (0.055 + 0.139*(vdd - 1.8))*code/1023}
-.param rail_bot = {0.222 + 0.42*(vdd - 1.8)}
+* Ring started from one side of the twist, injection off, with its starved
+* rails at their running level so that they do not kick the bias
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
-.ic v(xdut.xring.xcell0_vtop)={rail_top}
-.ic v(xdut.xring.xcell1_vtop)={rail_top}
-.ic v(xdut.xring.xcell2_vtop)={rail_top}
-.ic v(xdut.xring.xcell3_vtop)={rail_top}
-.ic v(xdut.xring.xcell0_vbot)={rail_bot}
-.ic v(xdut.xring.xcell1_vbot)={rail_bot}
-.ic v(xdut.xring.xcell2_vbot)={rail_bot}
-.ic v(xdut.xring.xcell3_vbot)={rail_bot}
+.include rail_start.inc
 
 * ----------------------------------------------------------------------------
 * Control
