@@ -12,8 +12,14 @@ set code_one = 512
 alterparam code = $code_one
 reset
 tran 20p $trim_stop 0 50p
+let trim_a = 0
+let trim_b = 0
 meas tran trim_a when v(lo0)=0.9 rise=1  td=$trim_from
 meas tran trim_b when v(lo0)=0.9 rise=21 td=$trim_from
+if trim_b le trim_a
+  echo "Error: trim run at code $code_one has no 21 lo0 rises after $trim_from s"
+  quit 1
+end
 let f_one = 20e-6/(trim_b-trim_a)
 set f_one = $&f_one
 
@@ -32,8 +38,14 @@ set code_two = $&code_two
 alterparam code = $code_two
 reset
 tran 20p $trim_stop 0 50p
+let trim_a = 0
+let trim_b = 0
 meas tran trim_a when v(lo0)=0.9 rise=1  td=$trim_from
 meas tran trim_b when v(lo0)=0.9 rise=21 td=$trim_from
+if trim_b le trim_a
+  echo "Error: trim run at code $code_two has no 21 lo0 rises after $trim_from s"
+  quit 1
+end
 let f_two = 20e-6/(trim_b-trim_a)
 
 let slope     = (f_two - $f_one)/($code_two - $code_one)

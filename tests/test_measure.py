@@ -185,7 +185,14 @@ class TrimMeasureTest(unittest.TestCase):
 
     def test_dead_oscillator_fails(self):
         figures, errors = run_case("measure_trim.sp", params={"base": 1, "gain": 0})
-        self.assertTrue(any("measure" in error for error in errors))
+        self.assertIn("Error: trim run at code 512 has no 21 lo0 rises after 3E-08 s", errors)
+        self.assertNotIn("code_trim", figures)
+
+    def test_slow_second_run_fails(self):
+        # 406.4 MHz at code 512 sends the second run to code 488, where 166 MHz
+        # leaves fewer than 21 rises in the window
+        figures, errors = run_case("measure_trim.sp", params={"base": -4713.6, "gain": 10})
+        self.assertIn("Error: trim run at code 488 has no 21 lo0 rises after 3E-08 s", errors)
         self.assertNotIn("code_trim", figures)
 
 
