@@ -197,11 +197,28 @@ class TrimMeasureTest(unittest.TestCase):
 
 
 
+class MeasResolutionTest(unittest.TestCase):
+    def test_edge_times_keep_seven_digits(self):
+        # meas rounds a time to seven significant digits, so 0.1 ps before 1 us
+        # and 1 ps after it
+        text = (ROOT / "tests" / "cases" / "meas_resolution.sp").read_text()
+        self.assertEqual(text.count("1.2345679412e-06"), 2)
+        for tcross, step in ((0.2345679412e-6, 100), (1.2345679412e-6, 1000)):
+            errors = []
+            for shift in range(4):
+                moved = f"{tcross + shift * 0.3 * step * 1e-15:.10e}"
+                output = simulate(text.replace("1.2345679412e-06", moved))
+                self.assertNotRegex(output, r"(?m)^Error")
+                errors.append(float(re.search(r"(?m)^error_fs = (\S+)$", output).group(1)))
+            self.assertLessEqual(max(abs(error) for error in errors), step / 2 + 1)
+            self.assertGreater(max(errors) - min(errors), step / 2)
+
+
 class LockErrorMeasureTest(unittest.TestCase):
     def test_known_error_both_signs(self):
         # 10 ppm is 0.1152 deg of drift per reference period, 1.843 over sixteen.
-        # meas returns an edge in six decimals, 1 ps (0.15 deg) past 1 us, so the
-        # drift is held to 0.1 deg.
+        # meas gives an edge to 1 ps (0.15 deg) past 1 us (MeasResolutionTest),
+        # so the drift is held to 0.1 deg.
         for ppm in (10, -10):
             figures, errors = run_case("measure_lock_error.sp", params={"ppm": ppm})
             self.assertEqual(errors, [])
