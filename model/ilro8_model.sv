@@ -36,7 +36,7 @@ module ilro8_model #(
   real st_mhz_per_c   = 0.0;       // temperature sensitivity at a fixed code
   real vdda_fit       = 1.80;
   real temp_fit       = 27.0;
-  real lock_mhz       = 1.42;      // narrower edge of the lock range
+  real lock_mhz       = 1.88;      // narrower edge of the lock range
   real offset_deg [8];             // step of phase k to k+1 less 45 deg
 
   initial begin

@@ -28,8 +28,8 @@ SHIFT_V = 0.02
 SHIFT_C = 10.0
 
 # Narrower edge of the lock range, from the lock range bench at ss (CI run
-# of a8a6801). The model bench does not rerun it at each corner.
-LOCK_MHZ = 1.42
+# of d4e387c). The model bench does not rerun it at each corner.
+LOCK_MHZ = 1.88
 
 
 class BenchError(Exception):

@@ -17,7 +17,7 @@ TRANSITIONS = 8
 OFFSETS = (100e3, 1e6, 10e6)
 WHITE_AT = 1e9
 MULTIPLY_DB = 20 * math.log10(32)
-LOCK_RANGE = 1.42e6
+LOCK_RANGE = 1.88e6
 FIGURES = ("vdd_v", "celsius", "code", "vbp_v", "vbn_v", "vtrip_v", "ph1_v", "cell_current_ua", "poly_r_ohm")
 
 
@@ -219,7 +219,7 @@ def record(results, names, command):
         "",
         f"Inside the lock range the output follows the reference multiplied by 32, so its phase noise is",
         f"the reference's plus {MULTIPLY_DB:.1f} dB. Outside it the free-running ring is seen. The lock range used",
-        f"is the narrower edge of {LOCK_RANGE / 1e6:.2f} MHz (lock_range bench at ss, CI run of a8a6801, 2026-12-21).",
+        f"is the narrower edge of {LOCK_RANGE / 1e6:.2f} MHz (lock_range bench at ss, CI run of d4e387c, 2026-12-21).",
         "The estimate at each offset is listed below.",
         "",
         "| Offset | Locked estimate | " + " | ".join(f"Free-running ring, {name}" for name in names) + " |",

@@ -73,7 +73,7 @@ is the main uncertainty of the estimate.
 
 Inside the lock range the output follows the reference multiplied by 32, so its phase noise is
 the reference's plus 30.1 dB. Outside it the free-running ring is seen. The lock range used
-is the narrower edge of 1.42 MHz (lock_range bench at ss, CI run of a8a6801, 2026-12-21).
+is the narrower edge of 1.88 MHz (lock_range bench at ss, CI run of d4e387c, 2026-12-21).
 The estimate at each offset is listed below.
 
 | Offset | Locked estimate | Free-running ring, tt | Free-running ring, ss |

@@ -39,7 +39,7 @@ same bench:
 | sv | code 400 with every supply 20 mV up | difference |
 | st | code 400 at 10 C more | difference |
 | offset[k] | code 400, free-running, mean of ten crossings of each lo[k] | step less 45 deg |
-| lock | not rerun | 1.42 MHz, the lock range bench at ss |
+| lock | not rerun | 1.88 MHz, the narrower edge of the lock range bench at ss (CI run of d4e387c) |
 
 Codes 0, 512 and 1023 are never used by the fit. The bench runs the
 macro at those codes as well, and the row model_agree compares the model
