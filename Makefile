@@ -72,9 +72,7 @@ top: all
 	tail -n +1 -F --pid=$$sim $(TOP_LOG) 2>/dev/null | while IFS= read -r line; do \
 	  minutes=$$(( ($$(date +%s) - start)/60 )); \
 	  case "$$line" in \
-	    "top: "* | "lock_err_ppm = "* | "phase_drift_deg = "*) echo "[$$minutes min] $$line" ;; \
-	    "Initial Transient Solution"*) runs=$$((runs + 1)); \
-	      if [ $$runs = 2 ]; then echo "[$$minutes min] top: trim run 2 of 2"; fi ;; \
+	    "top: "* | "trim: "* | "trim code "* | "lock_err_ppm = "* | "phase_drift_deg = "*) echo "[$$minutes min] $$line" ;; \
 	  esac; \
 	done; \
 	wait $$sim

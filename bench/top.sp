@@ -60,56 +60,15 @@ rcm9 cmsrc9 code_manual9 1k
 * ----------------------------------------------------------------------------
 * Direct drive for the trim runs
 * ----------------------------------------------------------------------------
-* With direct high, kit multiplexers take en and the DAC code from the bench
-* in place of lo_ctrl, so a trim run starts from an operating point with the
-* DAC awake instead of waiting out a wake. The main run keeps direct low.
+* With direct = 1, en and the DAC code come from the bench in place of
+* lo_ctrl, so a trim run starts from an operating point with the DAC awake
+* instead of waiting out a wake. The main run keeps direct = 0. Behavioural
+* sources ahead of the kit buffers make the choice, fixed for a whole run,
+* because kit multiplexers there took more device evaluation time than the
+* whole macro (Bench changes, section "Bench changes for the CPU ceiling").
 .param direct = 0
 .param code   = 512
-vdirect dirsrc 0 {vdd*direct}
-rdirect dirsrc select 200
-vdt0 dtsrc0 0 {vdd*min(1, max(0, floor(code/64) - 0))}
-rdt0 dtsrc0 direct_t0 1k
-vdt1 dtsrc1 0 {vdd*min(1, max(0, floor(code/64) - 1))}
-rdt1 dtsrc1 direct_t1 1k
-vdt2 dtsrc2 0 {vdd*min(1, max(0, floor(code/64) - 2))}
-rdt2 dtsrc2 direct_t2 1k
-vdt3 dtsrc3 0 {vdd*min(1, max(0, floor(code/64) - 3))}
-rdt3 dtsrc3 direct_t3 1k
-vdt4 dtsrc4 0 {vdd*min(1, max(0, floor(code/64) - 4))}
-rdt4 dtsrc4 direct_t4 1k
-vdt5 dtsrc5 0 {vdd*min(1, max(0, floor(code/64) - 5))}
-rdt5 dtsrc5 direct_t5 1k
-vdt6 dtsrc6 0 {vdd*min(1, max(0, floor(code/64) - 6))}
-rdt6 dtsrc6 direct_t6 1k
-vdt7 dtsrc7 0 {vdd*min(1, max(0, floor(code/64) - 7))}
-rdt7 dtsrc7 direct_t7 1k
-vdt8 dtsrc8 0 {vdd*min(1, max(0, floor(code/64) - 8))}
-rdt8 dtsrc8 direct_t8 1k
-vdt9 dtsrc9 0 {vdd*min(1, max(0, floor(code/64) - 9))}
-rdt9 dtsrc9 direct_t9 1k
-vdt10 dtsrc10 0 {vdd*min(1, max(0, floor(code/64) - 10))}
-rdt10 dtsrc10 direct_t10 1k
-vdt11 dtsrc11 0 {vdd*min(1, max(0, floor(code/64) - 11))}
-rdt11 dtsrc11 direct_t11 1k
-vdt12 dtsrc12 0 {vdd*min(1, max(0, floor(code/64) - 12))}
-rdt12 dtsrc12 direct_t12 1k
-vdt13 dtsrc13 0 {vdd*min(1, max(0, floor(code/64) - 13))}
-rdt13 dtsrc13 direct_t13 1k
-vdt14 dtsrc14 0 {vdd*min(1, max(0, floor(code/64) - 14))}
-rdt14 dtsrc14 direct_t14 1k
-vdb0 dbsrc0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-rdb0 dbsrc0 direct_b0 1k
-vdb1 dbsrc1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-rdb1 dbsrc1 direct_b1 1k
-vdb2 dbsrc2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-rdb2 dbsrc2 direct_b2 1k
-vdb3 dbsrc3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-rdb3 dbsrc3 direct_b3 1k
-vdb4 dbsrc4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-rdb4 dbsrc4 direct_b4 1k
-vdb5 dbsrc5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-rdb5 dbsrc5 direct_b5 1k
-
+vdirect select 0 {vdd*direct}
 * ----------------------------------------------------------------------------
 * lo_ctrl in Icarus
 * ----------------------------------------------------------------------------
@@ -141,30 +100,52 @@ aout [en_d inj_en_d ready_d
 +    [en_a inj_en_a ready_a
 +     t14_a t13_a t12_a t11_a t10_a t9_a t8_a t7_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a
 +     b5_a b4_a b3_a b2_a b1_a b0_a] bridge_out
-xen  en_a vddd select 0 0 vddd vddd en sky130_fd_sc_hd__mux2_2
+bsel_en sel_en 0 v=v(select) > {vdd/2} ? {vdd} : v(en_a)
+xen  sel_en 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xinj inj_en_a 0 0 vddd vddd inj_en sky130_fd_sc_hd__buf_2
 xrdy ready_a  0 0 vddd vddd ready  sky130_fd_sc_hd__buf_2
-xt0  t0_a direct_t0 select 0 0 vddd vddd dac_t0 sky130_fd_sc_hd__mux2_2
-xt1  t1_a direct_t1 select 0 0 vddd vddd dac_t1 sky130_fd_sc_hd__mux2_2
-xt2  t2_a direct_t2 select 0 0 vddd vddd dac_t2 sky130_fd_sc_hd__mux2_2
-xt3  t3_a direct_t3 select 0 0 vddd vddd dac_t3 sky130_fd_sc_hd__mux2_2
-xt4  t4_a direct_t4 select 0 0 vddd vddd dac_t4 sky130_fd_sc_hd__mux2_2
-xt5  t5_a direct_t5 select 0 0 vddd vddd dac_t5 sky130_fd_sc_hd__mux2_2
-xt6  t6_a direct_t6 select 0 0 vddd vddd dac_t6 sky130_fd_sc_hd__mux2_2
-xt7  t7_a direct_t7 select 0 0 vddd vddd dac_t7 sky130_fd_sc_hd__mux2_2
-xt8  t8_a direct_t8 select 0 0 vddd vddd dac_t8 sky130_fd_sc_hd__mux2_2
-xt9  t9_a direct_t9 select 0 0 vddd vddd dac_t9 sky130_fd_sc_hd__mux2_2
-xt10 t10_a direct_t10 select 0 0 vddd vddd dac_t10 sky130_fd_sc_hd__mux2_2
-xt11 t11_a direct_t11 select 0 0 vddd vddd dac_t11 sky130_fd_sc_hd__mux2_2
-xt12 t12_a direct_t12 select 0 0 vddd vddd dac_t12 sky130_fd_sc_hd__mux2_2
-xt13 t13_a direct_t13 select 0 0 vddd vddd dac_t13 sky130_fd_sc_hd__mux2_2
-xt14 t14_a direct_t14 select 0 0 vddd vddd dac_t14 sky130_fd_sc_hd__mux2_2
-xb0  b0_a direct_b0 select 0 0 vddd vddd dac_b0 sky130_fd_sc_hd__mux2_2
-xb1  b1_a direct_b1 select 0 0 vddd vddd dac_b1 sky130_fd_sc_hd__mux2_2
-xb2  b2_a direct_b2 select 0 0 vddd vddd dac_b2 sky130_fd_sc_hd__mux2_2
-xb3  b3_a direct_b3 select 0 0 vddd vddd dac_b3 sky130_fd_sc_hd__mux2_2
-xb4  b4_a direct_b4 select 0 0 vddd vddd dac_b4 sky130_fd_sc_hd__mux2_2
-xb5  b5_a direct_b5 select 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__mux2_2
+bsel_t0 sel_t0 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 0))} : v(t0_a)
+xt0  sel_t0 0 0 vddd vddd dac_t0 sky130_fd_sc_hd__buf_2
+bsel_t1 sel_t1 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 1))} : v(t1_a)
+xt1  sel_t1 0 0 vddd vddd dac_t1 sky130_fd_sc_hd__buf_2
+bsel_t2 sel_t2 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 2))} : v(t2_a)
+xt2  sel_t2 0 0 vddd vddd dac_t2 sky130_fd_sc_hd__buf_2
+bsel_t3 sel_t3 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 3))} : v(t3_a)
+xt3  sel_t3 0 0 vddd vddd dac_t3 sky130_fd_sc_hd__buf_2
+bsel_t4 sel_t4 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 4))} : v(t4_a)
+xt4  sel_t4 0 0 vddd vddd dac_t4 sky130_fd_sc_hd__buf_2
+bsel_t5 sel_t5 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 5))} : v(t5_a)
+xt5  sel_t5 0 0 vddd vddd dac_t5 sky130_fd_sc_hd__buf_2
+bsel_t6 sel_t6 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 6))} : v(t6_a)
+xt6  sel_t6 0 0 vddd vddd dac_t6 sky130_fd_sc_hd__buf_2
+bsel_t7 sel_t7 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 7))} : v(t7_a)
+xt7  sel_t7 0 0 vddd vddd dac_t7 sky130_fd_sc_hd__buf_2
+bsel_t8 sel_t8 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 8))} : v(t8_a)
+xt8  sel_t8 0 0 vddd vddd dac_t8 sky130_fd_sc_hd__buf_2
+bsel_t9 sel_t9 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 9))} : v(t9_a)
+xt9  sel_t9 0 0 vddd vddd dac_t9 sky130_fd_sc_hd__buf_2
+bsel_t10 sel_t10 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 10))} : v(t10_a)
+xt10 sel_t10 0 0 vddd vddd dac_t10 sky130_fd_sc_hd__buf_2
+bsel_t11 sel_t11 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 11))} : v(t11_a)
+xt11 sel_t11 0 0 vddd vddd dac_t11 sky130_fd_sc_hd__buf_2
+bsel_t12 sel_t12 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 12))} : v(t12_a)
+xt12 sel_t12 0 0 vddd vddd dac_t12 sky130_fd_sc_hd__buf_2
+bsel_t13 sel_t13 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 13))} : v(t13_a)
+xt13 sel_t13 0 0 vddd vddd dac_t13 sky130_fd_sc_hd__buf_2
+bsel_t14 sel_t14 0 v=v(select) > {vdd/2} ? {vdd*min(1, max(0, floor(code/64) - 14))} : v(t14_a)
+xt14 sel_t14 0 0 vddd vddd dac_t14 sky130_fd_sc_hd__buf_2
+bsel_b0 sel_b0 0 v=v(select) > {vdd/2} ? {vdd*(floor(code/1) - 2*floor(code/2))} : v(b0_a)
+xb0  sel_b0 0 0 vddd vddd dac_b0 sky130_fd_sc_hd__buf_2
+bsel_b1 sel_b1 0 v=v(select) > {vdd/2} ? {vdd*(floor(code/2) - 2*floor(code/4))} : v(b1_a)
+xb1  sel_b1 0 0 vddd vddd dac_b1 sky130_fd_sc_hd__buf_2
+bsel_b2 sel_b2 0 v=v(select) > {vdd/2} ? {vdd*(floor(code/4) - 2*floor(code/8))} : v(b2_a)
+xb2  sel_b2 0 0 vddd vddd dac_b2 sky130_fd_sc_hd__buf_2
+bsel_b3 sel_b3 0 v=v(select) > {vdd/2} ? {vdd*(floor(code/8) - 2*floor(code/16))} : v(b3_a)
+xb3  sel_b3 0 0 vddd vddd dac_b3 sky130_fd_sc_hd__buf_2
+bsel_b4 sel_b4 0 v=v(select) > {vdd/2} ? {vdd*(floor(code/16) - 2*floor(code/32))} : v(b4_a)
+xb4  sel_b4 0 0 vddd vddd dac_b4 sky130_fd_sc_hd__buf_2
+bsel_b5 sel_b5 0 v=v(select) > {vdd/2} ? {vdd*(floor(code/32) - 2*floor(code/64))} : v(b5_a)
+xb5  sel_b5 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__buf_2
 
 .ic v(xdut.xcore.ph0)=0 v(xdut.xcore.ph4)=0
 
@@ -196,7 +177,7 @@ set xtrtol=7
 save lo0 en inj_en
 
 * free-running trim
-echo "top: trim run 1 of 2"
+echo "top: two trim runs on direct drive"
 alterparam direct = 1
 set trim_from = 200n
 set trim_stop = 262n

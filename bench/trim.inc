@@ -9,6 +9,7 @@
 * kept in variables because a vector dies with the plot of its run.
 set target = 403.52
 set code_one = 512
+echo "trim: run 1 at code $code_one"
 alterparam code = $code_one
 reset
 tran 20p $trim_stop 0 50p
@@ -35,6 +36,7 @@ if code_two = $code_one
   let code_two = $code_one + 8
 end
 set code_two = $&code_two
+echo "trim: run 2 at code $code_two"
 alterparam code = $code_two
 reset
 tran 20p $trim_stop 0 50p
