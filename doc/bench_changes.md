@@ -197,6 +197,35 @@ the lock, lock_range, top and phase benches need their own readings before
 their trims follow.
 
 
+## Whole-macro bench without kit multiplexers
+
+The trims of the whole-macro bench drive en and the DAC code from the bench
+in place of lo_ctrl. That choice was made by 22 kit multiplexers
+(sky130_fd_sc_hd__mux2_2), which sat in every run, the main run included.
+They are now behavioural sources ahead of the same kit buffers, fixed for
+a whole run. The multiplexers added 990 of the bench's 4,749 equations, and
+the matrix load time that ngspice prints at the end of a run fell by 61 to
+65 % without them at the same iteration count, so they cost more device
+evaluation than the macro itself.
+
+The bench was read at all three corners after the change, with
+`signoff sim signoff/ilro8.toml top --corner ss,ff` and `make top` (tt) on
+the deck of e86b05b, beside up to five other ngspice runs, 2026-12-21.
+The figures before are those of the CI run of d4e387c.
+
+| Corner | Trim code before and after | lock_err_ppm before | lock_err_ppm after | phase_drift_deg before | phase_drift_deg after | Load time before and after (s) | CPU before (s) | CPU after (s) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 460, 460 | 0.71 | 1.21 | 0.97 | 0.79 | 1,428, 558 | 2,299 | 942 |
+| ss | 694, 694 | 2.58 | 0.67 | 1.06 | 0.63 | 1,211, 425 | 1,937 | 727 |
+| ff | 757, 757 | 2.81 | 0.35 | 0.48 | 0.54 | 1,621, 594 | 2,621 | 1,010 |
+
+The trims chose the same codes, en rose at the same time (0.3376 us at tt)
+and the iteration counts agree within 0.3 %. The lock error moved within
+the numerical floor of the 16-period read, 0.39 to 3.76 ppm over windows
+shifted across one run at ss (whole-macro design notes, section 3). The
+bench now takes 2,679 s over the three corners against 6,857 s in the CI
+run of d4e387c, inside its budget of 3,000 s.
+
 ## Record against the ceiling
 
 The CI run of d4e387c used 22,771 CPU seconds (6.33 CPU hours) and took

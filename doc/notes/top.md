@@ -343,19 +343,29 @@ In the CI run of d4e387c, 2026-12-21, the bench took 2,299, 1,937 and
 of 44ac8a2, so on a machine that runs only the sign-off the longer read
 costs about 5 %.
 
+Most of that time was not the macro. The 22 kit multiplexers that chose
+between the trims' direct drive and lo_ctrl took more device evaluation
+than the whole macro in every run. With behavioural sources in their place
+(e86b05b) the bench took 942, 727 and 1,010 s at tt, ss and ff, at the same
+trimmed codes and iteration counts (Bench changes, section "Whole-macro
+bench without kit multiplexers").
+
 ### make top
 
 `make top` runs the bench at tt as before and follows its log, printing
 each run of the bench as it is reached with the minutes since the start,
-then the two figures and signoff's own lines. The tt run above was started
-through it (target of f939a04) and printed the lines below before
-signoff's verdict, 54 minutes in all.
+then the two figures and signoff's own lines. The trim runs name
+themselves in the log. The tt run of e86b05b above was started through it
+and printed the lines below before signoff's verdict, 16 minutes in all
+beside five other ngspice runs.
 
 ```
-[0 min] top: trim run 1 of 2
-[4 min] top: trim run 2 of 2
-[8 min] top: main run at code 460, to 2.96 us
-[53 min] top: read of 16 periods from 1.68534 us
-[54 min] lock_err_ppm = 0.705491
-[54 min] phase_drift_deg = 0.972403
+[0 min] top: two trim runs on direct drive
+[0 min] trim: run 1 at code 512
+[1 min] trim: run 2 at code 451
+[2 min] trim code 460, about 403.54 MHz, slope 0.140868 MHz per code
+[2 min] top: main run at code 460, to 2.96 us
+[15 min] top: read of 16 periods from 1.68534 us
+[15 min] lock_err_ppm = 1.20687
+[15 min] phase_drift_deg = 0.786125
 ```
