@@ -23,8 +23,10 @@
 .include controls.inc
 .include code.inc
 
-* Ring started from one side of the twist, injection off
+* Ring started from one side of the twist, injection off, with its starved
+* rails at their running level so that they do not kick the bias
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+.include rail_start.inc
 
 * ----------------------------------------------------------------------------
 * Control
@@ -58,10 +60,14 @@ save lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ref xdut.xslim.refdb
 +    xdut.ph0 xdut.ph1 xdut.ph2 xdut.ph3 xdut.ph4 xdut.ph5 xdut.ph6 xdut.ph7
 
 * free-running trim
-set trim_from = 100n
-set trim_stop = 162n
+* With the rails started at their level, a trim read from 80 ns chose the
+* code of one read from 100 ns, within one code, on four samples at ss and
+* 0 C and two at 70 C. From 60 ns the ring still reads about 0.2 MHz low,
+* two codes.
+set trim_from = 80n
+set trim_stop = 142n
 .include trim.inc
-meas tran supply find v(vddb) at=100n
+meas tran supply find v(vddb) at=$trim_from
 let middle = supply/2
 meas tran lo0_edge when v(lo0)=$&middle rise=1 td=30n
 meas tran ref_rise when v(ref)=$&middle rise=1
