@@ -226,6 +226,37 @@ shifted across one run at ss (whole-macro design notes, section 3). The
 bench now takes 2,679 s over the three corners against 6,857 s in the CI
 run of d4e387c, inside its budget of 3,000 s.
 
+## Phase trims from the running rails
+
+The phase samples now start the ring with its starved rails at their
+running level (bench/rail_start.inc) and read their trims from 80 ns to
+142 ns, against 100 ns to 162 ns from a cold start. Hand-run copies of the
+decks of samples 1 to 4 at ss and 0 C, free-running at code 512, show the
+old reading 0.19 to 0.22 MHz above the settled frequency and the new one
+0.06 to 0.10 MHz below it. The trims therefore choose codes 1 to 5 higher,
+closer to 403.52 MHz, and each sample locks at its new code. The earliest
+window was taken as the one whose trimmed code lay within one code of a
+reading from 100 ns with the same start, on samples 1 to 4 at 0 C and 1
+and 2 at 70 C. From 70 ns one sample moved by two codes, and from 60 ns all
+four did.
+
+All 40 samples were read after the change with `signoff sim
+signoff/ilro8.toml phase --corner ss --at temp=0 --samples 20 -j 4` and
+the same at temp=70 on 7b90994, 2026-12-21. The figures before are those of
+the CI run of d4e387c.
+
+| Temperature | dev_ms_deg2 mean before | dev_ms_deg2 mean after | Trimmed codes | Samples with a value | CPU of samples 1 and 2 before and after, run together (s) |
+|---|---:|---:|---|---:|---|
+| 0 C | 0.4706 | 0.4611 | 1 to 4 higher | 20 of 20 | 88.5, 87.9 and 81.4, 82.5 |
+| 70 C | 0.4317 | 0.4218 | 3 to 5 higher | 20 of 20 | not run |
+
+Single samples moved by up to 0.20 deg2 (70 C, sample 20, 0.441 to 0.640),
+all by their new code. Run at its old code, the new deck read that sample
+0.489 and three others within 0.05 deg2 of the CI run. The cut itself
+saves 40 ns of about 730 ns of simulated time a sample, about 7 % of its
+CPU time measured on the pair above, or about 420 s of the CI run's
+6,018 s.
+
 ## Record against the ceiling
 
 The CI run of d4e387c used 22,771 CPU seconds (6.33 CPU hours) and took

@@ -231,8 +231,12 @@ then read from 200 ns: trim.inc through the benches that set trim_from
 ring directly. freerun, range_high, range_low, dac, model_ring and power now
 start the ring with its rails at their running level and read from 120 or
 140 ns (section 15). The phase samples run at ss only, where the error at 100 ns is at
-most 0.3 % and leaves a sample off the centre of its lock range, which makes
-the figure pessimistic, so they keep 100 ns for CPU time.
+most 0.3 %. They first kept 100 ns for CPU time, which read the first four
+samples at ss and 0 C 0.19 to 0.22 MHz fast. Since c4600f2 they start the
+rails at their running level as well and read their trims from 80 ns, where
+the ring reads 0.06 to 0.10 MHz slow on the same samples and the trimmed
+code lies within one code of a reading from 100 ns (Bench changes, section
+"Phase trims from the running rails").
 
 ## 11 Phase-noise estimate
 
