@@ -251,8 +251,9 @@ the CI run of d4e387c.
 | 70 C | 0.4317 | 0.4218 | 3 to 5 higher | 20 of 20 | not run |
 
 Single samples moved by up to 0.20 deg2 (70 C, sample 20, 0.441 to 0.640),
-all by their new code. Run at its old code, the new deck read that sample
-0.489 and three others within 0.05 deg2 of the CI run. The cut itself
+all by their new code. Run at their old codes, the new deck read that
+sample and three others within 0.05 deg2 of the CI run (0.489 against
+0.441 for sample 20). The cut itself
 saves 40 ns of about 730 ns of simulated time a sample, about 7 % of its
 CPU time measured on the pair above, or about 420 s of the CI run's
 6,018 s.
