@@ -136,12 +136,12 @@ make test
 ```
 
 `make top` builds the Verilator model of lo_ctrl and the ring-core GDS in
-about 20 s and then runs the bench, one ngspice process, for 40 to 55
-minutes (38 minutes of ngspice at tt in the CI run of d4e387c, and 54
-minutes in all through `make top` beside other runs). While it
-runs it prints each run of the bench as it is reached, with the minutes
-since the start (two trim runs, the main run at the trimmed code, and the
-read of 16 reference periods), then lock_err_ppm, phase_drift_deg and the
+about 20 s and then runs the bench, one ngspice process, for about 16
+minutes (942 s of ngspice at tt, 16 minutes in all through `make top` on
+e86b05b beside five other ngspice runs). While it runs it prints each run
+of the bench as it is reached, with the minutes since the start (the two
+trim runs and their codes, the main run at the trimmed code, and the read
+of 16 reference periods), then lock_err_ppm, phase_drift_deg and the
 bench's verdict. `make test` takes about 68 minutes on 8 cores, as long as
 a CI run. It prints the unit tests as they run, the open items, and then
 signoff's lines for each configuration as its checks end. The spec check
