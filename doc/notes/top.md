@@ -302,6 +302,31 @@ deg of the 2 deg limit, against 0.23 to 0.52 deg for the five four-period
 windows of section 1. A bias still settling by more than about half a
 degree over the window would now push it over the limit.
 
+### Numerical floor without the multiplexers
+
+The bench without kit multiplexers (e86b05b) was read the same way: a copy
+at ss with the main run lengthened to 3.20 us, its control block as in the
+copy above, run with `signoff sim` on a throwaway configuration naming it,
+2026-12-21, in 847 s. It trimmed to code 694 and read window 0 exactly as
+the bench's own run at ss (0.671 ppm, 0.626 deg).
+
+| Window (periods from the bench's edge) | lock_err_ppm | phase_drift_deg |
+|---:|---:|---:|
+| -3 | 0.39 | 0.70 |
+| -2 | 0.10 | 0.68 |
+| -1 | 0.98 | 0.66 |
+| 0 (the bench) | 0.67 | 0.63 |
+| +1 | 0.69 | 0.79 |
+| +2 | 0.55 | 0.89 |
+| +3 | 3.21 | 0.83 |
+
+The floor of lock_err_ppm at ss is 3.21 ppm, and that of phase_drift_deg
+0.89 deg. Over the 22 periods the mean phase of a period had 0.36 deg rms
+about its mean and moved by 0.44 deg rms from one period to the next, and
+four-period fits of those mean phases read 2.1 to 33.1 ppm, so the
+simulator's scatter is about as before and the 16-period read stays well
+clear of it. The copy's deck is not committed.
+
 ### Figures at the three corners
 
 The bench was run with `signoff sim signoff/ilro8.toml top --corner C` with
