@@ -114,7 +114,7 @@ Each row of the specification is listed below with its limit, its worst
 figure, the corner of that figure, and where it comes from: the extracted
 ring core with the other blocks as schematics, the DAC alone as a
 schematic, the real-number model, or the logic in Icarus and the OpenROAD
-flow. Every figure comes from the CI run of d4e387c, 2026-12-21, on a
+flow. Every figure comes from the CI run of 2fc623d, 2026-12-21, on a
 clean clone with an empty HOME.
 
 .. list-table::
@@ -129,13 +129,13 @@ clean clone with an empty HOME.
      - State
    * - phase_sigma
      - at most 2.25 deg2, mean of 20 samples
-     - 0.471 deg2
+     - 0.461 deg2
      - ss, 0 C
      - extracted
      - met
    * - phase_sigma_stretch
      - at most 1.0 deg2
-     - 0.471 deg2
+     - 0.461 deg2
      - ss, 0 C
      - extracted
      - met (stretch)
@@ -183,14 +183,14 @@ clean clone with an empty HOME.
      - met
    * - function_tt
      - lock error at most 20 ppm
-     - 0.71 ppm
+     - 1.21 ppm
      - tt
      - extracted
      - met
    * - function
      - lock error at most 20 ppm, every corner
-     - 2.81 ppm
-     - ff
+     - 1.21 ppm
+     - tt
      - extracted
      - met
    * - power
@@ -279,8 +279,8 @@ clean clone with an empty HOME.
      - missed, out of reach
    * - phase_drift
      - lo0 drift at most 2 deg over 16 periods from 0.65 us after inj_en
-     - 1.056 deg
-     - ss
+     - 0.786 deg
+     - tt
      - extracted
      - met
    * - startup_mismatch
@@ -330,7 +330,7 @@ Three rows are missed. range_high_sigma, range_low_sigma and
 carry_mismatch_step each carry three recorded attempts (doc/attempts, and
 the DAC design notes), which show them out of reach in this revision.
 function is read over 16 reference periods, whose numerical floor at ss is
-3.76 ppm, the worst of seven windows shifted across one locked run
+3.21 ppm, the worst of seven windows shifted across one locked run
 (whole-macro design notes, section 3).
 
 5 Frequency against code
@@ -340,7 +340,7 @@ The free-running frequency against code is shown below at the three
 corners. The lines are the real-number model, fitted at each corner to the
 DAC at 25 codes and to the ring at four codes, and the dots are transistor
 runs of the macro without its prescaler, the check codes 0, 512 and 1023
-among them (model bench, CI run of d4e387c, 2026-12-21).
+among them (model bench, CI run of 2fc623d, 2026-12-21).
 
 .. image:: frequency_code.png
    :alt: free-running frequency against code at tt, ss and ff
@@ -369,8 +369,8 @@ linearity`).
 
 The adjacent-phase steps of lo[7:0] under fixed-seed mismatch are shown
 below for the 20 samples of the phase row at ss and 1.62 V (CI run of
-d4e387c, 2026-12-21). The mean square step error is 0.471 deg2 at 0 C and
-0.432 deg2 at 70 C, a sigma of 0.69 deg against the limit of 1.5 deg.
+2fc623d, 2026-12-21). The mean square step error is 0.461 deg2 at 0 C and
+0.422 deg2 at 70 C, a sigma of 0.68 deg against the limit of 1.5 deg.
 
 .. image:: phase_steps.png
    :alt: distribution of the phase-step error over the mismatch samples
@@ -386,7 +386,7 @@ doc/nonet_phase.md as a finding, not a limit.
 =======
 
 The power at tt (1.80 V, 27 C), locked at the trimmed code, is broken down
-below (power bench and the DAC alone at code 512, CI run of d4e387c, 2026-12-21).
+below (power bench and the DAC alone at code 512, CI run of 2fc623d, 2026-12-21).
 
 ================================== ============ ==========================
 Part                               Power (mW)   Source
@@ -421,7 +421,7 @@ inj_en to ready                  32 periods, 2.54 us      lo_ctrl
 
 The lock from 0.3 MHz off is shown below at tt, for the two codes just
 beyond 0.3 MHz above and below 403.52 MHz, each from an arbitrary start and
-from a start 180 deg away (lock bench, CI run of d4e387c, 2026-12-21).
+from a start 180 deg away (lock bench, CI run of 2fc623d, 2026-12-21).
 The phase is read once a reference period.
 
 .. image:: lock_transient.png
@@ -441,7 +441,7 @@ lock range. After calibration the frequency lies within about 0.2 MHz of
 403.52 MHz. The narrower edge of the lock range read 1.42 MHz at ss when
 this table was made, and the bench that reads the probes' drift after
 start-up now holds at least 1.88 MHz at ss and 1.59 MHz over the crossings
-(lock_range bench, CI run of d4e387c, and doc/crossed_corners.md). The
+(lock_range bench, CI run of 2fc623d, and doc/crossed_corners.md). The
 table keeps the margin of about 1.2 MHz, so it errs on the safe side. The supply and
 temperature that move the frequency by that much are listed below, from the
 model bench's runs at code 400. Beyond them, wake with track high.
@@ -486,7 +486,7 @@ Taking the slew from the cell's DC current instead gives 15 dB (tt) to
 
 lo_ctrl is placed and routed on sky130hd by the stock OpenROAD flow
 (`make flow`, flow/run.sh). The figures below come from the flow bench
-in the CI run of d4e387c, 2026-12-21, which ran the flow once and timed
+in the CI run of 2fc623d, 2026-12-21, which ran the flow once and timed
 its own slow and fast corners.
 
 =============================================== ===============================

@@ -393,9 +393,9 @@ run on a copy of the project beside its own benches.
        seeded scatter a period.
      - Seven windows shifted across one locked run at ss (whole-macro
        design notes, section 3), and function at tt, ss and ff.
-     - Met: function 0.71, 2.58 and 2.81 ppm at tt, ss and ff (CI run
-       of d4e387c), floor 3.76 ppm at ss over seven shifted windows
-       (whole-macro design notes, section 3)
+     - Met: function 1.21, 0.67 and 0.35 ppm at tt, ss and ff (CI run
+       of 2fc623d), floor 3.21 ppm at ss over seven shifted windows of
+       that bench (whole-macro design notes, section 3)
    * - G2
      - The lock range bench read the narrower edge at 0.38, 0.42, 0.53
        and -0.27 MHz at four crossings, while the two edges added up to
@@ -410,20 +410,22 @@ run on a copy of the project beside its own benches.
        (doc/crossed_corners.md), and the row lock_range.
      - Met: both edges 1.59 to 2.65 MHz at every crossing on the
        extracted core (``make crossed`` benches on 4f4c556), and
-       lock_range 1.88 MHz at ss (CI run of d4e387c)
+       lock_range 1.88 MHz at ss (CI runs of d4e387c and 2fc623d)
    * - G3
      - The CPU record of 44ac8a2 was 26,557 s (7.38 CPU hours) against
        the ceiling of 21,600 s.
      - Moderate
      - Runs end where their last reading ends, and the free-running
-       benches start the ring with its starved rails at their running
-       level, so they read from 120 to 140 ns instead of 200 ns. Each cut
-       was read at one corner before and after (doc/bench_changes.md).
+       benches and the phase samples start the ring with its starved
+       rails at their running level, so they read earlier. The
+       whole-macro bench chooses its trims' drive by behavioural sources
+       in place of 22 kit multiplexers, which took more device evaluation
+       than the macro. Each cut was read at one corner or more before and
+       after (doc/bench_changes.md).
      - CPU record of the CI run (doc/cpu_time.md).
-     - Open: 22,771 CPU seconds and 68 minutes in the CI run of
-       d4e387c, 3,786 s below 44ac8a2 though the 16-period read of G1
-       added 0.54 us of locked ring to each top run. doc/cpu_time.md
-       names the benches that hold the record over the ceiling
+     - Met: 12,303 CPU seconds for ilro8 and 237 s for the ring core,
+       32 minutes, in the CI run of 2fc623d (22,771 s and 68 minutes in
+       that of d4e387c)
    * - G4
      - A held code stays locked for only 5 to 16 mV of vdda and 2.6 to
        15 C, so a 20 mV step unlocks a plain wake at every corner, and
@@ -446,4 +448,4 @@ run on a copy of the project beside its own benches.
      - ``make top`` on the bench at tt (whole-macro design notes,
        section 3).
      - Fixed: ``make top`` printed each run of the bench with its minute
-       and ended after 54 minutes on a shared machine (tt, f939a04)
+       and ended after 16 minutes on a shared machine (tt, e86b05b)

@@ -260,32 +260,27 @@ CPU time measured on the pair above, or about 420 s of the CI run's
 
 ## Record against the ceiling
 
-The CI run of d4e387c used 22,771 CPU seconds (6.33 CPU hours) and took
-68 minutes, against the project's ceiling of 21,600 s and 60 minutes,
-so the ceiling is not met. The four largest benches are listed below with
-their share of that run.
+The CI run of 2fc623d used 12,303 CPU seconds (3.42 CPU hours) for ilro8
+and 237 s for the ring core's own bench, and took 32 minutes, inside the
+project's ceiling of 21,600 s and 60 minutes. The CI run of d4e387c had
+used 22,771 s in 68 minutes. The four largest benches are listed below
+with their share of both runs.
 
-| Bench | CPU time (s) | Budget (s) | Why it costs what it does |
-|---|---:|---:|---|
-| top | 6,857 | 3,000 | three runs of 3.48 us of the whole macro with its prescaler and lo_ctrl |
-| phase | 6,018 | 8,000 | 40 mismatch samples by the row, each two trims and a locked run |
-| lock | 3,067 | 2,700 | four lock transients a corner, each from its worst start to its final phase |
-| model | 1,424 | 1,500 | ring runs at four codes and two supply and temperature runs a corner |
+| Bench | d4e387c (s) | 2fc623d (s) | Budget (s) | What it runs |
+|---|---:|---:|---:|---|
+| top | 6,857 | 2,768 | 3,000 | three runs of 3.48 us of the whole macro with its prescaler and lo_ctrl |
+| phase | 6,018 | 3,355 | 8,000 | 40 mismatch samples by the row, each two trims and a locked run |
+| lock | 3,067 | 1,935 | 2,700 | four lock transients a corner, each from its worst start to its final phase |
+| model | 1,424 | 903 | 1,500 | ring runs at four codes and two supply and temperature runs a corner |
 
-The whole-macro bench is the largest share and sets the wall time as well.
-Its main run must cover the wake through lo_ctrl and a read of 16 locked
-reference periods, because a shorter read sits on the simulator's floor
-(whole-macro design notes, section 3), and the macro with its prescaler
-runs at about 550 to 750 CPU seconds per simulated us (ss to ff). In the CI runs
-its three runs started only after the phase, freerun, dac and lock runs,
-about 20 minutes in, so the last of them ended well past the 60 minutes.
-Listing the top bench first in the configuration did not change that order
-(CI run of c3ca739). The phase samples are
-40 runs by the row's definition, and about half of each is its two trims.
-The lock bench runs four lock transients a corner from the worst start.
+Most of the drop is the whole-macro bench without its kit multiplexers
+and the phase trims from the running rails (sections above). The record
+counts the elapsed time that ngspice reports for each run, which includes
+the machine's contention, and the benches left unchanged took 22 to 44 %
+less than in the run of d4e387c. The longest whole-macro run took 1,047 s
+(ff).
 
-The cuts still open are the starved-rail start for the trims of the top,
-lock, lock range and phase benches (the free-running benches read from 120
-to 140 ns with it, against 200 ns), and a whole-macro main run without the
-direct-drive multiplexers, which serve only the trims. Each moves the
-trimmed code by up to one LSB and needs its own reading before and after.
+The starved-rail start was not taken into the trims of the top, lock and
+lock range benches. There the same start would also set the state of the
+lock transients and of the main run, which the figures read, and the
+record is inside its ceiling without it.
