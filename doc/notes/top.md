@@ -374,6 +374,8 @@ than the whole macro in every run. With behavioural sources in their place
 (e86b05b) the bench took 942, 727 and 1,010 s at tt, ss and ff, at the same
 trimmed codes and iteration counts (Bench changes, section "Whole-macro
 bench without kit multiplexers").
+In the CI run of 2fc623d it took 948, 774 and 1,047 s and read the same
+figures as those runs.
 
 ### make top
 
