@@ -34,7 +34,8 @@ doc/datasheet.rst.
 ## 1 Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-d4e387c, 2026-12-21, with an empty HOME (exit 0 after 68 minutes, ilro8 SIGNOFF OPEN and ring_core SIGNOFF PASS). The ring core (four
+2fc623d, 2026-12-21, with an empty HOME (exit 0 after 32 minutes, ilro8
+SIGNOFF OPEN and ring_core SIGNOFF PASS). The ring core (four
 delay cells and phase_net) is simulated from the capacitance extraction of
 its drawing in every bench. The DAC, slimmer, buffers, prescaler and the
 kit cells of the logic interface are schematics with estimated wire loads.
@@ -47,8 +48,8 @@ drawing).
 
 | Row | Limit | Worst figure | Corner | Source | State | Schematic core |
 |---|---|---|---|---|---|---|
-| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.471 deg2 | ss, 0 C | extracted | met | 0.598 |
-| phase_sigma_stretch | at most 1.0 deg2 | 0.471 deg2 | ss, 0 C | extracted | met (stretch) | 0.598 |
+| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.461 deg2 | ss, 0 C | extracted | met | 0.598 |
+| phase_sigma_stretch | at most 1.0 deg2 | 0.461 deg2 | ss, 0 C | extracted | met (stretch) | 0.598 |
 | range_low | f(0) at most 395 MHz | 336.5 MHz | tt | extracted | met | 350.5 |
 | range_high | f(1023) at least 412 MHz | 433.0 MHz | ss | extracted | met | 432.9 |
 | monotonic | smallest carry step at least 0 | 0.151 MHz | ss | extracted | met | 0.126 |
@@ -56,8 +57,8 @@ drawing).
 | lock_settle | at most 2.0 us | 0.676 us | ff | extracted | met | 0.516 |
 | startup | at most 0.5 us | 0.292 us | ss | extracted | met | 0.254 |
 | stability | phase margin at least 45 deg | 51.7 deg | ff | extracted | met | 51.7 |
-| function_tt | lock error at most 20 ppm | 0.71 ppm | tt | extracted | met | 1.49 |
-| function | lock error at most 20 ppm, every corner | 2.81 ppm | ff | extracted | met | 9.66 (ss) |
+| function_tt | lock error at most 20 ppm | 1.21 ppm | tt | extracted | met | 1.49 |
+| function | lock error at most 20 ppm, every corner | 1.21 ppm | tt | extracted | met | 9.66 (ss) |
 | power | at most 3.0 mW | 2.105 mW | tt | extracted | met | 1.625 |
 | power_stretch | at most 1.8 mW | 2.105 mW | tt | extracted | missed (stretch) | 1.625 |
 | model_agree | model within 1 % of transistors at codes 0, 512, 1023 | 0.013 % | ff | model and extracted | met | |
@@ -72,7 +73,7 @@ drawing).
 | prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | schematic | met | 1 |
 | carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.050 MHz | ss | schematic DAC | met | 0.042 |
 | carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.356 MHz | ss | schematic DAC | missed, out of reach | 0.297 |
-| phase_drift | lo0 drift at most 2 deg over 16 periods from 0.65 us after inj_en | 1.056 deg | ss | extracted | met | 0.95 (ss) |
+| phase_drift | lo0 drift at most 2 deg over 16 periods from 0.65 us after inj_en | 0.786 deg | tt | extracted | met | 0.95 (ss) |
 | startup_mismatch | at most 0.5 us, 5 samples | 0.296 us | ss | extracted | met | 0.257 |
 | range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 422.7 MHz | ss | extracted | met | 423.3 (ff) |
 | range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 351.4 MHz | tt | extracted | met | 359.8 |
@@ -92,38 +93,45 @@ sigma on the extracted core). The carry step under mismatch needs four
 times the source area, and every way of adding it tried so far slows the
 DAC's wake (DAC design notes, Attempts on the carry step).
 
-function is now met at every corner. The whole-circuit bench fits lo0 over
-16 reference periods from the first reference edge 0.65 us after inj_en.
-Seven windows shifted across one locked run at ss read 0.39 to 3.76 ppm, so
-the numerical floor of the read is 3.76 ppm, under a third of the limit,
-where the former four-period read scattered from 3.1 to 34.6 ppm
-(whole-macro design notes, section 3). The lock range bench now reads the
-probes' free-running drift from 200 ns, after the ring has started, and
-both edges hold at least 1.59 MHz at every crossing of the corners
-(doc/crossed_corners.md).
+function is met at every corner (1.21, 0.67 and 0.35 ppm at tt, ss and
+ff). The whole-circuit bench fits lo0 over 16 reference periods from the
+first reference edge 0.65 us after inj_en. Seven windows shifted across one
+locked run at ss read 0.10 to 3.21 ppm, so the numerical floor of the read
+is 3.21 ppm, under a third of the limit, where the former four-period read
+scattered from 3.1 to 34.6 ppm (whole-macro design notes, section 3). The
+lock range bench now reads the probes' free-running drift from 200 ns,
+after the ring has started, and both edges hold at least 1.59 MHz at every
+crossing of the corners (doc/crossed_corners.md).
 
 The planted faults prescaler_extra_stage (prescaler_margin),
 dac_unit_swapped_drain (model_monotonic), sar_clear_at_window (logic_bench)
 and layout_missing_via (LVS of the ring core) were caught in the same run.
 
-That run used 6.33 CPU hours of ngspice for ilro8 (22,771 s) and
-68 minutes in all. That is 3,786 s below the CI run of 44ac8a2, but
-still 1,171 s over the project's ceiling of 6 CPU hours, and over its
-60 minutes, though within CI's 120 minutes (doc/cpu_time.md, `make
-cpu-record` on its logs). The whole-circuit bench holds it there. It took
-6,857 s against its budget of 3,000 s, because each of its three runs
-simulates 3.48 us of the whole macro, and the runs start about 18 minutes
-into the spec check and end last. A machine with fewer than 8 cores
-cannot finish these runs within CI's limit.
+That run used 3.42 CPU hours of ngspice for ilro8 (12,303 s), 237 s more
+for the ring core's own bench, and 32 minutes in all, inside the project's
+ceiling of 6 CPU hours and 60 minutes (doc/cpu_time.md, `make cpu-record`
+on its logs). The whole-circuit bench took 2,768 s against its budget of
+3,000 s. Its trims had chosen their drive through 22 kit multiplexers,
+which took more device evaluation than the macro in every run and are now
+behavioural sources (doc/bench_changes.md). The record counts the elapsed
+time that ngspice reports, so it includes the machine's contention, and
+benches left unchanged took 22 to 44 % less than in the CI run of d4e387c
+(22,771 s in 68 minutes). A machine with fewer than 8 cores cannot finish
+these runs within CI's limit.
 
 An earlier CI run, of c3ca739, failed on phase_sigma, because a cut to the
 phase bench left 6 of its 40 samples without a value. The cut was withdrawn
 in d4e387c (doc/bench_changes.md).
 
-`signoff run --release` was not run to its end on this work. A release run
-of c3ca739 was started beside the CI runs and stopped when that commit
-failed, and the session's time left no room for a second whole run after
-the CI run of d4e387c.
+`signoff run signoff/ilro8.toml --release` was run once on 2fc623d, in the
+same clone after its CI run, 2026-12-21. It ended SIGNOFF OPEN (exit 0,
+29 minutes), so ilro8 is not signed off. Its reasons are the spec check's
+three failed rows, carry_mismatch_step (0.356 MHz at ss, sample 15),
+range_high_sigma (1.17 % at ff) and range_low_sigma (1.42 % at tt), each
+printed as unmet with the pending list's reason and recorded as out of
+reach by its three attempt records under doc/attempts. Every other check
+passed or had nothing to judge, the faults check caught its three faults,
+and every figure was the same as in the CI run.
 
 ## 2 Use
 
@@ -142,7 +150,7 @@ e86b05b beside five other ngspice runs). While it runs it prints each run
 of the bench as it is reached, with the minutes since the start (the two
 trim runs and their codes, the main run at the trimmed code, and the read
 of 16 reference periods), then lock_err_ppm, phase_drift_deg and the
-bench's verdict. `make test` takes about 68 minutes on 8 cores, as long as
+bench's verdict. `make test` takes about 32 minutes on 8 cores, as long as
 a CI run. It prints the unit tests as they run, the open items, and then
 signoff's lines for each configuration as its checks end. The spec check
 of ilro8 takes most of that time and prints nothing until it ends, while
