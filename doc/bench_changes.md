@@ -222,7 +222,8 @@ The figures before are those of the CI run of d4e387c.
 The trims chose the same codes, en rose at the same time (0.3376 us at tt)
 and the iteration counts agree within 0.3 %. The lock error moved within
 the numerical floor of the 16-period read, 0.39 to 3.76 ppm over windows
-shifted across one run at ss (whole-macro design notes, section 3). The
+shifted across one run at ss before the change and 0.10 to 3.21 ppm after
+it (whole-macro design notes, section 3). The
 bench now takes 2,679 s over the three corners against 6,857 s in the CI
 run of d4e387c, inside its budget of 3,000 s.
 
@@ -245,7 +246,7 @@ signoff/ilro8.toml phase --corner ss --at temp=0 --samples 20 -j 4` and
 the same at temp=70 on 7b90994, 2026-12-21. The figures before are those of
 the CI run of d4e387c.
 
-| Temperature | dev_ms_deg2 mean before | dev_ms_deg2 mean after | Trimmed codes | Samples with a value | CPU of samples 1 and 2 before and after, run together (s) |
+| Temperature | dev_ms_deg2 mean before | dev_ms_deg2 mean after | Trimmed codes | Samples with a value | User CPU of samples 1 and 2 before and after, run together (s) |
 |---|---:|---:|---|---:|---|
 | 0 C | 0.4706 | 0.4611 | 1 to 4 higher | 20 of 20 | 88.5, 87.9 and 81.4, 82.5 |
 | 70 C | 0.4317 | 0.4218 | 3 to 5 higher | 20 of 20 | not run |
@@ -253,10 +254,9 @@ the CI run of d4e387c.
 Single samples moved by up to 0.20 deg2 (70 C, sample 20, 0.441 to 0.640),
 all by their new code. Run at their old codes, the new deck read that
 sample and three others within 0.05 deg2 of the CI run (0.489 against
-0.441 for sample 20). The cut itself
-saves 40 ns of about 730 ns of simulated time a sample, about 7 % of its
-CPU time measured on the pair above, or about 420 s of the CI run's
-6,018 s.
+0.441 for sample 20). The cut itself saves 40 ns of about 730 ns of
+simulated time a sample, about 7 % of its CPU time measured on the pair
+above, or about 420 s of the CI run's 6,018 s.
 
 ## Record against the ceiling
 
