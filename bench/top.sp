@@ -65,7 +65,8 @@ rcm9 cmsrc9 code_manual9 1k
 * instead of waiting out a wake. The main run keeps direct = 0. Behavioural
 * sources ahead of the kit buffers make the choice, fixed for a whole run,
 * because kit multiplexers there took more device evaluation time than the
-* whole macro (Bench changes, section "Bench changes for the CPU ceiling").
+* whole macro (Bench changes, section "Whole-macro bench without kit
+* multiplexers").
 .param direct = 0
 .param code   = 512
 vdirect select 0 {vdd*direct}
