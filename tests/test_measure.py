@@ -196,7 +196,6 @@ class TrimMeasureTest(unittest.TestCase):
         self.assertNotIn("code_trim", figures)
 
 
-
 class MeasResolutionTest(unittest.TestCase):
     def test_edge_times_keep_seven_digits(self):
         # meas rounds a time to seven significant digits, so 0.1 ps before 1 us
