@@ -302,6 +302,17 @@ deg of the 2 deg limit, against 0.23 to 0.52 deg for the five four-period
 windows of section 1. A bias still settling by more than about half a
 degree over the window would now push it over the limit.
 
+### Failure of the first selector
+
+The first selector was a weighted sum in each behavioural source,
+`{direct*...} + {1-direct}*v(t0_a)`. After `alterparam direct = 1` and
+`reset`, an operating point read the direct code plus 1 V on every line
+(2.8 V for a set bit, 1.0 V for a clear one), so the trims ran at the
+wrong code and chose code 0 at tt. Why the second term kept a value of 1
+was not found. The selector is now a ternary on the node select, driven
+by a source of value vdd*direct, and an operating point at codes 512 and
+700 read every bit right before the runs above.
+
 ### Numerical floor without the multiplexers
 
 The bench without kit multiplexers (e86b05b) was read the same way: a copy
