@@ -70,10 +70,10 @@ vbn vbn 0 {vbias_n}
 * and is high, ph2 to ph4 lag and are low, ph6 and ph7 are high. Both inputs
 * sit at the trip point found by the dc sweep below.
 vin in 0 dc {vin} ac 1
-xcell in in ph1 ph5 vbp vbn 0 vdda vddcell 0 delay_cell
+xcell in in ph1 ph5 vbp vbn vdda 0 0 vdda vddcell 0 delay_cell
 
 * next cell, its outputs held with ph2 and ph6
-xnext ph1 ph5 ph2 ph6 vbp vbn 0 vdda vdda 0 delay_cell
+xnext ph1 ph5 ph2 ph6 vbp vbn vdda 0 0 vdda vdda 0 delay_cell
 
 * neighbour levels
 vph0 ph0 0 {vdd}

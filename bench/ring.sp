@@ -36,17 +36,17 @@ vvddpa vddpa 0 {vdd}
 * starve_dac (xmndiode0/1, xmnmirror0/1, xmpdiode), so the cells see the
 * same gate voltages for a given DAC output. ibias stands for that output.
 iset       vdd vbn {ibias}
-xmndiode0  vbn vbn 0   0   sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
-xmndiode1  vbn vbn 0   0   sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
-xmnmirror0 vbp vbn 0   0   sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
-xmnmirror1 vbp vbn 0   0   sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
-xmpdiode   vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18  l=1.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
+xmndiode0  vbn vbn 0   0   sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
+xmndiode1  vbn vbn 0   0   sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
+xmnmirror0 vbp vbn 0   0   sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
+xmnmirror1 vbp vbn 0   0   sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
+xmpdiode   vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36  l=3   ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * ----------------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------------
 * Injection off, with injp on ground and injn on vdd as in cells 1 to 3.
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vbn 0 vdd vdd 0 ring_core
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vbn vdd 0 0 vdd vdd 0 ring_core
 
 * ----------------------------------------------------------------------------
 * Loads

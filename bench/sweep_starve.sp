@@ -27,20 +27,20 @@ vddb vddb 0 {vdd}
 * Swept current, into the same diode pair that terminates starve_dac, so the
 * ring sees the bias it will see from the DAC at 6.5x the swept value.
 iset vdda vbn {istarve}
-xdn0 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
-xdn1 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
-xmm0 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
-xmm1 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58
-xdp  vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=18  l=1.5 ad=5.22  as=5.22  pd=36.58 ps=36.58
+xdn0 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
+xdn1 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
+xmm0 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
+xmm1 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
+xdp  vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=36  l=3   ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * ----------------------------------------------------------------------------
 * Ring
 * The network line is deleted by the make target for the run without it.
 * ----------------------------------------------------------------------------
-xcell0 ph7 ph3 ph0 ph4 vbp vbn 0    vdda vdda 0 delay_cell
-xcell1 ph0 ph4 ph1 ph5 vbp vbn 0    vdda vdda 0 delay_cell
-xcell2 ph1 ph5 ph2 ph6 vbp vbn 0    vdda vdda 0 delay_cell
-xcell3 ph2 ph6 ph3 ph7 vbp vbn 0    vdda vdda 0 delay_cell
+xcell0 ph7 ph3 ph0 ph4 vbp vbn vdda 0 0    vdda vdda 0 delay_cell
+xcell1 ph0 ph4 ph1 ph5 vbp vbn vdda 0 0    vdda vdda 0 delay_cell
+xcell2 ph1 ph5 ph2 ph6 vbp vbn vdda 0 0    vdda vdda 0 delay_cell
+xcell3 ph2 ph6 ph3 ph7 vbp vbn vdda 0 0    vdda vdda 0 delay_cell
 xnet ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 phase_net
 cw0 ph0 0 4f
 cw1 ph1 0 4f

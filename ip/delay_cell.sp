@@ -2,11 +2,19 @@
 * delay_cell.sp  Current-starved pseudo-differential delay cell
 * ============================================================================
 
-.subckt delay_cell inp inn outp outn vbp vbn injp injn vdd vss
+.subckt delay_cell inp inn outp outn vbp vbn en enb injp injn vdd vss
 
 * starve devices
-xmps vtop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=117  l=1.5  ad=33.93 as=33.93 pd=234.6 ps=234.6 $ 6.5x the vbp diode, for the 34 fF of drawn wiring on each phase
-xmns vbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=58.5 l=1.5  ad=16.97 as=16.97 pd=117.6 ps=117.6 $ 6.5x the vbn diode pair of starve_dac
+* L=3 as in the bias diodes of starve_dac, so the mirror ratio is a ratio of
+* widths at every corner.
+xmps ptop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=234  l=3    ad=67.86 as=67.86 pd=468.6 ps=468.6 $ 6.5x the vbp diode
+xmns nbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=117  l=3    ad=33.93 as=33.93 pd=234.6 ps=234.6 $ 6.5x the vbn diode pair
+
+* sleep switches
+* The starve gates keep their voltage through sleep, so the cell's current is
+* cut between each starve drain and its starved rail instead.
+xmpsl vtop enb ptop vdd sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ about 10 mV at the running current, ss
+xmnsl vbot en  nbot vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as xmpsl
 
 * main inverters
 xmp1 outn inp vtop vdd sky130_fd_pr__pfet_01v8 w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ keeps the starve in charge of f at ss with the drawn wiring

@@ -17,7 +17,8 @@ cwbp vbp vss 15f
 cwbn vbn vss 15f
 
 * ring
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vbn injp injn vdda vss ring_core
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vbn en en_ring_b injp injn vdda vss ring_core
+xinvring en vss vss vdda vdda en_ring_b sky130_fd_sc_hd__inv_1
 
 * injection
 xslim ref inj_en en injp injn vddd vss pulse_slimmer
