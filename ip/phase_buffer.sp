@@ -5,11 +5,11 @@
 .subckt phase_buffer ph lo tap vdd vss
 
 * matched first stage
-* Gate area 6 um2 at L=0.5 keeps the threshold sigma near 3 mV, within the
-* step budget at a node slope of about 2 mV/ps. Its gate is also most of the
-* 70 fF that keeps the ring slew-limited.
-xmp1 mid ph vdd vdd sky130_fd_pr__pfet_01v8 w=8   l=0.5  ad=2.32  as=2.32  pd=16.6 ps=16.6   $ 4 um2, P/N set for a mid-rail trip
-xmn1 mid ph vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58   $ 2 um2
+* Gate area 3 um2 at L=0.5 keeps the threshold sigma near 4 mV, within the
+* step budget at a node slope of about 2 mV/ps. It is the largest load on a
+* ring node after the wiring, so it is no larger than matching needs.
+xmp1 mid ph vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.5  ad=1.16  as=1.16  pd=8.58 ps=8.58   $ 2 um2, P/N set for a mid-rail trip
+xmn1 mid ph vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58   $ 1 um2
 
 * PA driver
 xmp2 lo  mid vdd vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6   $ 40 fF slice in under 60 ps
