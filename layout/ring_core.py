@@ -7,16 +7,18 @@
 # Coordinates are integer nanometres. The cells sit side by side in ring
 # order, x growing from cell 0 to cell 3, each as rows stacked in y:
 #
-#   resistor row        phase_net, below the vss rail
-#   rail vss, vbn       ptap under the rail
-#   n starve            6 fingers of W=9.75 L=1.5
-#   vbot outp outn vss  met1 tracks
-#   n logic             six columns, 2-finger and latch devices
-#   gate pads           bus of eight phases in met3 over this band
-#   p logic
-#   vdd outn outp vtop  met1 tracks
-#   p starve            6 fingers of W=19.5 L=1.5
-#   vbp, rail vdd       ntap under the rail
+#   rail vss, vbn             ptap under the rail
+#   n starve                  3 fingers at L=3
+#   nbot                      met1 track, rising at the cell centre in met2
+#   resistor row              phase_net
+#   rail vss                  ptap under the rail
+#   nbot vbot outp outn vss   met1 tracks
+#   n logic                   six columns, the n switch at the cell's left edge
+#   gate pads                 bus of eight phases in met3 over this band
+#   p logic                   six columns, the p switch at the cell's left edge
+#   vdd outn outp vtop ptop   met1 tracks
+#   p starve                  3 fingers at L=3
+#   vbp, rail vdd             ntap under the rail
 
 import sys
 
@@ -120,7 +122,7 @@ def mos(x_left, y_bottom, width, length, fingers, well):
     span = fingers * length + (fingers + 1) * SD
     box("diff", x_left, y_bottom, x_left + span, y_bottom + width)
     columns, gates = [], []
-    count = max(1, (width - 120 + 170) // 340)
+    count = max(1, (width - 240 + 170) // 340)
     first = y_bottom + (width - (count * 340 - 170)) // 2
     for j in range(fingers + 1):
         xc = x_left + SD // 2 + j * (length + SD)
@@ -149,45 +151,87 @@ CELLS = 4
 X_LEFT, X_RIGHT = -5500, CELLS * CELL_W + 5500
 VDD_STRAP = [-4300, CELLS * CELL_W + 4300]
 VSS_STRAP = [-5100, CELLS * CELL_W + 5100]
+TRACK = 290
 
-# rows
+
+def track(y_bottom, x0, x1):
+    box("met1", x0, y_bottom, x1, y_bottom + TRACK)
+
+
+# starve devices
+# The total widths are those of xmps and xmns. Each is split into equal
+# fingers on a 10 nm step, which keeps the centred contacts on the grid, and
+# only the outer rails move when a width changes.
+STARVE_P_W = 234000
+STARVE_N_W = 117000
+STARVE_L = 3000
+STARVE_FINGERS = 3
+STARVE_SPAN = STARVE_FINGERS * STARVE_L + (STARVE_FINGERS + 1) * SD
+STARVE_GAP = CELL_W - STARVE_SPAN          # between the starve devices of two cells
+
+
+def finger_width(total):
+    return total // STARVE_FINGERS // 10 * 10
+
+
+PSTARVE_FW = finger_width(STARVE_P_W)
+NSTARVE_FW = finger_width(STARVE_N_W)
+
+# sleep switches, one per row at the left edge of each cell
+SWITCH_FINGERS = 4
+SWITCH_SPAN = SWITCH_FINGERS * 150 + (SWITCH_FINGERS + 1) * SD
+LOGIC_DUMMY_X = SWITCH_SPAN // 2 + 490 + (150 + 2 * SD) // 2
+
+# middle rail and logic rows
 RAIL_VSS = (0, 800)
 TAP_VSS = (150, 650)
-TRACK_VBN = (1000, 1290)
-NSTARVE_Y, NSTARVE_W = 1930, 9750
-C1_Y = NSTARVE_Y + NSTARVE_W + 200
-C1 = {"vbot": C1_Y, "outp": C1_Y + 500, "outn": C1_Y + 1000, "vss": C1_Y + 1500}
+C1_Y = 1500
+C1 = {"nbot": C1_Y - 500, "vbot": C1_Y, "outp": C1_Y + 500, "outn": C1_Y + 1000,
+      "vss": C1_Y + 1500}
 NLOGIC_Y, NLOGIC_W = C1_Y + 2040, 3000
 LATCH_W = 420
 BAND_A = NLOGIC_Y + NLOGIC_W + 160 + 165          # n pad centre
-T_TRACKS = {"lo": BAND_A + 355, "injp": BAND_A + 855, "injn": BAND_A + 1355, "hi": BAND_A + 1855}
-BAND_D = BAND_A + 2655                             # p pad centre
+T_TRACKS = {name: BAND_A + 355 + 500 * i
+            for i, name in enumerate(("en", "lo", "injp", "injn", "hi", "enb"))}
+BAND_D = T_TRACKS["enb"] + 800                     # p pad centre
 PLOGIC_Y, PLOGIC_W = BAND_D + 165 + 160, 6000
-C3 = {"vdd": 0, "outn": 500, "outp": 1000, "vtop": 1780}         # offsets above p logic
-STARVE_L = 1500
-STARVE_FINGERS = 6
-STARVE_SPAN = STARVE_FINGERS * STARVE_L + (STARVE_FINGERS + 1) * SD
-STARVE_GAP = CELL_W - STARVE_SPAN          # between the starve devices of two cells
-TRACK = 290
+C3 = {"vdd": 0, "outn": 500, "outp": 1000, "vtop": 1780, "ptop": 2280}  # offsets above p logic
 
 
 def c3(name):
     return PLOGIC_Y + PLOGIC_W + 250 + C3[name]
 
 
-PSTARVE_Y, PSTARVE_W = c3("vtop") + TRACK + 200, 19500
-BAR_P = PSTARVE_Y + PSTARVE_W + 160 + 165
+# p starve row and top rail
+PSTARVE_Y = c3("ptop") + TRACK + 200
+BAR_P = PSTARVE_Y + PSTARVE_FW + 160 + 165
 TRACK_VBP = (BAR_P + 165 + 200, BAR_P + 165 + 200 + TRACK)
 RAIL_VDD = (TRACK_VBP[1] + 200, TRACK_VBP[1] + 1000)
 TAP_VDD = (RAIL_VDD[0] + 150, RAIL_VDD[1] - 150)
+
+# resistor row under the middle rail
+RES_HALF = 18900
+RES_HEAD = 2080
+RES_PITCH = CELL_W // 4
+RES_TOP = RAIL_VSS[0] - 700
+RES_BOTTOM = RES_TOP - 2 * RES_HEAD - RES_HALF
+
+# n starve row and bottom rail
+# The n starve row sits under the resistor row, so the phase risers stay as
+# short as the logic allows. nbot crosses the resistor row in met2 at the
+# cell centre, between the two resistors of the cell.
+NBOT_Y = RES_BOTTOM - 1000 - TRACK
+NBOT_X = CELL_W // 2
+NSTARVE_Y = NBOT_Y - 200 - NSTARVE_FW
 BAR_N = NSTARVE_Y - 160 - 165
+TRACK_VBN = (NSTARVE_Y - 930, NSTARVE_Y - 930 + TRACK)
+RAIL_VSS_LOW = (NSTARVE_Y - 1930, NSTARVE_Y - 1130)
+TAP_VSS_LOW = (RAIL_VSS_LOW[0] + 150, RAIL_VSS_LOW[1] - 150)
 
 # bus: shield, ph0, shield, ph1, ... ph7, shield
 BUS_Y0, BUS_PITCH, BUS_H = C1_Y - 180, 750, 340
 BUS = [BUS_Y0 + BUS_PITCH * t for t in range(17)]
 STRAP_Y = (BUS[0] - 100, max(BUS[-1] + BUS_H, c3("outp") + TRACK) + 100)
-
-
 BUS_X = (-300, CELLS * CELL_W + 300)          # to the outer riser shields
 
 
@@ -195,8 +239,8 @@ def bus_y(phase):
     return BUS[2 * phase + 1] + BUS_H // 2
 
 
-def track(y_bottom, x0, x1):
-    box("met1", x0, y_bottom, x1, y_bottom + TRACK)
+def rail_centre(rail):
+    return (rail[0] + rail[1]) // 2
 
 
 # ----------------------------------------------------------------------------
@@ -231,9 +275,41 @@ def source_drain(fingers, drain, source):
     return [source, drain]
 
 
+def draw_switches(bx, dummy=False):
+    # Drains (vbot, vtop) take the inner columns and sources (nbot, ptop)
+    # the outer ones. A dummy has every terminal on its row's rail.
+    columns = {"vbot": [], "nbot": [], "vtop": [], "ptop": []}
+    x0 = bx - SWITCH_SPAN // 2
+    n_cols, gates = mos(x0, NLOGIC_Y, NLOGIC_W, 150, SWITCH_FINGERS, "n")
+    p_cols, _ = mos(x0, PLOGIC_Y, PLOGIC_W, 150, SWITCH_FINGERS, "p")
+
+    for j, xc in enumerate(n_cols):
+        net = "vss" if dummy else ("vbot" if j % 2 else "nbot")
+        li_drop(xc, NLOGIC_Y + 200, C1[net] + TRACK // 2)
+        mcon(xc, C1[net] + TRACK // 2)
+        if net in columns:
+            columns[net].append(xc)
+    for j, xc in enumerate(p_cols):
+        net = "vdd" if dummy else ("vtop" if j % 2 else "ptop")
+        li_drop(xc, PLOGIC_Y + PLOGIC_W - 200, c3(net) + TRACK // 2)
+        mcon(xc, c3(net) + TRACK // 2)
+        if net in columns:
+            columns[net].append(xc)
+
+    bar = (gates[-1] - gates[0] + 150) // 2
+    fingers_poly(gates, 150, NLOGIC_Y - 130, BAND_A)
+    fingers_poly(gates, 150, BAND_D, PLOGIC_Y + PLOGIC_W + 130)
+    for y_pad, net in ((BAND_A, "lo" if dummy else "en"), (BAND_D, "hi" if dummy else "enb")):
+        gate_contact(bx, y_pad, bar)
+        li_drop(bx, y_pad, T_TRACKS[net] + TRACK // 2)
+        mcon(bx, T_TRACKS[net] + TRACK // 2)
+    return columns
+
+
 def draw_cell(k):
     x = k * CELL_W
-    vbot, vtop = [], []
+    switch = draw_switches(x)
+    vbot, vtop = switch["vbot"], switch["vtop"]
     nets_c1, nets_c3 = {"outn": [], "outp": []}, {"outn": [], "outp": []}
 
     # logic columns
@@ -315,29 +391,44 @@ def draw_cell(k):
             track(y, min(xs) - 200, max(xs) + 200)
             via1(strap[net], y + TRACK // 2)
 
-    # starve devices, sources to the rails, drains to vbot and vtop
+    # starve devices, drains on the first and third columns
     xs = x + STARVE_GAP // 2
-    n_cols, n_gates = mos(xs, NSTARVE_Y, NSTARVE_W, STARVE_L, STARVE_FINGERS, "n")
-    p_cols, p_gates = mos(xs, PSTARVE_Y, PSTARVE_W, STARVE_L, STARVE_FINGERS, "p")
+    n_cols, n_gates = mos(xs, NSTARVE_Y, NSTARVE_FW, STARVE_L, STARVE_FINGERS, "n")
+    p_cols, p_gates = mos(xs, PSTARVE_Y, PSTARVE_FW, STARVE_L, STARVE_FINGERS, "p")
+    nbot = [x + NBOT_X]
+    ptop = switch["ptop"]
     for j, xc in enumerate(n_cols):
-        if j % 2 == 0:
-            li_drop(xc, NSTARVE_Y + 200, (RAIL_VSS[0] + RAIL_VSS[1]) // 2)
+        if j % 2:
+            li_drop(xc, NSTARVE_Y + 200, rail_centre(RAIL_VSS_LOW))
         else:
-            li_drop(xc, NSTARVE_Y + NSTARVE_W - 200, C1["vbot"] + TRACK // 2)
-            mcon(xc, C1["vbot"] + TRACK // 2)
-            vbot.append(xc)
+            li_drop(xc, NSTARVE_Y + NSTARVE_FW - 200, NBOT_Y + TRACK // 2)
+            mcon(xc, NBOT_Y + TRACK // 2)
+            nbot.append(xc)
+    # The first drain lands within li spacing of the switch's outer source,
+    # so the two strips are joined over the ptop track.
+    y_ptop = c3("ptop") + TRACK // 2
+    box("li", max(ptop) - 85, y_ptop - 165, p_cols[0] + 85, y_ptop + 165)
     for j, xc in enumerate(p_cols):
-        if j % 2 == 0:
-            li_drop(xc, PSTARVE_Y + PSTARVE_W - 200, (RAIL_VDD[0] + RAIL_VDD[1]) // 2)
+        if j % 2:
+            li_drop(xc, PSTARVE_Y + PSTARVE_FW - 200, rail_centre(RAIL_VDD))
         else:
-            li_drop(xc, PSTARVE_Y + 200, c3("vtop") + TRACK // 2)
-            mcon(xc, c3("vtop") + TRACK // 2)
-            vtop.append(xc)
-    starve_gates(n_gates, NSTARVE_Y, NSTARVE_W, BAR_N, sum(TRACK_VBN) // 2)
-    starve_gates(p_gates, PSTARVE_Y, PSTARVE_W, BAR_P, sum(TRACK_VBP) // 2)
+            li_drop(xc, PSTARVE_Y + 200, y_ptop)
+            mcon(xc, y_ptop)
+            ptop.append(xc)
+    starve_gates(n_gates, NSTARVE_Y, NSTARVE_FW, BAR_N, sum(TRACK_VBN) // 2)
+    starve_gates(p_gates, PSTARVE_Y, PSTARVE_FW, BAR_P, sum(TRACK_VBP) // 2)
 
-    track(C1["vbot"], min(vbot) - 200, max(vbot) + 200)
-    track(c3("vtop"), min(vtop) - 200, max(vtop) + 200)
+    # nbot up through the resistor row to the switch
+    switch["nbot"].append(x + NBOT_X)
+    y_low, y_high = NBOT_Y + TRACK // 2, C1["nbot"] + TRACK // 2
+    box("met2", x + NBOT_X - 150, y_low - 235, x + NBOT_X + 150, y_high + 235)
+    via1(x + NBOT_X, y_low)
+    via1(x + NBOT_X, y_high)
+
+    track(NBOT_Y, min(nbot) - 200, max(nbot) + 200)
+    for y, xs in ((C1["nbot"], switch["nbot"]), (C1["vbot"], vbot),
+                  (c3("vtop"), vtop), (c3("ptop"), ptop)):
+        track(y, min(xs) - 200, max(xs) + 200)
 
 
 def starve_gates(gates, y, width, bar_y, y_to, contact=True):
@@ -377,13 +468,12 @@ def draw_dummies(cx_logic, cx_starve):
 
     # starve rows: one finger of the same width and length
     for y, width, well, rail, bar_y in (
-            (NSTARVE_Y, NSTARVE_W, "n", RAIL_VSS, BAR_N),
-            (PSTARVE_Y, PSTARVE_W, "p", RAIL_VDD, BAR_P)):
+            (NSTARVE_Y, NSTARVE_FW, "n", RAIL_VSS_LOW, BAR_N),
+            (PSTARVE_Y, PSTARVE_FW, "p", RAIL_VDD, BAR_P)):
         cols, gates = mos(cx_starve - (STARVE_L + 2 * SD) // 2, y, width, STARVE_L, 1, well)
-        y_rail = (rail[0] + rail[1]) // 2
         for xc in cols:
-            li_drop(xc, y + width // 2, y_rail)
-        starve_gates(gates, y, width, bar_y, y_rail, contact=False)
+            li_drop(xc, y + width // 2, rail_centre(rail))
+        starve_gates(gates, y, width, bar_y, rail_centre(rail), contact=False)
 
 
 # ----------------------------------------------------------------------------
@@ -413,11 +503,10 @@ def draw_implants():
     # The starve rows are taller than the 15 um that a diffusion may lie
     # from a tap of the other type, so a tap column stands in each gap
     # between their devices and joins the tap under the rail.
-    for y, width, implant, tap_implant, rail in (
-            (NSTARVE_Y, NSTARVE_W, "nsdm", "psdm", TAP_VSS),
-            (PSTARVE_Y, PSTARVE_W, "psdm", "nsdm", TAP_VDD)):
+    for y, width, implant, tap_implant, y0, y1 in (
+            (NSTARVE_Y, NSTARVE_FW, "nsdm", "psdm", TAP_VSS_LOW[0], NSTARVE_Y + NSTARVE_FW),
+            (PSTARVE_Y, PSTARVE_FW, "psdm", "nsdm", PSTARVE_Y, TAP_VDD[1])):
         row = db.Region(db.Box(X_LEFT + 175, y - 125, X_RIGHT - 175, y + width + 125))
-        y0, y1 = (rail[0], y + width) if rail is TAP_VSS else (y, rail[1])
         for k in range(CELLS + 1):
             x = k * CELL_W
             box("tap", x - 250, y0, x + 250, y1)
@@ -432,8 +521,9 @@ def draw_implants():
 
 
 def draw_rails():
-    box("met1", X_LEFT, RAIL_VSS[0], X_RIGHT, RAIL_VSS[1])
-    box("met1", X_LEFT, RAIL_VDD[0], X_RIGHT, RAIL_VDD[1])
+    for rail in (RAIL_VSS_LOW, RAIL_VSS, RAIL_VDD):
+        box("met1", X_LEFT, rail[0], X_RIGHT, rail[1])
+    tap_strip(*TAP_VSS_LOW, "p")
     tap_strip(*TAP_VSS, "p")
     tap_strip(*TAP_VDD, "n")
     box("nwell", X_LEFT, PLOGIC_Y - 400, X_RIGHT, RAIL_VDD[1] + 300)
@@ -459,15 +549,15 @@ def draw_rails():
         for t in range(0, 17, 2):
             via2(x, BUS[t] + BUS_H // 2)
 
+    # edge straps, which also join the two vss rails
     for x in VSS_STRAP:
-        box("met2", x - 150, RAIL_VSS[0] + 100, x + 150, T_TRACKS["lo"] + TRACK + 100)
-        for y in ((RAIL_VSS[0] + RAIL_VSS[1]) // 2, C1["vss"] + TRACK // 2,
+        box("met2", x - 150, RAIL_VSS_LOW[0] + 100, x + 150, T_TRACKS["lo"] + TRACK + 100)
+        for y in (rail_centre(RAIL_VSS_LOW), rail_centre(RAIL_VSS), C1["vss"] + TRACK // 2,
                   T_TRACKS["lo"] + TRACK // 2):
             via1(x, y)
     for x in VDD_STRAP:
         box("met2", x - 150, T_TRACKS["hi"] - 200, x + 150, RAIL_VDD[1] - 100)
-        for y in (T_TRACKS["hi"] + TRACK // 2, c3("vdd") + TRACK // 2,
-                  (RAIL_VDD[0] + RAIL_VDD[1]) // 2):
+        for y in (T_TRACKS["hi"] + TRACK // 2, c3("vdd") + TRACK // 2, rail_centre(RAIL_VDD)):
             via1(x, y)
 
 
@@ -480,10 +570,6 @@ def draw_rails():
 # (ph k to ph k+1) under its outp side and resistor k+4 mirrored under its
 # outn side, so each complementary pair shares a centroid and every phase
 # meets the same wiring one cell along. A dummy strip closes each end.
-RES_HALF = 18900
-RES_HEAD = 2080
-RES_PITCH = CELL_W // 4
-RES_TOP = RAIL_VSS[0] - 700
 
 
 def resistor_strip(xc):
@@ -508,11 +594,10 @@ def resistor_strip(xc):
 
 
 def draw_network():
-    bottom = RES_TOP - 2 * RES_HEAD - RES_HALF
     xs = [RES_PITCH // 2 + p * RES_PITCH for p in range(-1, 4 * CELLS + 1)]
-    box("rpm", xs[0] - 905, bottom - 200, xs[-1] + 905, RES_TOP + 200)
-    box("psdm", xs[0] - 815, bottom - 110, xs[-1] + 815, RES_TOP + 110)
-    box("npc", xs[0] - 800, bottom - 95, xs[-1] + 800, RES_TOP + 95)
+    box("rpm", xs[0] - 905, RES_BOTTOM - 200, xs[-1] + 905, RES_TOP + 200)
+    box("psdm", xs[0] - 815, RES_BOTTOM - 110, xs[-1] + 815, RES_TOP + 110)
+    box("npc", xs[0] - 800, RES_BOTTOM - 95, xs[-1] + 800, RES_TOP + 95)
 
     for p, xc in enumerate(xs):
         near, far = resistor_strip(xc)
@@ -554,19 +639,23 @@ def draw_labels():
     for phase in range(8):
         label("met3", f"ph{phase}", BUS_X[0] + 200, bus_y(phase), 300, 300)
     x = X_LEFT + 200
-    label("met1", "vss", x, (RAIL_VSS[0] + RAIL_VSS[1]) // 2)
-    label("met1", "vdd", x, (RAIL_VDD[0] + RAIL_VDD[1]) // 2)
+    label("met1", "vss", x, rail_centre(RAIL_VSS))
+    label("met1", "vdd", x, rail_centre(RAIL_VDD))
     label("met1", "vbn", x, TRACK_VBN[0] + TRACK // 2, 300, 200)
     label("met1", "vbp", x, TRACK_VBP[0] + TRACK // 2, 300, 200)
-    label("met1", "injp", x, T_TRACKS["injp"] + TRACK // 2, 300, 200)
-    label("met1", "injn", x, T_TRACKS["injn"] + TRACK // 2, 300, 200)
+    for name in ("en", "enb", "injp", "injn"):
+        label("met1", name, x, T_TRACKS[name] + TRACK // 2, 300, 200)
 
 
 for k in range(CELLS):
     draw_cell(k)
+
+# The switch dummy after cell 3 gives its column 5 the neighbour that the
+# next cell's switch gives every other cell.
+draw_switches(CELLS * CELL_W, dummy=True)
 DUMMY_X = STARVE_GAP // 2 + STARVE_L // 2 + SD       # starve dummies, one gap beyond the cells
-draw_dummies(COLUMN_X[0] - 1600, -DUMMY_X)
-draw_dummies(CELLS * CELL_W - COLUMN_X[0] + 1600, CELLS * CELL_W + DUMMY_X)
+draw_dummies(-LOGIC_DUMMY_X, -DUMMY_X)
+draw_dummies(CELLS * CELL_W + LOGIC_DUMMY_X, CELLS * CELL_W + DUMMY_X)
 draw_implants()
 draw_rails()
 draw_network()
