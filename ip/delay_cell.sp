@@ -6,15 +6,18 @@
 
 * starve devices
 * L=3 as in the bias diodes of starve_dac, so the mirror ratio is a ratio of
-* widths at every corner.
-xmps ptop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=234  l=3    ad=67.86 as=67.86 pd=468.6 ps=468.6 $ 6.5x the vbp diode
-xmns nbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=117  l=3    ad=33.93 as=33.93 pd=234.6 ps=234.6 $ 6.5x the vbn diode pair
+* widths at every corner. 4.6 times the diodes sets the range at the
+* corners and crossings with the drawn wiring.
+xmps  ptop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=166.14 l=3    ad=48.18 as=48.18 pd=333.4 ps=333.4 $ three fingers of 55.38
+xmns  nbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=83.07  l=3    ad=24.09 as=24.09 pd=167.3 ps=167.3 $ three fingers of 27.69
 
 * sleep switches
 * The starve gates keep their voltage through sleep, so the cell's current is
-* cut between each starve drain and its starved rail instead.
-xmpsl vtop enb ptop vdd sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ about 10 mV at the running current, ss
-xmnsl vbot en  nbot vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as xmpsl
+* cut between each starve drain and its starved rail instead. Each switch
+* shares the starve row and its finger width, and it is wide because a few
+* tens of mV lost here cost 8 % of f(1023) at ss.
+xmpsl vtop enb  ptop vdd sky130_fd_pr__pfet_01v8 w=110.76 l=0.15 ad=32.12 as=32.12 pd=222.7 ps=222.7 $ two fingers, about 40 ohm at ss
+xmnsl vbot en   nbot vss sky130_fd_pr__nfet_01v8 w=55.38  l=0.15 ad=16.06 as=16.06 pd=111.9 ps=111.9 $ two fingers, about 16 ohm at ss
 
 * main inverters
 xmp1 outn inp vtop vdd sky130_fd_pr__pfet_01v8 w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ keeps the starve in charge of f at ss with the drawn wiring
