@@ -26,11 +26,11 @@
 .include code.inc
 
 * Ring started from one side of the twist, injection off. The starved rails
-* start at their running level (a fit over codes and corners, within 20 mV),
+* start at their running level (a fit over codes and corners, within 30 mV),
 * so the rails do not kick the bias when the ring starts. A schematic core
 * names its rails otherwise, so there they are skipped with a warning.
-.param rail_top = {1.478 + 0.14*(vdd - 1.8) + (0.055 + 0.139*(vdd - 1.8))*code/1023}
-.param rail_bot = {0.222 + 0.42*(vdd - 1.8)}
+.param rail_top = {1.406 + 0.274*(vdd - 1.8) + (0.049 + 0.015*(vdd - 1.8))*code/1023}
+.param rail_bot = {0.282 + 0.692*(vdd - 1.8)}
 .ic v(xdut.xcore.ph0)=0 v(xdut.xcore.ph4)={vdd}
 .ic v(xdut.xcore.xring.xcell0_vtop)={rail_top}
 .ic v(xdut.xcore.xring.xcell1_vtop)={rail_top}
