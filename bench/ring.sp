@@ -18,7 +18,7 @@
 * Parameters
 * ----------------------------------------------------------------------------
 .param vdd    = 1.8
-.param ibias  = 28u
+.param ibias  = 21u
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -103,7 +103,7 @@ set trim_stop = 260n
 set bad = 0
 
 * first trim point
-set ibias_one = 28e-6
+set ibias_one = 21e-6
 alterparam ibias = $ibias_one
 reset
 tran 20p $trim_stop 0 20p
@@ -120,8 +120,8 @@ end
 let f_one = 10e-6/(trim_b - trim_a)
 set f_one = $&f_one
 
-* second trim point, 12 MHz per uA being the slope at tt
-let ibias_two = $ibias_one + ($target - f_one)/12*1e-6
+* second trim point, 14 MHz per uA being the slope at tt
+let ibias_two = $ibias_one + ($target - f_one)/14*1e-6
 set ibias_two = $&ibias_two
 alterparam ibias = $ibias_two
 reset

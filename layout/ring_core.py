@@ -7,18 +7,20 @@
 # Coordinates are integer nanometres. The cells sit side by side in ring
 # order, x growing from cell 0 to cell 3, each as rows stacked in y:
 #
-#   rail vss, vbn             ptap under the rail
-#   n starve                  3 fingers at L=3
-#   nbot                      met1 track, rising at the cell centre in met2
+#   rail vss                  ptap under the rail
+#   en, vbn                   met1 tracks
+#   n starve                  xmnsl and xmns in one diffusion, gates below
+#   nbot, vbot                met1 tracks, vbot rising at the cell centre in met2
 #   resistor row              phase_net
 #   rail vss                  ptap under the rail
-#   nbot vbot outp outn vss   met1 tracks
-#   n logic                   six columns, the n switch at the cell's left edge
+#   vbot outp outn vss        met1 tracks
+#   n logic                   six columns
 #   gate pads                 bus of eight phases in met3 over this band
-#   p logic                   six columns, the p switch at the cell's left edge
+#   p logic                   six columns
 #   vdd outn outp vtop ptop   met1 tracks
-#   p starve                  3 fingers at L=3
-#   vbp, rail vdd             ntap under the rail
+#   p starve                  xmpsl and xmps in one diffusion, gates above
+#   vbp, enb                  met1 tracks
+#   rail vdd                  ntap under the rail
 
 import sys
 
@@ -116,24 +118,30 @@ def stack_li_to_met2(x, y):
 SD = 290       # source or drain column: licon 170 with 60 to gate and edge
 
 
-def mos(x_left, y_bottom, width, length, fingers, well):
-    """Diffusion with its contacted columns; returns the column and finger
-    centres."""
-    span = fingers * length + (fingers + 1) * SD
+def mos_row(x_left, y_bottom, width, lengths):
+    """Diffusion with one finger of each length and its contacted columns;
+    returns the column and finger centres."""
+    span = sum(lengths) + (len(lengths) + 1) * SD
     box("diff", x_left, y_bottom, x_left + span, y_bottom + width)
     columns, gates = [], []
     count = max(1, (width - 240 + 170) // 340)
     first = y_bottom + (width - (count * 340 - 170)) // 2
-    for j in range(fingers + 1):
-        xc = x_left + SD // 2 + j * (length + SD)
+    x = x_left
+    for j in range(len(lengths) + 1):
+        xc = x + SD // 2
         columns.append(xc)
         for n in range(count):
             y = first + n * 340
             box("licon", xc - 85, y, xc + 85, y + 170)
         box("li", xc - 85, y_bottom + 40, xc + 85, y_bottom + width - 40)
-    for i in range(fingers):
-        gates.append(x_left + SD + i * (length + SD) + length // 2)
+        if j < len(lengths):
+            gates.append(x + SD + lengths[j] // 2)
+            x += SD + lengths[j]
     return columns, gates
+
+
+def mos(x_left, y_bottom, width, length, fingers, well):
+    return mos_row(x_left, y_bottom, width, [length] * fingers)
 
 
 def fingers_poly(gates, length, y0, y1):
@@ -158,35 +166,45 @@ def track(y_bottom, x0, x1):
     box("met1", x0, y_bottom, x1, y_bottom + TRACK)
 
 
-# starve devices
-# The total widths are those of xmps and xmns. Each is split into equal
-# fingers on a 10 nm step, which keeps the centred contacts on the grid, and
-# only the outer rails move when a width changes.
-STARVE_P_W = 234000
-STARVE_N_W = 117000
-STARVE_L = 3000
-STARVE_FINGERS = 3
-STARVE_SPAN = STARVE_FINGERS * STARVE_L + (STARVE_FINGERS + 1) * SD
-STARVE_GAP = CELL_W - STARVE_SPAN          # between the starve devices of two cells
+# starve rows
+# The total widths are those of xmps, xmns, xmpsl and xmnsl. Each is split
+# into equal fingers on a 10 nm step, which keeps the centred contacts on the
+# grid, and only the outer rails move when a width changes. A switch shares
+# its row's finger width, so its two fingers continue the starve device's
+# diffusion from the shared drain.
+STARVE_P_W       = 166140
+STARVE_N_W       = 83070
+STARVE_L         = 3000
+STARVE_FINGERS   = 3
+SWITCH_P_W       = 110760
+SWITCH_N_W       = 55380
+SWITCH_L         = 150
+SWITCH_FINGERS   = 2
+ROW_LENGTHS      = [SWITCH_L] * SWITCH_FINGERS + [STARVE_L] * STARVE_FINGERS
+ROW_SPAN         = sum(ROW_LENGTHS) + (len(ROW_LENGTHS) + 1) * SD
+ROW_GAP          = CELL_W - ROW_SPAN          # between the starve rows of two cells
 
 
-def finger_width(total):
-    return total // STARVE_FINGERS // 10 * 10
+def finger_width(total, fingers):
+    return total // fingers // 10 * 10
 
 
-PSTARVE_FW = finger_width(STARVE_P_W)
-NSTARVE_FW = finger_width(STARVE_N_W)
+PSTARVE_FW = finger_width(STARVE_P_W, STARVE_FINGERS)
+NSTARVE_FW = finger_width(STARVE_N_W, STARVE_FINGERS)
+assert PSTARVE_FW == finger_width(SWITCH_P_W, SWITCH_FINGERS)
+assert NSTARVE_FW == finger_width(SWITCH_N_W, SWITCH_FINGERS)
 
-# sleep switches, one per row at the left edge of each cell
-SWITCH_FINGERS = 4
-SWITCH_SPAN = SWITCH_FINGERS * 150 + (SWITCH_FINGERS + 1) * SD
-LOGIC_DUMMY_X = SWITCH_SPAN // 2 + 490 + (150 + 2 * SD) // 2
+# logic row dummies, as far beyond the outer columns as the columns of two
+# cells stand apart
+LOGIC_SPAN = 2 * 150 + 3 * SD
+LOGIC_GAP = CELL_W - (COLUMN_X[5] - COLUMN_X[0]) - LOGIC_SPAN
+LOGIC_DUMMY_X = LOGIC_GAP + LOGIC_SPAN // 2 - COLUMN_X[0] + (150 + 2 * SD) // 2
 
 # middle rail and logic rows
 RAIL_VSS = (0, 800)
 TAP_VSS = (150, 650)
 C1_Y = 1500
-C1 = {"nbot": C1_Y - 500, "vbot": C1_Y, "outp": C1_Y + 500, "outn": C1_Y + 1000,
+C1 = {"vbot": C1_Y, "outp": C1_Y + 500, "outn": C1_Y + 1000,
       "vss": C1_Y + 1500}
 NLOGIC_Y, NLOGIC_W = C1_Y + 2040, 3000
 LATCH_W = 420
@@ -206,7 +224,8 @@ def c3(name):
 PSTARVE_Y = c3("ptop") + TRACK + 200
 BAR_P = PSTARVE_Y + PSTARVE_FW + 160 + 165
 TRACK_VBP = (BAR_P + 165 + 200, BAR_P + 165 + 200 + TRACK)
-RAIL_VDD = (TRACK_VBP[1] + 200, TRACK_VBP[1] + 1000)
+TRACK_ENB = (TRACK_VBP[1] + 200, TRACK_VBP[1] + 200 + TRACK)
+RAIL_VDD = (TRACK_ENB[1] + 200, TRACK_ENB[1] + 1000)
 TAP_VDD = (RAIL_VDD[0] + 150, RAIL_VDD[1] - 150)
 
 # resistor row under the middle rail
@@ -218,14 +237,16 @@ RES_BOTTOM = RES_TOP - 2 * RES_HEAD - RES_HALF
 
 # n starve row and bottom rail
 # The n starve row sits under the resistor row, so the phase risers stay as
-# short as the logic allows. nbot crosses the resistor row in met2 at the
+# short as the logic allows. vbot crosses the resistor row in met2 at the
 # cell centre, between the two resistors of the cell.
-NBOT_Y = RES_BOTTOM - 1000 - TRACK
-NBOT_X = CELL_W // 2
+VBOT_Y = RES_BOTTOM - 1000 - TRACK
+NBOT_Y = VBOT_Y - 200 - TRACK
+RISER_X = CELL_W // 2
 NSTARVE_Y = NBOT_Y - 200 - NSTARVE_FW
 BAR_N = NSTARVE_Y - 160 - 165
 TRACK_VBN = (NSTARVE_Y - 930, NSTARVE_Y - 930 + TRACK)
-RAIL_VSS_LOW = (NSTARVE_Y - 1930, NSTARVE_Y - 1130)
+TRACK_EN = (NSTARVE_Y - 1420, NSTARVE_Y - 1420 + TRACK)
+RAIL_VSS_LOW = (NSTARVE_Y - 2420, NSTARVE_Y - 1620)
 TAP_VSS_LOW = (RAIL_VSS_LOW[0] + 150, RAIL_VSS_LOW[1] - 150)
 
 # bus: shield, ph0, shield, ph1, ... ph7, shield
@@ -275,41 +296,9 @@ def source_drain(fingers, drain, source):
     return [source, drain]
 
 
-def draw_switches(bx, dummy=False):
-    # Drains (vbot, vtop) take the inner columns and sources (nbot, ptop)
-    # the outer ones. A dummy has every terminal on its row's rail.
-    columns = {"vbot": [], "nbot": [], "vtop": [], "ptop": []}
-    x0 = bx - SWITCH_SPAN // 2
-    n_cols, gates = mos(x0, NLOGIC_Y, NLOGIC_W, 150, SWITCH_FINGERS, "n")
-    p_cols, _ = mos(x0, PLOGIC_Y, PLOGIC_W, 150, SWITCH_FINGERS, "p")
-
-    for j, xc in enumerate(n_cols):
-        net = "vss" if dummy else ("vbot" if j % 2 else "nbot")
-        li_drop(xc, NLOGIC_Y + 200, C1[net] + TRACK // 2)
-        mcon(xc, C1[net] + TRACK // 2)
-        if net in columns:
-            columns[net].append(xc)
-    for j, xc in enumerate(p_cols):
-        net = "vdd" if dummy else ("vtop" if j % 2 else "ptop")
-        li_drop(xc, PLOGIC_Y + PLOGIC_W - 200, c3(net) + TRACK // 2)
-        mcon(xc, c3(net) + TRACK // 2)
-        if net in columns:
-            columns[net].append(xc)
-
-    bar = (gates[-1] - gates[0] + 150) // 2
-    fingers_poly(gates, 150, NLOGIC_Y - 130, BAND_A)
-    fingers_poly(gates, 150, BAND_D, PLOGIC_Y + PLOGIC_W + 130)
-    for y_pad, net in ((BAND_A, "lo" if dummy else "en"), (BAND_D, "hi" if dummy else "enb")):
-        gate_contact(bx, y_pad, bar)
-        li_drop(bx, y_pad, T_TRACKS[net] + TRACK // 2)
-        mcon(bx, T_TRACKS[net] + TRACK // 2)
-    return columns
-
-
 def draw_cell(k):
     x = k * CELL_W
-    switch = draw_switches(x)
-    vbot, vtop = switch["vbot"], switch["vtop"]
+    vbot, vtop = [], []
     nets_c1, nets_c3 = {"outn": [], "outp": []}, {"outn": [], "outp": []}
 
     # logic columns
@@ -391,44 +380,61 @@ def draw_cell(k):
             track(y, min(xs) - 200, max(xs) + 200)
             via1(strap[net], y + TRACK // 2)
 
-    # starve devices, drains on the first and third columns
-    xs = x + STARVE_GAP // 2
-    n_cols, n_gates = mos(xs, NSTARVE_Y, NSTARVE_FW, STARVE_L, STARVE_FINGERS, "n")
-    p_cols, p_gates = mos(xs, PSTARVE_Y, PSTARVE_FW, STARVE_L, STARVE_FINGERS, "p")
-    nbot = [x + NBOT_X]
-    ptop = switch["ptop"]
-    for j, xc in enumerate(n_cols):
-        if j % 2:
-            li_drop(xc, NSTARVE_Y + 200, rail_centre(RAIL_VSS_LOW))
-        else:
-            li_drop(xc, NSTARVE_Y + NSTARVE_FW - 200, NBOT_Y + TRACK // 2)
-            mcon(xc, NBOT_Y + TRACK // 2)
-            nbot.append(xc)
-    # The first drain lands within li spacing of the switch's outer source,
-    # so the two strips are joined over the ptop track.
-    y_ptop = c3("ptop") + TRACK // 2
-    box("li", max(ptop) - 85, y_ptop - 165, p_cols[0] + 85, y_ptop + 165)
-    for j, xc in enumerate(p_cols):
-        if j % 2:
-            li_drop(xc, PSTARVE_Y + PSTARVE_FW - 200, rail_centre(RAIL_VDD))
-        else:
-            li_drop(xc, PSTARVE_Y + 200, y_ptop)
-            mcon(xc, y_ptop)
-            ptop.append(xc)
-    starve_gates(n_gates, NSTARVE_Y, NSTARVE_FW, BAR_N, sum(TRACK_VBN) // 2)
-    starve_gates(p_gates, PSTARVE_Y, PSTARVE_FW, BAR_P, sum(TRACK_VBP) // 2)
+    # starve rows
+    ptop, vtop_switch = starve_row(x, "p")
+    nbot, vbot_switch = starve_row(x, "n")
+    vtop.extend(vtop_switch)
 
-    # nbot up through the resistor row to the switch
-    switch["nbot"].append(x + NBOT_X)
-    y_low, y_high = NBOT_Y + TRACK // 2, C1["nbot"] + TRACK // 2
-    box("met2", x + NBOT_X - 150, y_low - 235, x + NBOT_X + 150, y_high + 235)
-    via1(x + NBOT_X, y_low)
-    via1(x + NBOT_X, y_high)
+    # vbot down through the resistor row to the switch
+    vbot_switch.append(x + RISER_X)
+    y_low, y_high = VBOT_Y + TRACK // 2, C1["vbot"] + TRACK // 2
+    box("met2", x + RISER_X - 150, y_low - 235, x + RISER_X + 150, y_high + 235)
+    via1(x + RISER_X, y_low)
+    via1(x + RISER_X, y_high)
 
-    track(NBOT_Y, min(nbot) - 200, max(nbot) + 200)
-    for y, xs in ((C1["nbot"], switch["nbot"]), (C1["vbot"], vbot),
+    for y, xs in ((NBOT_Y, nbot), (VBOT_Y, vbot_switch), (C1["vbot"], vbot),
                   (c3("vtop"), vtop), (c3("ptop"), ptop)):
         track(y, min(xs) - 200, max(xs) + 200)
+
+
+def starve_row(x, well):
+    # Columns from the left: switch source, switch drain, shared drain of
+    # switch and starve device, then the starve device's source, drain and
+    # source. Drains leave towards the logic, sources towards the rail, and
+    # the gates are contacted on the rail side.
+    if well == "p":
+        y, width, bar_y, rail = PSTARVE_Y, PSTARVE_FW, BAR_P, RAIL_VDD
+        y_inner, y_outer = y + 200, y + width - 200
+        drain_tracks = {"ptop": c3("ptop"), "vtop": c3("vtop")}
+        roles = ("ptop", "vtop", "ptop", "vdd", "ptop", "vdd")
+        switch_track, bias_track = TRACK_ENB, TRACK_VBP
+    else:
+        y, width, bar_y, rail = NSTARVE_Y, NSTARVE_FW, BAR_N, RAIL_VSS_LOW
+        y_inner, y_outer = y + width - 200, y + 200
+        drain_tracks = {"nbot": NBOT_Y, "vbot": VBOT_Y}
+        roles = ("nbot", "vbot", "nbot", "vss", "nbot", "vss")
+        switch_track, bias_track = TRACK_EN, TRACK_VBN
+    columns, gates = mos_row(x + ROW_GAP // 2, y, width, ROW_LENGTHS)
+
+    drains = {net: [] for net in drain_tracks}
+    for xc, role in zip(columns, roles):
+        if role in drain_tracks:
+            y_track = drain_tracks[role] + TRACK // 2
+            li_drop(xc, y_inner, y_track)
+            mcon(xc, y_track)
+            drains[role].append(xc)
+        else:
+            li_drop(xc, y_outer, rail_centre(rail))
+
+    # switch fingers joined by a bar, contacted over the switch drain
+    switch = gates[:SWITCH_FINGERS]
+    fingers_poly(switch, SWITCH_L, min(y - 130, bar_y), max(y + width + 130, bar_y))
+    gate_contact(columns[1], bar_y, (switch[-1] - switch[0] + SWITCH_L) // 2)
+    li_drop(columns[1], bar_y, sum(switch_track) // 2)
+    mcon(columns[1], sum(switch_track) // 2)
+
+    starve_gates(gates[SWITCH_FINGERS:], y, width, bar_y, sum(bias_track) // 2)
+    return list(drains.values())
 
 
 def starve_gates(gates, y, width, bar_y, y_to, contact=True):
@@ -448,7 +454,7 @@ def starve_gates(gates, y, width, bar_y, y_to, contact=True):
 # Row-end dummies
 # ----------------------------------------------------------------------------
 
-def draw_dummies(cx_logic, cx_starve):
+def draw_dummies(cx_logic, x_starve, lengths):
     # logic rows: one finger, all terminals on the rail of its row
     for y, width, well, track_y, pad, net in (
             (NLOGIC_Y, NLOGIC_W, "n", C1["vss"], BAND_A, "lo"),
@@ -466,14 +472,19 @@ def draw_dummies(cx_logic, cx_starve):
         li_drop(gates[0], pad, T_TRACKS[net] + TRACK // 2)
         mcon(gates[0], T_TRACKS[net] + TRACK // 2)
 
-    # starve rows: one finger of the same width and length
+    # starve rows: fingers of the row's width, every terminal on the rail
     for y, width, well, rail, bar_y in (
             (NSTARVE_Y, NSTARVE_FW, "n", RAIL_VSS_LOW, BAR_N),
             (PSTARVE_Y, PSTARVE_FW, "p", RAIL_VDD, BAR_P)):
-        cols, gates = mos(cx_starve - (STARVE_L + 2 * SD) // 2, y, width, STARVE_L, 1, well)
+        cols, gates = mos_row(x_starve, y, width, lengths)
         for xc in cols:
             li_drop(xc, y + width // 2, rail_centre(rail))
-        starve_gates(gates, y, width, bar_y, rail_centre(rail), contact=False)
+        short = [xg for xg, length in zip(gates, lengths) if length == SWITCH_L]
+        if short:
+            fingers_poly(short, SWITCH_L, min(y - 130, bar_y), max(y + width + 130, bar_y))
+            gate_contact(cols[1], bar_y, (short[-1] - short[0] + SWITCH_L) // 2)
+            li_drop(cols[1], bar_y, rail_centre(rail))
+        starve_gates(gates[len(short):], y, width, bar_y, rail_centre(rail), contact=False)
 
 
 # ----------------------------------------------------------------------------
@@ -528,8 +539,8 @@ def draw_rails():
     tap_strip(*TAP_VDD, "n")
     box("nwell", X_LEFT, PLOGIC_Y - 400, X_RIGHT, RAIL_VDD[1] + 300)
 
-    track(TRACK_VBN[0], X_LEFT, X_RIGHT)
-    track(TRACK_VBP[0], X_LEFT, X_RIGHT)
+    for y, _ in (TRACK_VBN, TRACK_VBP, TRACK_EN, TRACK_ENB):
+        track(y, X_LEFT, X_RIGHT)
     track(C1["vss"], X_LEFT, X_RIGHT)
     track(c3("vdd"), VDD_STRAP[0] - 200, VDD_STRAP[1] + 200)
     for name, y in T_TRACKS.items():
@@ -559,6 +570,15 @@ def draw_rails():
         box("met2", x - 150, T_TRACKS["hi"] - 200, x + 150, RAIL_VDD[1] - 100)
         for y in (T_TRACKS["hi"] + TRACK // 2, c3("vdd") + TRACK // 2, rail_centre(RAIL_VDD)):
             via1(x, y)
+
+    # en and enb out to the starve rows at the left edge, en under the vdd
+    # strap and enb over the vss strap
+    for x, y_from, y_to in ((VDD_STRAP[0], T_TRACKS["en"], TRACK_EN[0]),
+                            (VSS_STRAP[0], T_TRACKS["enb"], TRACK_ENB[0])):
+        y0, y1 = sorted((y_from + TRACK // 2, y_to + TRACK // 2))
+        box("met2", x - 150, y0 - 235, x + 150, y1 + 235)
+        via1(x, y0)
+        via1(x, y1)
 
 
 # ----------------------------------------------------------------------------
@@ -650,12 +670,11 @@ def draw_labels():
 for k in range(CELLS):
     draw_cell(k)
 
-# The switch dummy after cell 3 gives its column 5 the neighbour that the
-# next cell's switch gives every other cell.
-draw_switches(CELLS * CELL_W, dummy=True)
-DUMMY_X = STARVE_GAP // 2 + STARVE_L // 2 + SD       # starve dummies, one gap beyond the cells
-draw_dummies(-LOGIC_DUMMY_X, -DUMMY_X)
-draw_dummies(CELLS * CELL_W + LOGIC_DUMMY_X, CELLS * CELL_W + DUMMY_X)
+# The starve row dummy after cell 3 starts with two switch fingers, so cell
+# 3 meets the same neighbour across its tap column as the other cells.
+draw_dummies(-LOGIC_DUMMY_X, -ROW_GAP // 2 - STARVE_L - 2 * SD, [STARVE_L])
+draw_dummies(CELLS * CELL_W + LOGIC_DUMMY_X, CELLS * CELL_W + ROW_GAP // 2,
+             [SWITCH_L] * SWITCH_FINGERS + [STARVE_L])
 draw_implants()
 draw_rails()
 draw_network()

@@ -6,7 +6,7 @@ The ring core (four delay cells and phase_net) is drawn by
 layout/ring_core.py with klayout.db and built by `make gds` into
 build/gds/ring_core.gds. The picture above is made from that GDS by
 `make layout-plot` (tools/plot_layout.py). The core measures 59.8 um by
-166.3 um (9,946.2 um2 as signoff reports it) and is signed off by
+133.9 um (8,005.1 um2 as signoff reports it) and is signed off by
 signoff/ring_core.toml: zero errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match against ip/ring_core.sp and its children, and a
 capacitance-only extraction that every bench of the macro simulates.
@@ -21,23 +21,26 @@ um. The rows are listed below from the bottom up.
 
 | Row | y (um) | Content |
 |---|---|---|
-| Lower vss rail | -66.18 to -65.38 | ptap under the rail, joined to the vss rail by the edge straps |
-| vbn | -65.18 to -64.89 | met1 track, full width |
-| n starve | -64.25 to -25.25 | xmns, gate bar below the row |
-| Lower nbot track | -25.05 to -24.76 | starve drains, met2 riser at the cell centre |
+| Lower vss rail | -55.85 to -55.05 | ptap under the rail, joined to the vss rail by the edge straps |
+| en | -54.85 to -54.56 | met1 track, full width |
+| vbn | -54.36 to -54.07 | met1 track, full width |
+| n starve | -53.43 to -25.74 | xmnsl and xmns, gate bars below the row |
+| Lower nbot track | -25.54 to -25.25 | starve drains and switch sources |
+| Lower vbot track | -25.05 to -24.76 | switch drain, met2 riser at the cell centre |
 | Resistor row | -23.96 to -0.50 | phase_net, dummy strip at each end |
 | vss rail | 0 to 0.80 | ptap under the rail |
-| Tracks | 1.00 to 3.29 | nbot, vbot, outp, outn and vss in met1 |
-| n logic | 3.54 to 6.54 | six columns, xmnsl at the cell's left edge |
+| Tracks | 1.50 to 3.29 | vbot, outp, outn and vss in met1 |
+| n logic | 3.54 to 6.54 | six columns |
 | Gate pads | 6.54 to 10.85 | n and p gate pads, tracks en, lo, injp, injn, hi and enb |
-| p logic | 10.85 to 16.85 | six columns, xmpsl at the cell's left edge |
+| p logic | 10.85 to 16.85 | six columns |
 | Tracks | 17.10 to 19.67 | vdd, outn, outp, vtop and ptop in met1 |
-| p starve | 19.87 to 97.87 | xmps, gate bar above the row |
-| vbp | 98.56 to 98.85 | met1 track, full width |
-| vdd rail | 99.05 to 99.85 | ntap under the rail, nwell to 100.15 |
+| p starve | 19.87 to 75.25 | xmpsl and xmps, gate bars above the row |
+| vbp | 75.94 to 76.23 | met1 track, full width |
+| enb | 76.43 to 76.72 | met1 track, full width |
+| vdd rail | 76.92 to 77.72 | ntap under the rail, nwell to 78.02 |
 
 The n starve row lies under the resistor row, so the phase risers cross only
-the vss rail and the lower tracks on their way to the bus. nbot is the one
+the vss rail and the lower tracks on their way to the bus. vbot is the one
 net that crosses the resistor row.
 
 Every device of the schematic is drawn with the same total width, in the
@@ -45,19 +48,19 @@ fingers given in the following table.
 
 | Devices | Fingers | Finger W (um) | L (um) |
 |---|---|---|---|
-| xmps | 3 | 78 | 3 |
-| xmns | 3 | 39 | 3 |
-| xmpsl | 4 | 6 | 0.15 |
-| xmnsl | 4 | 3 | 0.15 |
+| xmps | 3 | 55.38 | 3 |
+| xmns | 3 | 27.69 | 3 |
+| xmpsl | 2 | 55.38 | 0.15 |
+| xmnsl | 2 | 27.69 | 0.15 |
 | xmp1, xmp2, xmp5, xmp6 | 2, shared drain | 6 | 0.15 |
 | xmn1, xmn2, xmn5, xmn6 | 2, shared drain | 3 | 0.15 |
 | xmp3, xmp4, xmn3, xmn4 | 1 | 0.42 | 0.3 |
 
-The total widths of xmps and xmns are the constants STARVE_P_W and
-STARVE_N_W of the script. A change of either moves only the rows below the
-resistor row or above the p tracks, so the phase wiring is not affected.
-Totals of 0.75, 0.77, 0.8, 0.83 and 0.9 times the present ones were built
-with a matching schematic and pass DRC and LVS.
+The total widths of the starve devices and the switches are the constants
+STARVE_P_W, STARVE_N_W, SWITCH_P_W and SWITCH_N_W of the script. A switch
+must have the finger width of its starve device, which the script asserts.
+A change of the finger width moves only the rows below the resistor row or
+above the p tracks, so the phase wiring is not affected.
 
 The pitches within a cell are given in the following table.
 
@@ -65,8 +68,8 @@ The pitches within a cell are given in the following table.
 |---|---|
 | Cell | 12.2 um |
 | Logic columns 0 to 5 | 1.6 um, column 0 at 2.1 um from the cell's left edge |
-| Sleep switches | centred on the cell's left edge, 2.05 um wide |
-| Starve devices | 10.16 um wide, centred in the cell, 2.04 um gap for the tap column |
+| Starve rows | 11.04 um wide, centred in the cell, 1.16 um gap for the tap column |
+| Logic row dummies | centred 1.88 um beyond each outer cell edge |
 | Resistor strips | 3.05 um, the first at 1.525 um |
 | Bus tracks | 0.75 um, 17 tracks from y=1.32 |
 
@@ -96,40 +99,50 @@ centroid was drawn first and set aside, because its links of unequal length
 gave 0.7 deg of systematic step error (design notes of the ring core,
 section 10).
 
-The met2 riser of nbot passes between the second halves of resistors k and
+The met2 riser of vbot passes between the second halves of resistors k and
 k+4, under the grounded met4 shield at the cell centre. Every resistor has
 one half next to such a riser, so the riser loads all phases alike.
 
 ## 4 Sleep switches
 
-The switch pair of each cell is placed on the cell's left edge, xmnsl in the
-n logic row and xmpsl in the p logic row. Their drains (vbot and vtop) take
-the two inner columns and their sources (nbot and ptop) the three outer
-ones. The gates meet the en and enb tracks of the gate-pad band, which run
-the whole width of the core. nbot reaches the starve drains through the met2
-riser at the cell centre (x = 12.2k + 6.1), and ptop reaches them directly,
-the first drain of xmps being joined to the outer source column of xmpsl in
-li over the ptop track.
+Each switch is drawn as two more fingers of its starve row, at the starve
+device's finger width, on the left of the starve device. The row's six
+diffusion columns are, from the left, the switch source, the switch drain,
+the drain shared by switch and starve device, and the starve source, drain
+and source. The ptop (nbot) node is therefore the three source and drain
+columns of one diffusion and one short met1 track, and its junction
+capacitance decouples the starved rail. The drain columns of both devices
+leave the row towards the logic and the starve sources towards the rail.
+
+The two switch gates are joined by their own poly bar beside the starve
+gate bar and contacted once, over the switch drain column. The contact
+drops in li across the vbp (vbn) track to a full-width enb (en) track next
+to the rail. These tracks reach the en and enb ports of the gate-pad band
+through met2 straps at the left edge of the core (x = -4.3 for en, below
+the vdd strap, and x = -5.1 for enb, above the vss strap). vtop reaches the
+p logic through the vtop track directly. vbot reaches the n logic through
+a lower vbot track and the met2 riser at the cell centre (x = 12.2k + 6.1).
 
 ## 5 Dummies
 
-A dummy device closes each end of each of the four logic and starve rows,
-one finger of the row's width and length with gate, source and drain on the
-row's rail. In the logic rows a dummy switch pair of the same size stands
-after cell 3, so column 5 of cell 3 has the same neighbour as column 5 of
-the other cells, and the one-finger dummies stand 0.49 um beyond the first
-switch and the dummy switch. The starve dummies stand one tap gap beyond the
-outer cells. A dummy resistor strip closes each end of the resistor row at
-the pitch of the row, both heads on vss. The dummies are dropped in LVS as
-shorted devices.
+A dummy closes each end of each of the four logic and starve rows, with
+gate, source and drain on the row's rail. In the logic rows it is one
+finger of the row's width at L=0.15, standing as far from the outer column
+as the columns of two neighbouring cells stand apart (3.03 um). In the
+starve rows the dummy before cell 0 is one finger at L=3, and the dummy
+after cell 3 is two switch fingers followed by one finger at L=3, so every
+starve row meets a starve finger on its left and a switch on its right
+across the tap columns. A dummy resistor strip closes each end of the
+resistor row at the pitch of the row, both heads on vss. The dummies are
+dropped in LVS as shorted devices.
 
 ## 6 Taps
 
 The starve rows are taller than the 15 um that a diffusion may lie from a
 tap of the other type, so a tap column stands in each gap between the starve
-devices of two cells and joins the tap under the rail. The n logic row and
-xmnsl lie within 6 um of the tap under the vss rail, and the p logic row
-and xmpsl within 11 um of the tap columns of the p starve row.
+rows of two cells and joins the tap under the rail. The n logic row lies
+within 6 um of the tap under the vss rail, and the p logic row within
+11 um of the tap columns of the p starve row.
 
 ## 7 Ports
 
@@ -148,19 +161,19 @@ table.
 | ph5 | met3 | -0.10, 9.74 | 9.57 to 9.91 | -0.3 to 49.1 |
 | ph6 | met3 | -0.10, 11.24 | 11.07 to 11.41 | -0.3 to 49.1 |
 | ph7 | met3 | -0.10, 12.74 | 12.57 to 12.91 | -0.3 to 49.1 |
-| vbp | met1 | -5.30, 98.70 | 98.555 to 98.845 | -5.5 to 54.3 |
-| vbn | met1 | -5.30, -65.035 | -65.18 to -64.89 | -5.5 to 54.3 |
+| vbp | met1 | -5.30, 76.08 | 75.935 to 76.225 | -5.5 to 54.3 |
+| vbn | met1 | -5.30, -54.215 | -54.36 to -54.07 | -5.5 to 54.3 |
 | en | met1 | -5.30, 7.365 | 7.22 to 7.51 | -5.5 to 54.3 |
 | enb | met1 | -5.30, 9.865 | 9.72 to 10.01 | -5.5 to 54.3 |
 | injp | met1 | -5.30, 8.365 | 8.22 to 8.51 | -5.5 to 54.3 |
 | injn | met1 | -5.30, 8.865 | 8.72 to 9.01 | -5.5 to 54.3 |
-| vdd | met1 | -5.30, 99.445 | 99.045 to 99.845 | -5.5 to 54.3 |
+| vdd | met1 | -5.30, 77.315 | 76.915 to 77.715 | -5.5 to 54.3 |
 | vss | met1 | -5.30, 0.40 | 0 to 0.80 | -5.5 to 54.3 |
 
-The bounding box runs from (-5.5, -66.18) to (54.3, 100.145). The phase
+The bounding box runs from (-5.5, -55.85) to (54.3, 78.015). The phase
 tracks are shielded on both sides by grounded met3 tracks, which end with
-them at x=-0.3 and x=49.1. The lower vss rail (-66.18 to -65.38) carries no
-label.
+them at x=-0.3 and x=49.1. The lower vss rail (-55.85 to -55.05) and the en
+and enb tracks by the starve rows carry no label.
 
 ## 8 Extraction
 
@@ -169,21 +182,21 @@ the wiring capacitance in the following table on each net.
 
 | Net | Wiring (fF) |
 |---|---|
-| ph0 to ph7 | 34.96 to 35.53 |
-| vtop | 9.18 to 9.22 |
-| vbot | 7.01 to 7.06 |
-| ptop | 23.77 to 23.79 |
-| nbot | 14.80 to 14.87 |
+| ph0 to ph7 | 34.87 to 35.51 |
+| vtop | 14.91 to 14.94 |
+| vbot | 12.12 to 12.14 |
+| ptop | 23.75 to 23.80 |
+| nbot | 11.03 to 11.06 |
 
-The phase nodes carry 1.8 fF less than in the drawing with the starve
-devices at L=1.5, because the risers are 10.4 um shorter, and they differ
-by 0.57 fF, with ph4 and ph5 highest. Most of the wiring on ptop and nbot is
-the li of the starve drain columns beside their gates. The ring bench reads
-the step error of the extracted core alone at each corner, as given in the
-following table.
+The phase nodes differ by 0.64 fF, with ph4 and ph5 highest. vbot
+carries the met2 riser through the resistor row and vtop the track from
+the switch drain to the logic, while ptop and nbot are each one diffusion
+and one short track. Most of the wiring on ptop and nbot is the li of the
+drain columns beside their gates. The ring bench reads the step error of
+the extracted core alone at each corner, as given in the following table.
 
 | Corner | ibias after trim (uA) | f (MHz) | step_error_deg |
 |---|---|---|---|
-| tt | 20.38 | 403.8 | 0.257 |
-| ss | 22.06 | 398.9 | 0.163 |
-| ff | 17.61 | 405.3 | 0.191 |
+| tt | 21.34 | 403.1 | 0.271 |
+| ss | 23.88 | 402.9 | 0.271 |
+| ff | 18.24 | 402.9 | 0.152 |
