@@ -398,10 +398,10 @@ def draw_cell(k):
 
 
 def starve_row(x, well):
-    # Columns from the left: switch source, switch drain, shared drain of
-    # switch and starve device, then the starve device's source, drain and
-    # source. Drains leave towards the logic, sources towards the rail, and
-    # the gates are contacted on the rail side.
+    # Columns from the left: switch source, switch drain, switch source
+    # shared with the starve drain, then starve source, drain and source.
+    # ptop, nbot, vtop and vbot leave towards the logic, the starve sources
+    # towards the rail, and the gates are contacted on the rail side.
     if well == "p":
         y, width, bar_y, rail = PSTARVE_Y, PSTARVE_FW, BAR_P, RAIL_VDD
         y_inner, y_outer = y + 200, y + width - 200

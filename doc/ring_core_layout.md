@@ -108,11 +108,12 @@ one half next to such a riser, so the riser loads all phases alike.
 Each switch is drawn as two more fingers of its starve row, at the starve
 device's finger width, on the left of the starve device. The row's six
 diffusion columns are, from the left, the switch source, the switch drain,
-the drain shared by switch and starve device, and the starve source, drain
-and source. The ptop (nbot) node is therefore the three source and drain
+the switch source shared with the starve drain, and the starve source,
+drain and source. The ptop (nbot) node is therefore the three source and drain
 columns of one diffusion and one short met1 track, and its junction
-capacitance decouples the starved rail. The drain columns of both devices
-leave the row towards the logic and the starve sources towards the rail.
+capacitance decouples the starved rail. The ptop (nbot) and vtop (vbot)
+columns leave the row towards the logic and the starve sources towards the
+rail.
 
 The two switch gates are joined by their own poly bar beside the starve
 gate bar and contacted once, over the switch drain column. The contact
