@@ -18,7 +18,8 @@ dac_wake starve_dac wake from sleep and power-up into the ring gate load
 .param vdd    = 1.8
 .param iref   = 10u
 .param vstart = {vdd}
-.param ten    = 200n
+.param tsleep = 100n
+.param ten    = 600n
 .param tedge  = 0.2n
 
 * ----------------------------------------------------------------------------
@@ -33,8 +34,9 @@ vss      vss        0     0
 iref     vdd        iref  {iref}
 rref     vdd        iref  10meg
 
-* en
-ven      en_in      0     pwl(0 0 {ten} 0 {ten+tedge} {vdd})
+* en, high through the operating point so that the lines start held at their
+* running voltage, then low from tsleep to ten
+ven      en_in      0     pwl(0 {vdd} {tsleep} {vdd} {tsleep+tedge} 0 {ten} 0 {ten+tedge} {vdd})
 
 * code levels, set per run in the control loop from the level of vlevel
 vlevel   level      0     {vdd}
@@ -107,6 +109,8 @@ xdac iref en dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 dac_t7
 set num_threads=1
 
 * Wake from sleep at four codes, then power-up with en high at code 512.
+* Each wake follows 0.5 us of sleep from the running state, so the lines
+* start held.
 * The tail is the peak-to-peak Iout from 1.5 to 2.5 us after en, the span
 * in which the locked ring must hold its phase. The drift is the change of
 * Iout from the first SAR window, 1.27 us after en, to the end of the run.
@@ -116,10 +120,11 @@ let run = 0
 while run < 5
   * power-up runs longer, to read the drift against a settled end, and
   * reset discards altered values, so the code is set after it
-  let tstop = 2.8u
+  let tstop = 3.2u
   if run = 4
     alterparam vstart = 0
-    alterparam ten    = 1p
+    alterparam tsleep = 10u
+    alterparam ten    = 11u
     alterparam tedge  = 20n
     reset
     let tstop = 4.2u
@@ -142,7 +147,7 @@ while run < 5
   end
 
   * reset drops the save list, so it is given again each run
-  save en vdd @m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
+  save en vdd vbn vbp @m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
   tran 0.5n $&tstop
   let iout  = @m.xdac.xmndiode0.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xmndiode1.msky130_fd_pr__nfet_01v8[id]
   let vhalf = 0.5*v(vdd)[length(v(vdd))-1]
@@ -169,23 +174,53 @@ while run < 5
   meas tran t1  when err1=0  fall=last
   meas tran t01 when err01=0 fall=last
 
+  * ring lines against their final voltage, largest from en to inj_en
+  * (634 ns after en) and at inj_en
+  let t_inj = t_en + 634n
+  let vbn_final = -1
+  let vbp_final = -1
+  meas tran vbn_final avg v(vbn) from=$&t_end to=$&tstop
+  meas tran vbp_final avg v(vbp) from=$&t_end to=$&tstop
+  let vbn_err = v(vbn) - vbn_final
+  let vbp_err = v(vbp) - vbp_final
+  let vbn_inj = -1
+  let vbp_inj = -1
+  let vbn_peak = -1
+  let vbp_peak = -1
+  meas tran vbn_inj  find vbn_err at=$&t_inj
+  meas tran vbp_inj  find vbp_err at=$&t_inj
+  let vbn_abs = abs(vbn_err)
+  let vbp_abs = abs(vbp_err)
+  meas tran vbn_peak max vbn_abs from=$&t_en to=$&t_inj
+  meas tran vbp_peak max vbp_abs from=$&t_en to=$&t_inj
+
   let settle_1pct    = 1e6*(t1 - t_en)
   let settle_0p1pct  = 1e6*(t01 - t_en)
   let final_ua       = 1e6*ifinal
   let tail_na        = 1e9*tail
   let drift_pct      = 100*(ifinal - isar)/ifinal
   let code_label     = code
+  let vbn_inj_mv     = 1e3*vbn_inj
+  let vbp_inj_mv     = 1e3*vbp_inj
+  let vbn_peak_mv    = 1e3*vbn_peak
+  let vbp_peak_mv    = 1e3*vbp_peak
   if run < 4
     echo iout_final_ua_code$&code_label = $&final_ua
     echo wake_1pct_us_code$&code_label = $&settle_1pct
     echo wake_0p1pct_us_code$&code_label = $&settle_0p1pct
     echo tail_na_code$&code_label = $&tail_na
     echo wake_drift_pct_code$&code_label = $&drift_pct
+    echo vbn_peak_mv_code$&code_label = $&vbn_peak_mv
+    echo vbp_peak_mv_code$&code_label = $&vbp_peak_mv
+    echo vbn_inj_mv_code$&code_label = $&vbn_inj_mv
+    echo vbp_inj_mv_code$&code_label = $&vbp_inj_mv
   else
     echo powerup_iout_final_ua = $&final_ua
     echo powerup_1pct_us = $&settle_1pct
     echo powerup_0p1pct_us = $&settle_0p1pct
     echo powerup_drift_pct = $&drift_pct
+    echo powerup_vbn_inj_mv = $&vbn_inj_mv
+    echo powerup_vbp_inj_mv = $&vbp_inj_mv
   end
   let run = run + 1
 end

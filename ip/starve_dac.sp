@@ -13,19 +13,31 @@
 * ----------------------------------------------------------------------------
 
 * reference mirror
-* The diode is eight copies of the mirror device, so the 1:8 ratio holds
+* The diode is eight copies of the output device, so the 1:8 ratio holds
 * over corners. One W=16 device read 7 % off the ratio at ss and ff through
-* its narrow-width effect. L=16 puts the pair in strong inversion, where the
-* ratio matches to about 1 % and sets every absolute current of the DAC.
-xmnref0     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ one eighth of 10 uA, W/L of 1/8 for 0.28 V of overdrive
-xmnref1     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref2     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref3     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref4     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref5     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref6     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnref7     iref     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ as xmnref0
-xmnrep      vrep     iref     vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=16    ad=0.58     as=0.58     pd=4.58     ps=4.58     $ 1:8, 1.25 uA into the replica, 1 % sigma
+* its narrow-width effect. Each device is a stack of two W=4 L=16, a W/L of
+* 1/8 at four times the area of the former W=2 L=16, since the kit's models
+* end at L=20. Diode and output use the same stack, so the upper device's
+* body effect cancels in the ratio. iref keeps flowing through the diode in
+* sleep, so its 1150 um2 of gate is never recharged at wake.
+xmnref0a    iref     iref     stack0   vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ upper half, 1.25 uA
+xmnref0b    stack0   iref     vss      vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ lower half
+xmnref1a    iref     iref     stack1   vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0a
+xmnref1b    stack1   iref     vss      vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0b
+xmnref2a    iref     iref     stack2   vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0a
+xmnref2b    stack2   iref     vss      vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0b
+xmnref3a    iref     iref     stack3   vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0a
+xmnref3b    stack3   iref     vss      vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0b
+xmnref4a    iref     iref     stack4   vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0a
+xmnref4b    stack4   iref     vss      vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0b
+xmnref5a    iref     iref     stack5   vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0a
+xmnref5b    stack5   iref     vss      vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0b
+xmnref6a    iref     iref     stack6   vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0a
+xmnref6b    stack6   iref     vss      vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0b
+xmnref7a    iref     iref     stack7   vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0a
+xmnref7b    stack7   iref     vss      vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0b
+xmnrepa     vrep     iref     repstack vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ 1:8, 1.25 uA into the replica
+xmnrepb     repstack iref     vss      vss   sky130_fd_pr__nfet_01v8     w=4       l=16    ad=1.16     as=1.16     pd=8.58     ps=8.58     $ as xmnref0b
 xmnpull     vpb      iref     vss      vss   sky130_fd_pr__nfet_01v8     w=7       l=4     ad=2.03     as=2.03     pd=14.58    ps=14.58    $ about 17 uA follower bias, short L to stay saturated at vpb = 0.28 V (ss)
 
 * replica of four source devices
@@ -206,14 +218,14 @@ xmpdb5      dump     dac_b5   sb5      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42 
 
 * Two halves keep vbn low enough at ss for the output switches and the
 * sources to stay saturated at full scale. Every device from here to the
-* ring's starve gates has L=3, and the ring's starve devices are 6.5 times
+* ring's starve gates has L=3, and the ring's starve devices are 4.6 times
 * the vbn pair and the vbp diode. At L=0.5 these few um2 of gate gave the
 * ring frequency a mismatch sigma of 3.5 %.
 xmndiode0   vbn      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=9       l=3     ad=2.61     as=2.61     pd=18.58    ps=18.58    $ half of the vbn diode, four times the area of W=4.5 L=1.5
 xmndiode1   vbn      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=9       l=3     ad=2.61     as=2.61     pd=18.58    ps=18.58    $ half of the vbn diode, four times the area of W=4.5 L=1.5
 xmnmirror0  vbp      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=9       l=3     ad=2.61     as=2.61     pd=18.58    ps=18.58    $ 1:1 with the diode
 xmnmirror1  vbp      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=9       l=3     ad=2.61     as=2.61     pd=18.58    ps=18.58    $ 1:1 with the diode
-xmpdiode    vbp      vbp      vdd      vdd   sky130_fd_pr__pfet_01v8     w=36      l=3     ad=10.44    as=10.44    pd=72.58    ps=72.58    $ ring starve PMOS is 6.5x, W=234 L=3
+xmpdiode    vbp      vbp      vdd      vdd   sky130_fd_pr__pfet_01v8     w=36      l=3     ad=10.44    as=10.44    pd=72.58    ps=72.58    $ ring starve PMOS is 4.6x, W=166.14 L=3
 
 * ----------------------------------------------------------------------------
 * Sleep
@@ -231,7 +243,6 @@ xmpsumen1   vbn      en_b     sumen    vdd   sky130_fd_pr__pfet_01v8_lvt w=40   
 xmndump0    dump     dump     dumpen   vss   sky130_fd_pr__nfet_01v8     w=1.5     l=0.5   ad=0.435    as=0.435    pd=3.58     ps=3.58     $ as the vbn diode halves
 xmndump1    dump     dump     dumpen   vss   sky130_fd_pr__nfet_01v8     w=1.5     l=0.5   ad=0.435    as=0.435    pd=3.58     ps=3.58     $ as the vbn diode halves
 xmndumpen   dumpen   en       vss      vss   sky130_fd_pr__nfet_01v8     w=2       l=0.15  ad=0.58     as=0.58     pd=4.58     ps=4.58     $ dump carries at most 10 uA
-xmnrefoff   iref     en_b     vss      vss   sky130_fd_pr__nfet_01v8     w=1       l=0.15  ad=0.29     as=0.29     pd=2.58     ps=2.58     $ shunts iref to vss
 xmnvpboff   vpb      en_b     vss      vss   sky130_fd_pr__nfet_01v8     w=1       l=0.15  ad=0.29     as=0.29     pd=2.58     ps=2.58     $ source gates to vss
 xmnrepoff   vrep     en_b     vss      vss   sky130_fd_pr__nfet_01v8     w=1       l=0.15  ad=0.29     as=0.29     pd=2.58     ps=2.58     $ follower off
 xmnvbnoff   vbn      en_b     vss      vss   sky130_fd_pr__nfet_01v8     w=1       l=0.15  ad=0.29     as=0.29     pd=2.58     ps=2.58     $ ring NMOS gates to vss
