@@ -4,8 +4,8 @@
 
 * Channels tied to their own rail, so only the gate and overlap load the
 * DAC's outputs. Sizes are the delay cell's starve devices.
-.param starve_wn = 83.07
-.param starve_wp = 166.14
+.param starve_wn = 80.145
+.param starve_wp = 160.29
 .param starve_l  = 3
 
 xloadn0 vss vbn vss vss sky130_fd_pr__nfet_01v8 w={starve_wn} l={starve_l} ad={0.29*starve_wn} as={0.29*starve_wn} pd={2*starve_wn+0.6} ps={2*starve_wn+0.6}
