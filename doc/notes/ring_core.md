@@ -353,3 +353,92 @@ section 9 it reads 0.27 deg (ring bench at ss, 2026-12-21). A row in which
 all eight resistors share one centroid was given up for this: a linear
 process gradient now shifts the resistors from cell to cell, which moves a
 phase far less than the link loads did.
+
+## 11 The ring at L=3 ran fast, most of all at ff
+
+### Failure
+
+Revision B moved the starve devices and the ring bias diodes of starve_dac
+to L=3 at four times their area, for a frequency sigma under 1 %, and halved
+the buffer's first stage (3 um2 of gate). With the starve devices still at
+6.5 times the diodes the free-running ring read 471 and 640 MHz at tt,
+426 and 525 MHz at ss and 508 and 690 MHz at ff (codes 0 and 1023). These
+and the other figures of this section up to the drawing come from freerun
+on a pre-layout configuration kept outside the project: the schematic core
+flattened so that its inner nets carry the drawn core's names, with 37 fF
+on each phase node, 13.4 fF on each vtop and 8.1 fF on each vbot, the
+wiring of the former drawing. The same configuration on the former core
+read within 2 % of its extraction at tt and ss and 10 % fast at ff.
+
+Scaling the starve devices alone did not help. At 0.74 times their width
+f(0) at ff_hot_low still read 421 MHz while f(1023) at ss read 437 MHz, a
+ratio of 0.96 against the 0.96 that 395 and 412 MHz leave before any
+margin for mismatch.
+
+### Cause
+
+At L=1.5 the starve devices carried less than their width ratio to the
+diodes, because the diodes sit at a far larger drain voltage and the short
+channel's output conductance favoured them. At L=3 the ratio holds, so the
+ring carries more current at the same code, most at ff. The sleep switches
+(section 12) took a further 6 to 11 % from every corner, most at ss and
+code 1023, where the ring has the least headroom.
+
+### Fix
+
+The sleep switches were widened into the starve rows (section 12), which
+gave back 8 % of f(1023) at ss against 5 % of f(0) at ff. The DAC's fixed
+part was trimmed from 1982 to 1696 LSB (xmpi0 W=26.3), which lowers code 0
+by about 3 uA and widens the span f(1023)/f(0). The starve devices were then
+set on the extraction to 4.45 times the diodes (W=160.29 and W=80.145 at
+L=3, three fingers each). The extraction at 4.6 times read f(0) at
+ff_hot_low of 397.0 MHz, 2 MHz over the limit, and 4.45 times centres the
+range.
+
+### Results
+
+The free-running frequencies of the extracted core are given below
+(`signoff sim bench/crossed/crossed.toml freerun --samples 0` at every
+corner and crossing, commit b540121, 2026-12-22).
+
+| Corner | f(0) (MHz) | f(1023) (MHz) |
+|---|---:|---:|
+| tt | 333.2 | 482.1 |
+| ss | 311.4 | 440.5 |
+| ff | 373.9 | 527.2 |
+| ss_hot | 339.1 | 470.0 |
+| ss_cold_high | 300.2 | 437.9 |
+| ff_hot_low | 385.5 | 542.8 |
+| ss_rc_low | 331.1 | 457.3 |
+| ff_rc_high | 352.5 | 504.0 |
+
+f(0) keeps 9.5 MHz below 395 MHz at ff_hot_low, and f(1023) keeps
+25.9 MHz above 412 MHz at ss_cold_high.
+
+## 12 Sleep switches at the starved rails
+
+### Failure
+
+The starve gates of revision B carry about 8 and 16 pF, and the bias
+lines were to keep their running voltage through sleep, so the ring's
+current had to be cut elsewhere. The first sleep switches (W=24 and W=12,
+L=0.15, between each starve drain and its starved rail) cost 11 % of
+f(1023) at ss: the same run with switches ten times wider read 511 against
+460 MHz.
+
+### Cause
+
+The switch measured 178 ohm (PMOS) and 73 ohm (NMOS) at ss, and it stood
+between the starved rail and the starve device's drain, whose capacitance
+had decoupled the rail. Each node edge draws its peak current through the
+switch, so the rail dipped by far more than the DC drop.
+
+### Fix
+
+Each switch is two more fingers of its starve row at the starve finger's
+width (W=106.86 and W=53.43), sharing the starve drain's diffusion, so the
+drain node is a few microns of diffusion and the switch is about 40 and
+16 ohm at ss. The held bias they were made for was set aside (starve_dac
+design notes, Held ring bias through sleep). The switches stay, because
+they cut the ring's current at en falling before the lines have reached
+their rails, and a later hold of the bias can use them without a redraw.

@@ -368,3 +368,91 @@ signoff runs ngspice in its hsa compatibility mode, and the draws differ without
 ### Fix
 
 Every deck run by hand for the work above had a .spiceinit with set ngbehavior=hsa beside it. The same copy then read 326.037 MHz, as in CI.
+
+## Reference mirror kept biased in sleep
+
+### Failure
+
+The reference mirror's share of the frequency sigma (0.56 % at tt) could
+not come down by area, because four times its gate doubled the wake from
+sleep (attempt 1 under Frequency sigma on the extracted core): iref was
+shunted to vss in sleep and had to recharge 1150 um2 of gate at every wake.
+
+### Cause
+
+The shunt discharged a gate whose voltage nothing else needed to move.
+
+### Fix
+
+xmnref0 to xmnref7 and xmnrep are each a stack of two W=4 L=16, diode and
+output alike, so the 1:8 ratio is kept at four times the area. xmnrefoff is
+gone, and iref flows through the reference diode in sleep as it flowed
+through the shunt before, so the gate is never recharged. The replica,
+follower and vpb still draw nothing in sleep, since vrep and vpb are pulled
+to vss and the replica head is off. Iout moved by at most 0.21 % (ff) and
+the bias loop's margin at ff read 51.9 deg against 51.7 deg (`signoff sim
+signoff/ilro8.toml dac_unit dac_loop --samples 0 --corner tt,ss,ff` before
+and after, 2026-12-22).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Iout at code 0, before and after (uA) | 21.083, 21.059 | 21.211, 21.210 | 21.200, 21.156 |
+| Iout at code 1023, before and after (uA) | 31.580, 31.546 | 31.767, 31.765 | 31.677, 31.614 |
+| Sleep current of the DAC supply (nA) | 4.30 | 0.13 | 538.7 |
+
+## Held ring bias through sleep
+
+### Failure
+
+With the starve devices and bias diodes at L=3 (Ring core design notes,
+section 11) the ring lines carry about 8 pF (vbn) and 16 pF (vbp) of
+gate. A held bias was tried so that a wake would not have to bring them
+back from their rails. The lines were cut from the diodes in sleep by a
+pass pair each (W=2 L=0.5, NMOS and PMOS), the ring's current was cut by
+the cells' sleep switches, and a timer held the pairs open for about 0.4 us
+after en, because the sources overshoot to about ten times their current
+for some 100 ns at wake while vpb rises from vss. Joined at en, that
+overshoot had pushed vbn up by 155 mV and vbp down by 240 mV at tt.
+
+In the DAC alone the held lines worked: their error between en and inj_en
+stayed under 0.4 mV at every corner, and they drooped by 0.27 mV per ms at
+ff and 70 C, through the pass pair's leakage into the diode side. With the
+ring, on a pre-layout configuration at ss and the first starve ratio of
+6.5, three benches failed. The lock bench did not settle in any of its four
+runs, and its trim found code 222 against 334 without the hold, about
+9 MHz more at the same code. The top bench read no value, because lo0 ran
+at 389 MHz and unlocked when its read began. The wake case of the startup
+bench, which starts from the operating point with en low, did not
+oscillate within 0.6 us.
+
+### Cause
+
+The wake case starts with the lines where leakage leaves them (0.80 and
+0.81 V at ss), and the timer then keeps the DAC away from them for 0.4 us,
+as it would after a first en or a very long sleep. The frequency shift of
+the lock and top benches was not traced. The likely cause is the pass
+pair's resistance between a line and its diode: the running ring couples
+its rail ripple onto the lines through the starve devices' gate, which is
+in triode on the PMOS side, and a nonlinear series resistance turns that
+ripple into a DC offset of the line.
+
+### Fix
+
+The hold was set aside, and the lines rest at their rails in sleep as
+before. The rows were run at ss on the new sizes without it, on the same
+pre-layout configuration with the starve ratio of 4.6 (`signoff sim
+build/pre/ilro8_pre.toml startup|lock|top --corner ss`, a configuration
+kept outside the project, 2026-12-22).
+
+| Figure at ss | Without hold | Limit |
+|---|---|---|
+| startup, worst of latched, all equal, power-up and wake (us) | 0.475 (power-up) | 0.5 |
+| startup, wake from sleep (us) | 0.088 | 0.5 |
+| startup_mismatch, worst of 5 samples (us) | 0.480 (power-up) | 0.5 |
+| lock, slowest of four runs (us) | 0.596 | 2.0 |
+| top, lock_err_ppm | 0.93 | 20 |
+| top, phase_drift_deg | 1.06 | 2.0 |
+
+The wake is fast, because the DAC's overshoot charges the lines. Power-up
+with en high is the slowest case, since the supply ramp drags vbp up with
+it. The figures on the extracted core are in the README's results.
