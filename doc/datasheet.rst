@@ -510,7 +510,7 @@ The ring core, four delay cells and the phase network, is drawn by
 layout/ring_core.py in one row in the order of the ring, with equal phase
 wires, grounded shields between phases, dummies at every row end, and each
 complementary pair of network resistors on a common centroid. It measures
-59.8 um by 133.9 um (8,005 um2), passes DRC in the kit's KLayout deck and in
+59.8 um by 130.9 um (7,830 um2), passes DRC in the kit's KLayout deck and in
 Magic, matches its schematic in LVS, and its largest phase-step error on
 the extraction is 0.271 deg at ss (phase_symmetry, at most 0.5 deg).
 

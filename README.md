@@ -284,4 +284,4 @@ still schematics with estimated wire loads. The picture is made by
 `make layout-plot`; the floor plan, the matching and the dummies are
 described in doc/ring_core_layout.md.
 
-![ring_core layout, 59.8 um by 133.9 um](doc/ring_core_layout.png)
+![ring_core layout, 59.8 um by 130.9 um](doc/ring_core_layout.png)

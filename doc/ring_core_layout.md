@@ -6,7 +6,7 @@ The ring core (four delay cells and phase_net) is drawn by
 layout/ring_core.py with klayout.db and built by `make gds` into
 build/gds/ring_core.gds. The picture above is made from that GDS by
 `make layout-plot` (tools/plot_layout.py). The core measures 59.8 um by
-133.9 um (8,005.1 um2 as signoff reports it) and is signed off by
+130.9 um (7,829.9 um2 as signoff reports it) and is signed off by
 signoff/ring_core.toml: zero errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match against ip/ring_core.sp and its children, and a
 capacitance-only extraction that every bench of the macro simulates.
@@ -21,10 +21,10 @@ um. The rows are listed below from the bottom up.
 
 | Row | y (um) | Content |
 |---|---|---|
-| Lower vss rail | -55.85 to -55.05 | ptap under the rail, joined to the vss rail by the edge straps |
-| en | -54.85 to -54.56 | met1 track, full width |
-| vbn | -54.36 to -54.07 | met1 track, full width |
-| n starve | -53.43 to -25.74 | xmnsl and xmns, gate bars below the row |
+| Lower vss rail | -54.87 to -54.07 | ptap under the rail, joined to the vss rail by the edge straps |
+| en | -53.87 to -53.58 | met1 track, full width |
+| vbn | -53.38 to -53.09 | met1 track, full width |
+| n starve | -52.45 to -25.74 | xmnsl and xmns, gate bars below the row |
 | Lower nbot track | -25.54 to -25.25 | starve drains and switch sources |
 | Lower vbot track | -25.05 to -24.76 | switch drain, met2 riser at the cell centre |
 | Resistor row | -23.96 to -0.50 | phase_net, dummy strip at each end |
@@ -34,33 +34,37 @@ um. The rows are listed below from the bottom up.
 | Gate pads | 6.54 to 10.85 | n and p gate pads, tracks en, lo, injp, injn, hi and enb |
 | p logic | 10.85 to 16.85 | six columns |
 | Tracks | 17.10 to 19.67 | vdd, outn, outp, vtop and ptop in met1 |
-| p starve | 19.87 to 75.25 | xmpsl and xmps, gate bars above the row |
-| vbp | 75.94 to 76.23 | met1 track, full width |
-| enb | 76.43 to 76.72 | met1 track, full width |
-| vdd rail | 76.92 to 77.72 | ntap under the rail, nwell to 78.02 |
+| p starve | 19.87 to 73.30 | xmpsl and xmps, gate bars above the row |
+| vbp | 73.99 to 74.28 | met1 track, full width |
+| enb | 74.48 to 74.77 | met1 track, full width |
+| vdd rail | 74.97 to 75.77 | ntap under the rail, nwell to 76.07 |
 
 The n starve row lies under the resistor row, so the phase risers cross only
 the vss rail and the lower tracks on their way to the bus. vbot is the one
 net that crosses the resistor row.
 
-Every device of the schematic is drawn with the same total width, in the
-fingers given in the following table.
+Every device of the schematic is drawn in the fingers given in the
+following table.
 
 | Devices | Fingers | Finger W (um) | L (um) |
 |---|---|---|---|
-| xmps | 3 | 55.38 | 3 |
-| xmns | 3 | 27.69 | 3 |
-| xmpsl | 2 | 55.38 | 0.15 |
-| xmnsl | 2 | 27.69 | 0.15 |
+| xmps | 3 | 53.43 | 3 |
+| xmns | 3 | 26.71 | 3 |
+| xmpsl | 2 | 53.43 | 0.15 |
+| xmnsl | 2 | 26.71 | 0.15 |
 | xmp1, xmp2, xmp5, xmp6 | 2, shared drain | 6 | 0.15 |
 | xmn1, xmn2, xmn5, xmn6 | 2, shared drain | 3 | 0.15 |
 | xmp3, xmp4, xmn3, xmn4 | 1 | 0.42 | 0.3 |
 
 The total widths of the starve devices and the switches are the constants
-STARVE_P_W, STARVE_N_W, SWITCH_P_W and SWITCH_N_W of the script. A switch
-must have the finger width of its starve device, which the script asserts.
-A change of the finger width moves only the rows below the resistor row or
-above the p tracks, so the phase wiring is not affected.
+STARVE_P_W, STARVE_N_W, SWITCH_P_W and SWITCH_N_W of the script, which
+splits each into equal fingers rounded down to a 10 nm step. The n fingers
+are therefore 26.71 um rather than the 26.715 um of ip/delay_cell.sp, and
+xmns and xmnsl are drawn 15 nm and 10 nm narrower than the schematic. LVS
+matches them, and the extraction carries the drawn width. A switch must have
+the finger width of its starve device, which the script asserts. A change of
+the finger width moves only the rows below the resistor row or above the p
+tracks, so the phase wiring is not affected.
 
 The pitches within a cell are given in the following table.
 
@@ -162,42 +166,44 @@ table.
 | ph5 | met3 | -0.10, 9.74 | 9.57 to 9.91 | -0.3 to 49.1 |
 | ph6 | met3 | -0.10, 11.24 | 11.07 to 11.41 | -0.3 to 49.1 |
 | ph7 | met3 | -0.10, 12.74 | 12.57 to 12.91 | -0.3 to 49.1 |
-| vbp | met1 | -5.30, 76.08 | 75.935 to 76.225 | -5.5 to 54.3 |
-| vbn | met1 | -5.30, -54.215 | -54.36 to -54.07 | -5.5 to 54.3 |
+| vbp | met1 | -5.30, 74.13 | 73.985 to 74.275 | -5.5 to 54.3 |
+| vbn | met1 | -5.30, -53.235 | -53.38 to -53.09 | -5.5 to 54.3 |
 | en | met1 | -5.30, 7.365 | 7.22 to 7.51 | -5.5 to 54.3 |
 | enb | met1 | -5.30, 9.865 | 9.72 to 10.01 | -5.5 to 54.3 |
 | injp | met1 | -5.30, 8.365 | 8.22 to 8.51 | -5.5 to 54.3 |
 | injn | met1 | -5.30, 8.865 | 8.72 to 9.01 | -5.5 to 54.3 |
-| vdd | met1 | -5.30, 77.315 | 76.915 to 77.715 | -5.5 to 54.3 |
+| vdd | met1 | -5.30, 75.365 | 74.965 to 75.765 | -5.5 to 54.3 |
 | vss | met1 | -5.30, 0.40 | 0 to 0.80 | -5.5 to 54.3 |
 
-The bounding box runs from (-5.5, -55.85) to (54.3, 78.015). The phase
+The bounding box runs from (-5.5, -54.87) to (54.3, 76.065). The phase
 tracks are shielded on both sides by grounded met3 tracks, which end with
-them at x=-0.3 and x=49.1. The lower vss rail (-55.85 to -55.05) and the en
+them at x=-0.3 and x=49.1. The lower vss rail (-54.87 to -54.07) and the en
 and enb tracks by the starve rows carry no label.
 
 ## 8 Extraction
 
-The signoff run of this drawing (`signoff run signoff/ring_core.toml`) puts
-the wiring capacitance in the following table on each net.
+The signoff run of this drawing on commit 358ee96 (2026-12-22,
+`signoff run signoff/ring_core.toml`, SIGNOFF PASS) puts the wiring
+capacitance in the following table on each net.
 
 | Net | Wiring (fF) |
 |---|---|
 | ph0 to ph7 | 34.87 to 35.51 |
-| vtop | 14.91 to 14.94 |
-| vbot | 12.12 to 12.14 |
-| ptop | 23.75 to 23.80 |
-| nbot | 11.03 to 11.06 |
+| vtop | 14.61 to 14.64 |
+| vbot | 11.98 to 11.99 |
+| ptop | 22.96 to 23.01 |
+| nbot | 10.69 to 10.72 |
 
 The phase nodes differ by 0.64 fF, with ph4 and ph5 highest. vbot
 carries the met2 riser through the resistor row and vtop the track from
 the switch drain to the logic, while ptop and nbot are each one diffusion
 and one short track. Most of the wiring on ptop and nbot is the li of the
-drain columns beside their gates. The ring bench reads the step error of
-the extracted core alone at each corner, as given in the following table.
+drain columns beside their gates. The ring bench of the same run reads the
+step error of the extracted core alone at each corner, as given in the
+following table.
 
 | Corner | ibias after trim (uA) | f (MHz) | step_error_deg |
 |---|---|---|---|
-| tt | 21.34 | 403.1 | 0.271 |
-| ss | 23.88 | 402.9 | 0.271 |
-| ff | 18.24 | 402.9 | 0.152 |
+| tt | 22.22 | 403.1 | 0.277 |
+| ss | 24.90 | 402.8 | 0.272 |
+| ff | 18.98 | 402.8 | 0.159 |
