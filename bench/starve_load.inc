@@ -4,7 +4,7 @@
 
 * Channels tied to their own rail, so only the gate and overlap load the
 * DAC's outputs. Sizes are the delay cell's starve devices.
-.param starve_wn = 80.145
+.param starve_wn = 80.13
 .param starve_wp = 160.29
 .param starve_l  = 3
 

@@ -449,3 +449,96 @@ run on a copy of the project beside its own benches.
        section 3).
      - Fixed: ``make top`` printed each run of the bench with its minute
        and ended after 16 minutes on a shared machine (tt, e86b05b)
+
+6 Review of the revision B plan
+===============================
+
+The plan to meet the frequency sigma rows and the carry step by design and
+to draw the rest of the macro was read at review against the specification,
+the earlier findings, the tool notes and the project's netlists, notes and
+records. No deck was run for the review itself. The first part of the plan
+(ring core and bias path) is built, and the later parts carry their faults
+as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - H1
+     - Starve devices at L=3 put about four times the gate on vbn and vbp,
+       which the DAC's 21 to 32 uA must recharge at every wake, while the
+       DAC wake bench read the diode current alone on a load fixed at
+       L=1.5.
+     - Serious
+     - The starve load include follows the cell, and the wake bench reads
+       vbn and vbp. A bias held through sleep behind pass switches was
+       drawn and set aside, because it shifted the locked ring and broke
+       the wake from a cold line (starve_dac design notes, Held ring bias
+       through sleep). The lines rest at their rails in sleep, and the
+       DAC's overshoot at wake recharges them.
+     - startup, lock and top at ss before the redraw, then every corner
+       on the extraction.
+     - Met: see the README's results (CI run); at ss before the redraw
+       startup 0.475 us (power-up), lock 0.596 us, lock_err 0.93 ppm,
+       phase_drift 1.06 deg
+   * - H2
+     - Drawing the front end before the core is final draws it twice, and
+       a lighter buffer speeds every code.
+     - Serious
+     - The cell was changed, the buffer's first stage halved (3 um2) and
+       the core redrawn first; the starve ratio was set on the extraction
+       at every corner and crossing (4.45 times the diodes) and the pitch
+       and pins frozen (Ring core layout, sections 1 and 7).
+     - freerun at tt, ss, ff and the five crossings on the extraction
+       (Ring core design notes, section 11).
+     - Met: f(0) at most 385.5 MHz (ff_hot_low), f(1023) at least
+       437.9 MHz (ss_cold_high)
+   * - H3
+     - A tracking window of 80 counts cannot prove lock, and a correction
+       in proportion to the DAC current removes 69 % of an error at ss.
+     - Serious
+     - Tracking with the part's own slope from two SAR windows, an 80 us
+       window and injection after one corrected window.
+     - Tracking-wake row in the model bench at every corner.
+     - Open: part of the DAC and tracking work that follows
+   * - H4
+     - The sigma rows rest on eight draws that a change of netlist order
+       reshuffles.
+     - Serious
+     - Bias diodes, vbn-to-vbp mirror and starve devices at L=3 with four
+       times the diodes' area, reference mirror at four times its area
+       with its gate kept biased in sleep; sized on an operating-point
+       estimate of 60 samples at 0.85 % (tt, code 0), and tried on two
+       seed sets beside the sign-off seed.
+     - The sigma rows, and the two further seed sets (Frequency sigma of
+       revision B in the starve_dac design notes).
+     - Met: see the README's results (CI run) and the seed sets
+   * - H5
+     - The wider code bus of 5+5 segmentation breaks the top bench's
+       budget, and 6+4 would need W=1 units against the W=2 replica.
+     - Serious
+     - 5+5 only, the top bench run at ss with the 36-line bus before the
+       DAC is drawn, time recovered inside the bench.
+     - CPU record.
+     - Open: part of the DAC work that follows
+   * - H6
+     - The buffer bank's row was to be driven by ideal phases.
+     - Minor
+     - Each input through the ring node's source impedance with its real
+       slew, the outputs loaded by the PA slices.
+     - The buffer bank's own row.
+     - Open: part of the front-end drawing that follows
+   * - H7
+     - A capacitance-only extraction leaves the DAC's carry steps as they
+       are, so a DC row cannot judge the drawn DAC.
+     - Minor
+     - The drawn DAC's row is one that the drawing can move, such as the
+       loop margin or the wake.
+     - The drawn DAC's own row.
+     - Open: part of the DAC work that follows

@@ -9,7 +9,7 @@
 * widths at every corner. 4.45 times the diodes sets the range at the
 * corners and crossings with the drawn wiring.
 xmps  ptop vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=160.29 l=3    ad=46.48 as=46.48 pd=321.7 ps=321.7 $ three fingers of 53.43
-xmns  nbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=80.145 l=3    ad=23.24 as=23.24 pd=161.4 ps=161.4 $ three fingers of 26.715
+xmns  nbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=80.13  l=3    ad=23.24 as=23.24 pd=161.4 ps=161.4 $ three fingers of 26.71
 
 * sleep switches
 * The starve gates keep their voltage through sleep, so the cell's current is
@@ -17,7 +17,7 @@ xmns  nbot vbn vss  vss sky130_fd_pr__nfet_01v8 w=80.145 l=3    ad=23.24 as=23.2
 * shares the starve row and its finger width, and it is wide because a few
 * tens of mV lost here cost 8 % of f(1023) at ss.
 xmpsl vtop enb  ptop vdd sky130_fd_pr__pfet_01v8 w=106.86 l=0.15 ad=30.99 as=30.99 pd=214.9 ps=214.9 $ two fingers, about 40 ohm at ss
-xmnsl vbot en   nbot vss sky130_fd_pr__nfet_01v8 w=53.43  l=0.15 ad=15.49 as=15.49 pd=108.0 ps=108.0 $ two fingers, about 16 ohm at ss
+xmnsl vbot en   nbot vss sky130_fd_pr__nfet_01v8 w=53.42  l=0.15 ad=15.49 as=15.49 pd=108.0 ps=108.0 $ two fingers, about 16 ohm at ss
 
 * main inverters
 xmp1 outn inp vtop vdd sky130_fd_pr__pfet_01v8 w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ keeps the starve in charge of f at ss with the drawn wiring

@@ -173,11 +173,11 @@ def track(y_bottom, x0, x1):
 # its row's finger width, so its two fingers continue the starve device's
 # diffusion from the shared drain.
 STARVE_P_W       = 160290
-STARVE_N_W       = 80145
+STARVE_N_W       = 80130
 STARVE_L         = 3000
 STARVE_FINGERS   = 3
 SWITCH_P_W       = 106860
-SWITCH_N_W       = 53430
+SWITCH_N_W       = 53420
 SWITCH_L         = 150
 SWITCH_FINGERS   = 2
 ROW_LENGTHS      = [SWITCH_L] * SWITCH_FINGERS + [STARVE_L] * STARVE_FINGERS

@@ -58,10 +58,8 @@ following table.
 
 The total widths of the starve devices and the switches are the constants
 STARVE_P_W, STARVE_N_W, SWITCH_P_W and SWITCH_N_W of the script, which
-splits each into equal fingers rounded down to a 10 nm step. The n fingers
-are therefore 26.71 um rather than the 26.715 um of ip/delay_cell.sp, and
-xmns and xmnsl are drawn 15 nm and 10 nm narrower than the schematic. LVS
-matches them, and the extraction carries the drawn width. A switch must have
+splits each into equal fingers rounded down to a 10 nm step, so every total
+is a whole number of such fingers, as in ip/delay_cell.sp. A switch must have
 the finger width of its starve device, which the script asserts. A change of
 the finger width moves only the rows below the resistor row or above the p
 tracks, so the phase wiring is not affected.

@@ -390,7 +390,7 @@ The sleep switches were widened into the starve rows (section 12), which
 gave back 8 % of f(1023) at ss against 5 % of f(0) at ff. The DAC's fixed
 part was trimmed from 1982 to 1696 LSB (xmpi0 W=26.3), which lowers code 0
 by about 3 uA and widens the span f(1023)/f(0). The starve devices were then
-set on the extraction to 4.45 times the diodes (W=160.29 and W=80.145 at
+set on the extraction to 4.45 times the diodes (W=160.29 and W=80.13 at
 L=3, three fingers each). The extraction at 4.6 times read f(0) at
 ff_hot_low of 397.0 MHz, 2 MHz over the limit, and 4.45 times centres the
 range.
@@ -436,7 +436,7 @@ switch, so the rail dipped by far more than the DC drop.
 ### Fix
 
 Each switch is two more fingers of its starve row at the starve finger's
-width (W=106.86 and W=53.43), sharing the starve drain's diffusion, so the
+width (W=106.86 and W=53.42), sharing the starve drain's diffusion, so the
 drain node is a few microns of diffusion and the switch is about 40 and
 16 ohm at ss. The held bias they were made for was set aside (starve_dac
 design notes, Held ring bias through sleep). The switches stay, because
