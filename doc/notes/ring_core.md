@@ -442,3 +442,42 @@ drain node is a few microns of diffusion and the switch is about 40 and
 design notes, Held ring bias through sleep). The switches stay, because
 they cut the ring's current at en falling before the lines have reached
 their rails, and a later hold of the bias can use them without a redraw.
+
+## 13 The halved buffer stage and the phase figure
+
+### Failure
+
+The buffer's first stage was halved to 3 um2 of gate, for the power row's
+stretch limit of 1.8 mW, on an estimate of about 0.56 deg2 for
+phase_sigma at ss. The phase bench at ss and 0 C read 1.38, 1.39, 0.94 and
+0.61 deg2 on its first four samples, a mean of 1.08 deg2, while the ring
+nodes alone read 0.18 to 0.68 deg2.
+
+### Cause
+
+The node slope is set by the frequency and the swing, so a smaller stage
+does not steepen it, and the stage's threshold mismatch grows as one over
+the root of its area. A buffer delay spread of about 5 ps was read from the
+edges of the second sample, where one buffer stood 14 ps from the others.
+
+### Fix
+
+None was kept. A stage of 4.5 um2 and one of 6 um2 were tried, each with
+the starve devices rescaled for the range (0.75 and 0.815 times the
+first starve ratio) and checked by DRC and LVS, on copies of commit
+69c3b5e that were not committed, and the kept stage was run on that commit
+itself. The figures come from `signoff sim
+signoff/ilro8.toml phase --corner ss --samples 4 --at temp=0` and `power
+--corner tt` on each copy, 2026-12-22.
+
+| First stage | Power at tt (mW) | phase_sigma, four samples at ss, 0 C (deg2) | Mean (deg2) |
+|---|---:|---|---:|
+| 3 um2 (kept) | 1.666 | 1.38, 1.39, 0.94, 0.61 | 1.08 |
+| 4.5 um2 | 1.757 | 1.04, 2.09, 0.48, 0.41 | 1.00 |
+| 6 um2 | 1.847 | 1.65, 1.39, 1.75, 1.51 | 1.57 |
+
+The larger stages did not lower the figure on these samples, because the
+ring nodes alone read more with them (0.79 to 1.62 deg2 at 6 um2). The
+3 um2 stage keeps the power well inside the stretch limit, and phase_sigma
+inside its limit of 2.25 deg2. The stretch limit of 1.0 deg2 is read over
+20 samples in the sign-off run.
