@@ -29,9 +29,9 @@ vddb vddb 0 {vdd}
 iset vdda vbn {istarve}
 xdn0 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
 xdn1 vbn vbn 0    0    sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
-xmm0 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
-xmm1 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=9   l=3   ad=2.61  as=2.61  pd=18.58 ps=18.58
-xdp  vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=36  l=3   ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmm0 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=18  l=3   ad=5.22  as=5.22  pd=36.58 ps=36.58
+xmm1 vbp vbn 0    0    sky130_fd_pr__nfet_01v8 w=18  l=3   ad=5.22  as=5.22  pd=36.58 ps=36.58
+xdp  vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=72  l=3   ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * ----------------------------------------------------------------------------
 * Ring

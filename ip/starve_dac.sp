@@ -218,14 +218,16 @@ xmpdb5      dump     dac_b5   sb5      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42 
 
 * Two halves keep vbn low enough at ss for the output switches and the
 * sources to stay saturated at full scale. Every device from here to the
-* ring's starve gates has L=3, and the ring's starve devices are 4.45 times
-* the vbn pair and the vbp diode. At L=0.5 these few um2 of gate gave the
-* ring frequency a mismatch sigma of 3.5 %.
+* ring's starve gates has L=3. The ring's starve NMOS is 4.45 times the vbn
+* pair. The mirror runs at twice the DAC current into a vbp diode of twice
+* the area, which halves the variance of that branch for about 50 uW. At
+* L=0.5 these few um2 of gate gave the ring frequency a mismatch sigma of
+* 3.5 %.
 xmndiode0   vbn      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=9       l=3     ad=2.61     as=2.61     pd=18.58    ps=18.58    $ half of the vbn diode, four times the area of W=4.5 L=1.5
 xmndiode1   vbn      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=9       l=3     ad=2.61     as=2.61     pd=18.58    ps=18.58    $ half of the vbn diode, four times the area of W=4.5 L=1.5
-xmnmirror0  vbp      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=9       l=3     ad=2.61     as=2.61     pd=18.58    ps=18.58    $ 1:1 with the diode
-xmnmirror1  vbp      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=9       l=3     ad=2.61     as=2.61     pd=18.58    ps=18.58    $ 1:1 with the diode
-xmpdiode    vbp      vbp      vdd      vdd   sky130_fd_pr__pfet_01v8     w=36      l=3     ad=10.44    as=10.44    pd=72.58    ps=72.58    $ ring starve PMOS is 4.45x, W=160.29 L=3
+xmnmirror0  vbp      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=18      l=3     ad=5.22     as=5.22     pd=36.58    ps=36.58    $ 2:1 with the diode, half the share of a 1:1 mirror
+xmnmirror1  vbp      vbn      vss      vss   sky130_fd_pr__nfet_01v8     w=18      l=3     ad=5.22     as=5.22     pd=36.58    ps=36.58    $ 2:1 with the diode, half the share of a 1:1 mirror
+xmpdiode    vbp      vbp      vdd      vdd   sky130_fd_pr__pfet_01v8     w=72      l=3     ad=20.88    as=20.88    pd=144.58   ps=144.58   $ ring starve PMOS is 2.23x, W=160.29 L=3
 
 * ----------------------------------------------------------------------------
 * Sleep
