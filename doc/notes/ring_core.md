@@ -399,21 +399,23 @@ range.
 
 The free-running frequencies of the extracted core are given below
 (`signoff sim bench/crossed/crossed.toml freerun --samples 0` at every
-corner and crossing, commit b540121, 2026-12-22).
+corner and crossing, commit cb0302c, 2026-12-22, with the vbn-to-vbp mirror at
+twice the DAC current, starve_dac design notes, Frequency sigma of
+revision B).
 
 | Corner | f(0) (MHz) | f(1023) (MHz) |
 |---|---:|---:|
-| tt | 333.2 | 482.1 |
-| ss | 311.4 | 440.5 |
-| ff | 373.9 | 527.2 |
-| ss_hot | 339.1 | 470.0 |
-| ss_cold_high | 300.2 | 437.9 |
-| ff_hot_low | 385.5 | 542.8 |
-| ss_rc_low | 331.1 | 457.3 |
-| ff_rc_high | 352.5 | 504.0 |
+| tt | 337.5 | 485.1 |
+| ss | 314.0 | 443.1 |
+| ff | 380.7 | 533.0 |
+| ss_hot | 341.2 | 471.9 |
+| ss_cold_high | 304.7 | 440.2 |
+| ff_hot_low | 385.6 | 542.6 |
+| ss_rc_low | 332.9 | 459.9 |
+| ff_rc_high | 359.5 | 510.3 |
 
-f(0) keeps 9.5 MHz below 395 MHz at ff_hot_low, and f(1023) keeps
-25.9 MHz above 412 MHz at ss_cold_high.
+f(0) keeps 9.4 MHz below 395 MHz at ff_hot_low, and f(1023) keeps
+28.2 MHz above 412 MHz at ss_cold_high.
 
 ## 12 Sleep switches at the starved rails
 

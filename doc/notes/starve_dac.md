@@ -291,6 +291,8 @@ Attempt 3 gave the vbn diode pair, the vbn-to-vbp mirror and the vbp diode four 
 
 The DAC is unchanged after three attempts. Both rows stay open with their figures. Attempt 3 shows that four times the area in the vbn diode pair and the mirror would meet them, but only at L=1.5, the starve devices' length. At L=1.5 that area means four times the width, so either the ring's starve devices must grow four times as well, which the drawn core cannot hold, or the DAC's whole output current must grow four times at the same ratio, with four times the gate load on vpb and a slower wake. Neither fits this revision.
 
+Revision B took the first way, with the ring's starve devices and the bias diodes at one length (L=3), and met both rows (Frequency sigma of revision B).
+
 ## Carry step with the extracted ring's gain
 
 ### Failure
