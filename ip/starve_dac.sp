@@ -62,8 +62,8 @@ xccomp      vcomp    vss               sky130_fd_pr__cap_mim_m3_1  w=16      l=1
 * gate line wire, about 300 um of met1 along the source array at 0.1 fF/um
 cwpb vpb vss 30f
 
-* fixed part, 1696 LSB here and 64 LSB from the binary split
-xmpi0       sum      vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=26.3    l=4     ad=7.627    as=7.627    pd=53.18    ps=53.18    $ short L for gate area, W trimmed to 1696 LSB at tt
+* fixed part, 1659 LSB here and 64 LSB from the binary split
+xmpi0       sum      vpb      vdd      vdd   sky130_fd_pr__pfet_01v8     w=53.85   l=8     ad=15.62    as=15.62    pd=108.28   ps=108.28   $ four times the area of W=26.3 L=4, W trimmed to 1659 LSB at tt
 
 * Every other source is built from one device, W=2 L=20, at about 0.3 V of
 * overdrive, so the binary weights track the unit at every corner. A unit is
