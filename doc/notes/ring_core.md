@@ -388,8 +388,9 @@ code 1023, where the ring has the least headroom.
 
 The sleep switches were widened into the starve rows (section 12), which
 gave back 8 % of f(1023) at ss against 5 % of f(0) at ff. The DAC's fixed
-part was trimmed from 1982 to 1696 LSB (xmpi0 W=26.3), which lowers code 0
-by about 3 uA and widens the span f(1023)/f(0). The starve devices were then
+part was trimmed from 1982 to 1696 LSB, which lowers code 0 by about 3 uA
+and widens the span f(1023)/f(0), and later to 1659 LSB at four times its
+area (starve_dac design notes, Frequency sigma of revision B). The starve devices were then
 set on the extraction to 4.45 times the diodes (W=160.29 and W=80.13 at
 L=3, three fingers each). The extraction at 4.6 times read f(0) at
 ff_hot_low of 397.0 MHz, 2 MHz over the limit, and 4.45 times centres the
@@ -399,23 +400,23 @@ range.
 
 The free-running frequencies of the extracted core are given below
 (`signoff sim bench/crossed/crossed.toml freerun --samples 0` at every
-corner and crossing, commit cb0302c, 2026-12-22, with the vbn-to-vbp mirror at
-twice the DAC current, starve_dac design notes, Frequency sigma of
-revision B).
+corner and crossing, commit 9c326c9, 2026-12-22, with the DAC as it
+stands after the sigma work of the starve_dac design notes, Frequency
+sigma of revision B).
 
 | Corner | f(0) (MHz) | f(1023) (MHz) |
 |---|---:|---:|
-| tt | 337.5 | 485.1 |
-| ss | 314.0 | 443.1 |
-| ff | 380.7 | 533.0 |
-| ss_hot | 341.2 | 471.9 |
-| ss_cold_high | 304.7 | 440.2 |
-| ff_hot_low | 385.6 | 542.6 |
-| ss_rc_low | 332.9 | 459.9 |
-| ff_rc_high | 359.5 | 510.3 |
+| tt | 330.2 | 478.0 |
+| ss | 309.8 | 439.7 |
+| ff | 368.2 | 521.4 |
+| ss_hot | 330.4 | 463.5 |
+| ss_cold_high | 301.7 | 437.2 |
+| ff_hot_low | 371.7 | 529.8 |
+| ss_rc_low | 329.0 | 456.5 |
+| ff_rc_high | 347.0 | 498.9 |
 
-f(0) keeps 9.4 MHz below 395 MHz at ff_hot_low, and f(1023) keeps
-28.2 MHz above 412 MHz at ss_cold_high.
+f(0) keeps 23.3 MHz below 395 MHz at ff_hot_low, and f(1023) keeps
+25.2 MHz above 412 MHz at ss_cold_high.
 
 ## 12 Sleep switches at the starved rails
 
