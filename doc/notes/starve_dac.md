@@ -458,3 +458,68 @@ kept outside the project, 2026-12-22).
 The wake is fast, because the DAC's overshoot charges the lines. Power-up
 with en high is the slowest case, since the supply ramp drags vbp up with
 it. The figures on the extracted core are in the README's results.
+
+## Frequency sigma of revision B
+
+### Failure
+
+range_high_sigma and range_low_sigma read 1.17 % at ff and 1.42 % at tt on
+the extracted core (CI run of 2fc623d), against 1 %, and three attempts on
+the DAC alone had been withdrawn (Frequency sigma on the extracted core).
+
+### Cause
+
+The vbn diode pair and the vbn-to-vbp mirror set most of the sigma, then
+the vbp diode, the fixed part, the replica and the reference mirror. Area
+at the diodes' length of 1.5 um would have needed the ring's starve devices
+four times wider, and area at another length moved the mirror ratio
+differently at each corner.
+
+### Fix
+
+The ring's starve devices and the ring bias diodes share one length, L=3,
+and the diodes have four times their former area at the same W/L (Ring
+core design notes, section 11). The reference mirror has four times its
+area and stays biased in sleep (Reference mirror kept biased in sleep).
+The first sign-off seed then met both rows, but a further seed set read
+1.25 % at ff and code 0, the corner where code 0 is now highest, so two more
+steps followed. The vbn-to-vbp mirror runs at twice the DAC current into a
+vbp diode of twice the area, for about 50 uW, and the fixed part has four
+times its area (W=53.85 L=8, 1659 LSB), which also moves code 0 lower at ff
+than at tt. Its margin at ff fell from 51.9 to 49.6 deg (dac_loop at tt, ss
+and ff, 2026-12-22).
+
+The sizing was first estimated by operating points of the DAC with the
+four cells' starve devices held at their running drain voltages, over 40
+to 60 seeds, reading the sigma of the mean of the NMOS and PMOS starve
+currents. On the former core that estimate read 1.37 % at tt and code 0,
+against 1.44 % sampled. Its figures at code 0 are given below.
+
+| Step | tt (%) | ff (%) |
+|---|---:|---:|
+| Former DAC and core | 1.37 | 1.28 |
+| Diodes and starve devices at L=3, four times the area | 0.89 | 0.82 |
+| Mirror at twice the current | 0.81 | 0.75 |
+| Fixed part at four times the area | 0.71 | 0.66 |
+
+### Results
+
+The rows were read on the extracted core with the sign-off seed and with
+two further seed sets (`signoff sim signoff/ilro8.toml range_low range_high
+--seed N`, 8 samples a corner, 2026-12-22). The rows' corners follow the
+range on the L=3 ring: code 0 at ff and tt, code 1023 at ss and tt. The
+figures are sigma over mean in %, and after each step the draws of every
+device change, because ngspice takes them in netlist order.
+
+| Step, seed | f(0), ff | f(0), tt | f(1023), ss | f(1023), tt |
+|---|---:|---:|---:|---:|
+| L=3, seed 2 | 0.84 | 0.51 | 0.50 | 0.50 |
+| L=3, seed 3 | 1.25 | 0.94 | 0.71 | 0.81 |
+| Mirror at twice the current, seed 2 | 0.60 | 0.49 | 0.54 | 0.55 |
+| Mirror at twice the current, seed 3 | 0.93 | 0.88 | 0.67 | 0.74 |
+| Fixed part at four times the area, seed 2 | 0.53 | 0.39 | 0.52 | 0.51 |
+| Fixed part at four times the area, seed 3 | 0.92 | 0.89 | 0.69 | 0.77 |
+
+With the final DAC, f(0) plus 3 sigma reads at most 378.7 MHz at ff and
+f(1023) less 3 sigma at least 431.7 MHz at ss over these seeds. The sign-off
+seed's figures are in the README's results.
