@@ -102,10 +102,10 @@ set num_threads=1
 save vdd#branch vdac#branch vbn vbp
 
 * Ring slope for the carry steps in MHz: above the largest that the dac
-* bench measured on the extracted core at tt, ss and ff (14.8, 11.2 and
-* 13.8 MHz per uA of DAC output, 2026-12-21), so a step is never read
+* bench measured on the extracted core at tt, ss and ff (14.6, 13.7 and
+* 15.6 MHz per uA of DAC output, 2026-12-22), so a step is never read
 * smaller than the ring makes it.
-let mhz_per_ua = 15.0
+let mhz_per_ua = 16.0
 
 * codes 0, 512, 1023, then 64k-1 and 64k for k = 1 to 15
 let codes = vector(33)
