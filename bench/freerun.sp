@@ -25,21 +25,10 @@
 .include controls.inc
 .include code.inc
 
-* Ring started from one side of the twist, injection off. The starved rails
-* start at their running level (a fit over codes and corners, within 30 mV),
-* so the rails do not kick the bias when the ring starts. A schematic core
-* names its rails otherwise, so there they are skipped with a warning.
-.param rail_top = {1.406 + 0.274*(vdd - 1.8) + (0.049 + 0.015*(vdd - 1.8))*code/1023}
-.param rail_bot = {0.282 + 0.692*(vdd - 1.8)}
+* Ring started from one side of the twist, injection off, with its starved
+* rails at their running level so that they do not kick the bias
 .ic v(xdut.xcore.ph0)=0 v(xdut.xcore.ph4)={vdd}
-.ic v(xdut.xcore.xring.xcell0_vtop)={rail_top}
-.ic v(xdut.xcore.xring.xcell1_vtop)={rail_top}
-.ic v(xdut.xcore.xring.xcell2_vtop)={rail_top}
-.ic v(xdut.xcore.xring.xcell3_vtop)={rail_top}
-.ic v(xdut.xcore.xring.xcell0_vbot)={rail_bot}
-.ic v(xdut.xcore.xring.xcell1_vbot)={rail_bot}
-.ic v(xdut.xcore.xring.xcell2_vbot)={rail_bot}
-.ic v(xdut.xcore.xring.xcell3_vbot)={rail_bot}
+.include rail_start_ilro8.inc
 
 * ----------------------------------------------------------------------------
 * Control

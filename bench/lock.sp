@@ -24,6 +24,10 @@
 .include code.inc
 
 .ic v(xdut.ph0)=0 v(xdut.ph4)={vdd}
+* Starved rails at their running level. Started from the operating point,
+* a trim at ff and code 133 read no lo0 rise from 10 to 250 ns, although
+* the ring ran, while vbot sat 0.1 to 0.2 V above its running level.
+.include rail_start.inc
 
 * ----------------------------------------------------------------------------
 * Control

@@ -149,6 +149,10 @@ bsel_b5 sel_b5 0 v=v(select) > {vdd/2} ? {vdd*(floor(code/32) - 2*floor(code/64)
 xb5  sel_b5 0 0 vddd vddd dac_b5 sky130_fd_sc_hd__buf_2
 
 .ic v(xdut.xcore.ph0)=0 v(xdut.xcore.ph4)=0
+* Starved rails at their running level. Started from the operating point,
+* a trim at ff and code 133 read no lo0 rise from 10 to 250 ns, although
+* the ring ran, while vbot sat 0.1 to 0.2 V above its running level.
+.include rail_start_ilro8.inc
 
 * ----------------------------------------------------------------------------
 * Control
