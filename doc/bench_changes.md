@@ -258,6 +258,42 @@ sample and three others within 0.05 deg2 of the CI run (0.489 against
 simulated time a sample, about 7 % of its CPU time measured on the pair
 above, or about 420 s of the CI run's 6,018 s.
 
+## Starved rails of revision B
+
+The starved-rail start levels were refitted twice for the revision B cell.
+A first fit from a pre-layout configuration left the extracted core's vbot
+up to 167 mV from its running level (ff), and at ss and 70 C 100 mV. In the
+first CI run of the revision B core, on d2a3705, every phase sample at
+70 C read a dev_ms_deg2 near 33,400 deg2: its trims read a ring that had
+not settled, chose codes about 20 below the settled ones (511 and 514
+against 531 and 532), and the lo outputs carried a spurious rise in the
+read window. The levels now come from the extracted core at tt, ss (0 and
+70 C) and ff, codes 0 and 1023, within 30 mV, in bench/rail_levels.inc.
+
+The same run failed the lock bench and the whole-macro bench at ff, which
+started their trims from the operating point. The first trim at code 512
+chose code 133 for its second run, and there lo0 had no rise from 10 to
+250 ns while the ring ran and vbot sat 0.1 to 0.2 V above its running
+level. The lock bench, the lock range bench and the whole-macro bench now
+start their rails at the fitted levels as well. The whole-macro bench then
+wakes the macro from rails at that level, where a part after a long sleep
+would start from wherever the rails have leaked to. The wake case of the
+start-up bench still starts from its sleep operating point.
+
+The figures before and after are listed below (the CI run of d2a3705
+before, `signoff sim signoff/ilro8.toml BENCH --corner C` on the levels of
+079b3cc after, 2026-12-22).
+
+| Bench and corner | Before | After |
+|---|---|---|
+| freerun, tt, f(0) and f(1023) (MHz) | 330.19, 477.95 | 330.03, 477.64 |
+| freerun, ss (MHz) | 309.79, 439.74 | 309.13, 439.69 |
+| freerun, ff (MHz) | 368.24, 521.40 | 368.74, 521.37 |
+| phase, ss, 70 C, samples 1 and 2 (deg2) | 33,429 and 33,293 | 1.38 and 1.71 |
+| lock, ff, slowest of four runs (us) | no value, trim at code 133 had no 21 lo0 rises | 0.278 |
+| top, ff, lock_err_ppm and phase_drift_deg | no value, as lock | 0.15, 0.37 |
+| lock_range, ss (MHz) | 0, upper probe 2.06 deg from its mean, past the 2 deg of a hold | 1.88 |
+
 ## Record against the ceiling
 
 The CI run of 2fc623d used 12,303 CPU seconds (3.42 CPU hours) for ilro8
