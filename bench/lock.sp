@@ -32,9 +32,11 @@
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* Phase is the delay of the first lo0 rise after each reference edge, in
-* degrees of the locked period, so it is read once per reference period at
-* the same ring cycle and the sawtooth of sub-harmonic locking never enters.
+* Phase is the mean delay of the 32 lo0 rises after each reference edge, in
+* degrees of the locked period, less the whole ring cycles, so the sawtooth
+* of sub-harmonic locking is the same in every sample, and the edge-time
+* scatter of the 50 ps step limit, about 2 deg on one rise of the L=3 core
+* at ss, averages down.
 * Each code runs twice, from an arbitrary start and from a start whose first
 * injected edge lies 180 deg from the final phase of the first run. Both runs
 * end at the same final phase, so it is taken from the run whose last four
@@ -44,7 +46,7 @@
 * The samples carry about 1 deg of numerical scatter. Injection starts half
 * a reference period after the first reference edge, so sample 0 gives the
 * free-running phase. Each run stops three ring periods after its last
-* sample, which leaves room for the start shift and the sample's own edge.
+* sample's 32 rises, which leaves room for the start shift.
 .control
 set num_threads=1
 save lo0
@@ -57,7 +59,7 @@ let tring   = tref/32
 let tinj    = 30n + 0.5*tref
 let tread   = tinj + 0.9u
 let last    = floor((tread - 30n - 2*tring)/tref)
-let tstop   = 30n + last*tref + 3*tring
+let tstop   = 30n + (last + 1)*tref + 3*tring
 let code_hi = $code_trim + ceil(($target + 0.3 - $f_trim) / $slope) + 1
 let code_lo = $code_trim - ceil(($f_trim - $target + 0.3) / $slope) - 1
 set tref = $&tref
@@ -89,8 +91,14 @@ foreach code_now $code_hi $code_lo
     let index = 0
     while index <= $last
       let tsample = $tfirst + index * $tref
-      meas tran edge when v(lo0)=0.9 rise=1 td=$&tsample
-      let phase = (edge - tsample)/$tring*360
+      let sum = 0
+      let rise = 1
+      while rise <= 32
+        meas tran edge when v(lo0)=0.9 rise=$&rise td=$&tsample
+        let sum = sum + edge - (rise - 1)*$tring
+        let rise = rise + 1
+      end
+      let phase = (sum/32 - tsample)/$tring*360
       let phase = phase - 360*floor((phase - previous + 180)/360)
       if index = 0
         let before = phase

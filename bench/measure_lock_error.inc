@@ -10,9 +10,12 @@
 * reference period and one common slope against the period index, so the
 * sawtooth of sub-harmonic locking, which repeats every period, cannot bias
 * it. lock_err_ppm is that period's distance from the reference period. The
-* phase drift is read once per reference period at the same ring cycle, and
+* phase drift is read once per reference period as the mean phase of the 32
+* rises that follow its edge, so the sawtooth repeats in every sample while
+* the edge-time scatter of a 50 ps step limit averages down, and
 * phase_drift_deg is the largest distance of a sample from the first in
-* degrees of the locked period.
+* degrees of the locked period. The last sample needs a reference period
+* after the window.
 *
 * A rise more than one and a half ring periods after the one before counts
 * as missing, because a skipped rise would shift every later rise into the
@@ -51,8 +54,20 @@ let first = 0
 let n = 0
 while n <= $periods
   let tsample = $from + n*tref
-  meas tran edge when v(lo0)=$middle rise=1 td=$&tsample
-  let phase = (edge - tsample)/tring*360
+  let sum = 0
+  let last = tsample
+  let m = 1
+  while m <= 32
+    meas tran edge when v(lo0)=$middle rise=$&m td=$&tsample
+    if edge le last
+      echo "Error: lo0 rise $&m after the drift sample at $&tsample s is missing"
+      quit 1
+    end
+    let last = edge
+    let sum = sum + edge - (m - 1)*tring
+    let m = m + 1
+  end
+  let phase = (sum/32 - tsample)/tring*360
   if n = 0
     let first = phase
   end

@@ -189,11 +189,11 @@ set trim_stop = 262n
 .include trim.inc
 
 * wake and lock
-echo "top: main run at code $code_trim, to 2.96 us"
+echo "top: main run at code $code_trim, to 3.04 us"
 alterparam direct = 0
 alterparam code_manual = $code_trim
 reset
-tran 20p 2.96u 0 50p
+tran 20p 3.04u 0 50p
 let tref = 1/12.61e6
 meas tran en_rise  when v(en)=0.9 rise=1
 meas tran inj_rise when v(inj_en)=0.9 rise=1

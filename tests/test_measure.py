@@ -248,9 +248,16 @@ class LockErrorMeasureTest(unittest.TestCase):
         self.assertNotIn("lock_err_ppm", figures)
 
     def test_window_past_the_run_fails(self):
-        figures, errors = run_case("measure_lock_error.sp", lists={"periods": 17})
+        figures, errors = run_case("measure_lock_error.sp", lists={"periods": 18})
         self.assertTrue(any("missing" in error for error in errors))
         self.assertNotIn("lock_err_ppm", figures)
+
+    def test_drift_sample_past_the_run_fails(self):
+        # the fit ends inside the run, but the last drift sample needs one
+        # reference period more
+        figures, errors = run_case("measure_lock_error.sp", lists={"periods": 17})
+        self.assertTrue(any("drift sample" in error for error in errors))
+        self.assertNotIn("phase_drift_deg", figures)
 
 
 def lock_range(**params):

@@ -32,7 +32,7 @@ rscatter scatter 0 1meg
 
 .control
 set num_threads=1
-tran 2p 1.3u 0 2p
+tran 2p 1.4u 0 2p
 set from = 20n
 set periods = 16
 set middle = 0.9
