@@ -83,7 +83,9 @@ foreach code_now $code_hi $code_lo
     set tfirst$start = $&tfirst
     alterparam tref0 = $tfirst
     reset
-    tran 20p $tstop 0 50p
+    * 20 ps: at 50 ps the L=3 core's locked phase at ss scattered by about
+    * 2 deg from one reference period to the next, and at 10 ps by 0.01 deg
+    tran 20p $tstop 0 20p
 
     * one sample a reference period, unwrapped against the one before
     set phases = ( )

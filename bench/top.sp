@@ -193,7 +193,8 @@ echo "top: main run at code $code_trim, to 3.04 us"
 alterparam direct = 0
 alterparam code_manual = $code_trim
 reset
-tran 20p 3.04u 0 50p
+* 20 ps, as in the lock bench
+tran 20p 3.04u 0 20p
 let tref = 1/12.61e6
 meas tran en_rise  when v(en)=0.9 rise=1
 meas tran inj_rise when v(inj_en)=0.9 rise=1
