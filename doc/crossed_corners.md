@@ -15,14 +15,37 @@ no mismatch). They are not part of CI.
 | ss_rc_low | ss | 1.62 | 0 | low |
 | ff_rc_high | ff | 1.98 | 70 | high |
 
-## 1 Results on the extracted core
+## 1 Results on the revision B core
+
+The free-running range of the revision B core (starve devices and ring
+bias diodes at L=3, redrawn) was read at every crossing with `signoff sim
+bench/crossed/crossed.toml freerun --samples 0` on commit 9c326c9,
+2026-12-22, from the rail levels of that commit. The levels refitted
+after it moved f(0) and f(1023) by at most 0.7 MHz at tt, ss and ff
+(Bench changes, Starved rails of revision B).
+
+| Crossing | f(0) (MHz) | f(1023) (MHz) |
+|---|---:|---:|
+| ss_hot | 330.4 | 463.5 |
+| ss_cold_high | 301.7 | 437.2 |
+| ff_hot_low | 371.7 | 529.8 |
+| ss_rc_low | 329.0 | 456.5 |
+| ff_rc_high | 347.0 | 498.9 |
+
+The range covers 395 to 412 MHz at every crossing, with 23.3 MHz to spare
+at ff_hot_low (code 0) and 25.2 MHz at ss_cold_high (code 1023). The
+start-up, prescaler, DAC loop and lock range benches were not run at the
+crossings on this core. Their figures in section 2 are those of the former
+core and stand only for it.
+
+## 2 Results on the former core
 
 The benches ran again on commit 1613969, 2026-12-21, with the drawn ring
 core simulated from its extraction, as in every sign-off bench
 (`signoff sim bench/crossed/crossed.toml BENCH --corner ss_hot,ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high --samples 0`
 for freerun, startup, prescaler and dac_loop). The lock range column comes
 from the same command for lock_range on commit 4f4c556, 2026-12-21, after
-the bench change of section 1.1. The limits are the specification's (395
+the bench change of section 2.1. The limits are the specification's (395
 and 412 MHz) and the project's rows.
 
 | Crossing | f(0) (MHz) | f(1023) (MHz) | Start-up (us) | Prescaler | Phase margin (deg) | Lock range up, down (MHz) |
@@ -46,13 +69,13 @@ margin hold at every crossing.
 Both probes of the lock range bench held their lock at every crossing, so
 each edge is at least the offset it held, 1.59 to 2.65 MHz. The edges
 differ because the probes landed at different offsets, not because the lock
-is off-centre (section 1.1).
+is off-centre (section 2.1).
 
 CPU time of these runs, from their logs: freerun 1,652 s for the five
 crossings, startup 302 s, prescaler 788 s, dac_loop 26 s and lock_range
-5,731 s (4,746 s on commit 1613969, before the change of section 1.1).
+5,731 s (4,746 s on commit 1613969, before the change of section 2.1).
 
-### 1.1 Lock range at the crossings
+### 2.1 Lock range at the crossings
 
 On commit 1613969 the lock range bench read the narrower edge below its row
 at four crossings, while the two edges added up to 3.7 to 4.2 MHz. The
@@ -120,7 +143,7 @@ time points, against 225,797 and 54,424 before the change, and at
 ff_rc_high 332,973 and 75,926 against 302,586 and 69,058, so the work grows
 by about 10 % with the longer run, roughly 70 CPU seconds at ss in CI.
 
-## 2 Results on the schematic core
+## 3 Results on the schematic core
 
 The first runs were made on the schematic core before it was drawn. The
 free-running range was run twice, on commit 9d5bcc5 (phase_net at w=1) and
@@ -146,9 +169,9 @@ these crossings stay at 1.20 to 1.40 LSB.
 
 The free-running frequency moved much more with supply and passives than
 the plan assumed, and the schematic core's span missed the range at four
-crossings. That finding no longer holds on the drawn core, section 1.
+crossings. That finding no longer holds on the drawn core, section 2.
 
-## 3 Drift that a held code tolerates, schematic core
+## 4 Drift that a held code tolerates, schematic core
 
 A code held from calibration stays locked while the free-running frequency
 stays inside the lock range, at least 1.95 MHz at ss (lock_range bench).
