@@ -114,8 +114,8 @@ doc/starve_sweep.md: bench/sweep_starve.sp bench/pa_slice.sp ip/delay_cell.sp ip
 # ----------------------------------------------------------------------------
 # Phase-noise estimate from .noise of one delay cell, outside CI
 # ----------------------------------------------------------------------------
-# corner:vdd:temperature:lock code (lock bench, CI run of a8a6801)
-NOISE_RUNS := tt:1.8:27:460 ss:1.62:0:694
+# corner:vdd:temperature:calibrated code (model bench, CI run of 8f69bf3)
+NOISE_RUNS := tt:1.8:27:505 ss:1.62:0:712
 
 noise: doc/phase_noise.md
 
