@@ -112,9 +112,9 @@ Output frequency, locked        403.52 MHz (32 x ref)
 
 Each row of the specification is listed below with its limit, its worst
 figure, the corner of that figure, and where it comes from: the extracted
-ring core with the other blocks as schematics, the DAC alone as a
+ring core (revision B) with the other blocks as schematics, the DAC alone as a
 schematic, the real-number model, or the logic in Icarus and the OpenROAD
-flow. Every figure comes from the CI run of 2fc623d, 2026-12-21, on a
+flow. Every figure comes from the CI run of 9fb0b02, 2026-12-22, on a
 clean clone with an empty HOME.
 
 .. list-table::
@@ -129,98 +129,98 @@ clean clone with an empty HOME.
      - State
    * - phase_sigma
      - at most 2.25 deg2, mean of 20 samples
-     - 0.461 deg2
+     - 1.274 deg2
      - ss, 0 C
      - extracted
      - met
    * - phase_sigma_stretch
      - at most 1.0 deg2
-     - 0.461 deg2
+     - 1.274 deg2
      - ss, 0 C
      - extracted
-     - met (stretch)
+     - missed (stretch)
    * - range_low
      - f(0) at most 395 MHz
-     - 336.5 MHz
-     - tt
+     - 368.7 MHz
+     - ff
      - extracted
      - met
    * - range_high
      - f(1023) at least 412 MHz
-     - 433.0 MHz
+     - 439.7 MHz
      - ss
      - extracted
      - met
    * - monotonic
      - smallest carry step at least 0
-     - 0.151 MHz
+     - 0.187 MHz
      - ss
      - extracted
      - met
    * - carry_step
      - largest carry step at most 0.3 MHz
-     - 0.198 MHz
-     - tt
+     - 0.202 MHz
+     - ff
      - extracted
      - met
    * - lock_settle
      - at most 2.0 us
-     - 0.676 us
+     - 0.357 us
      - ff
      - extracted
      - met
    * - startup
      - at most 0.5 us
-     - 0.292 us
+     - 0.426 us
      - ss
      - extracted
      - met
    * - stability
      - phase margin at least 45 deg
-     - 51.7 deg
+     - 49.6 deg
      - ff
-     - extracted
+     - schematic DAC
      - met
    * - function_tt
      - lock error at most 20 ppm
-     - 1.21 ppm
+     - 0.015 ppm
      - tt
      - extracted
      - met
    * - function
      - lock error at most 20 ppm, every corner
-     - 1.21 ppm
-     - tt
+     - 0.74 ppm
+     - ss
      - extracted
      - met
    * - power
      - at most 3.0 mW
-     - 2.105 mW
+     - 1.702 mW
      - tt
      - extracted
      - met
    * - power_stretch
      - at most 1.8 mW
-     - 2.105 mW
+     - 1.702 mW
      - tt
      - extracted
-     - missed (stretch)
+     - met (stretch)
    * - model_agree
      - model within 1 % of transistors at codes 0, 512, 1023
-     - 0.013 %
+     - 0.016 %
      - ff
      - model and extracted
      - met
    * - cal_error
      - at most 0.3 MHz after the search
-     - 0.072 MHz
-     - tt
+     - 0.027 MHz
+     - ss
      - model
      - met
    * - cal_time
      - at most 3.5 ms
      - 3.219 ms
-     - ss
+     - tt
      - model
      - met
    * - logic_bench
@@ -255,8 +255,8 @@ clean clone with an empty HOME.
      - met
    * - prescaler_ratio
      - 31.75 to 32.25 lo[0] cycles a div period
-     - 32.010
-     - tt
+     - 31.990
+     - ss
      - extracted
      - met
    * - prescaler_margin
@@ -267,52 +267,52 @@ clean clone with an empty HOME.
      - met
    * - carry_mismatch_monotonic
      - at least 0 MHz, 20 samples
-     - 0.050 MHz
+     - 0.029 MHz
      - ss
      - schematic DAC
      - met
    * - carry_mismatch_step
      - at most 0.3 MHz, 20 samples
-     - 0.356 MHz
+     - 0.382 MHz
      - ss
      - schematic DAC
      - missed, out of reach
    * - phase_drift
      - lo0 drift at most 2 deg over 16 periods from 0.65 us after inj_en
-     - 0.786 deg
-     - tt
+     - 0.235 deg
+     - ff
      - extracted
      - met
    * - startup_mismatch
      - at most 0.5 us, 5 samples
-     - 0.296 us
+     - 0.433 us
      - ss
      - extracted
      - met
    * - range_high_mismatch
      - f(1023) mean less 3 sigma at least 412 MHz, 8 samples
-     - 422.7 MHz
+     - 433.5 MHz
      - ss
      - extracted
      - met
    * - range_low_mismatch
      - f(0) mean plus 3 sigma at most 395 MHz, 8 samples
-     - 351.4 MHz
-     - tt
+     - 374.8 MHz
+     - ff
      - extracted
      - met
    * - range_high_sigma
      - sigma of f(1023) at most 1 %
-     - 1.17 %
-     - ff
-     - extracted
-     - missed, out of reach
-   * - range_low_sigma
-     - sigma of f(0) at most 1 %
-     - 1.42 %
+     - 0.53 %
      - tt
      - extracted
-     - missed, out of reach
+     - met
+   * - range_low_sigma
+     - sigma of f(0) at most 1 %
+     - 0.61 %
+     - tt
+     - extracted
+     - met
    * - lock_range
      - narrower lock-range edge at least 1.0 MHz
      - 1.88 MHz (held offset, a lower bound)
@@ -321,17 +321,18 @@ clean clone with an empty HOME.
      - met
    * - phase_symmetry (ring_core)
      - largest step error at most 0.5 deg
-     - 0.268 deg
-     - ss
+     - 0.280 deg
+     - tt
      - extracted
      - met
 
-Three rows are missed. range_high_sigma, range_low_sigma and
-carry_mismatch_step each carry three recorded attempts (doc/attempts, and
-the DAC design notes), which show them out of reach in this revision.
-function is read over 16 reference periods, whose numerical floor at ss is
-3.21 ppm, the worst of seven windows shifted across one locked run
-(whole-macro design notes, section 3).
+One row is missed. carry_mismatch_step carries three recorded attempts
+(doc/attempts, and the DAC design notes), which show it out of reach in
+this revision. function is read over 16 reference periods. Its numerical
+floor was read on the former core at a 50 ps step limit (3.21 ppm at ss,
+the worst of seven windows shifted across one locked run, whole-macro
+design notes, section 3) and was not read again on this core, whose main
+run now steps at 20 ps.
 
 5 Frequency against code
 ========================
@@ -340,7 +341,7 @@ The free-running frequency against code is shown below at the three
 corners. The lines are the real-number model, fitted at each corner to the
 DAC at 25 codes and to the ring at four codes, and the dots are transistor
 runs of the macro without its prescaler, the check codes 0, 512 and 1023
-among them (model bench, CI run of 2fc623d, 2026-12-21).
+among them (model bench, CI run of 9fb0b02, 2026-12-22).
 
 .. image:: frequency_code.png
    :alt: free-running frequency against code at tt, ss and ff
@@ -353,9 +354,9 @@ at code 512, and the supply and temperature sensitivities are read at code
 Corner   f(0)      f(512)    f(1023)   Largest  Gain at 512  Supply       Temperature
          (MHz)     (MHz)     (MHz)     error    (MHz/uA)     (MHz/mV)     (MHz/C)
 ======== ========= ========= ========= ======== ============ ============ ==========
-tt       336.38    410.83    479.55    0.011 %  13.64        -0.196       +0.180
-ss       330.64    385.74    432.93    0.009 %  9.69         +0.077       +0.468
-ff       306.41    370.11    441.05    0.005 %  12.85        -0.228       +0.082
+tt       330.02    404.57    477.60    0.011 %  14.09        -0.029       +0.327
+ss       309.04    378.63    439.69    0.013 %  12.39        +0.011       +0.346
+ff       368.75    446.99    521.41    0.016 %  14.60        +0.002       +0.271
 ======== ========= ========= ========= ======== ============ ============ ==========
 
 The largest error is the model against the transistor runs at codes 0, 512
@@ -369,8 +370,11 @@ linearity`).
 
 The adjacent-phase steps of lo[7:0] under fixed-seed mismatch are shown
 below for the 20 samples of the phase row at ss and 1.62 V (CI run of
-2fc623d, 2026-12-21). The mean square step error is 0.461 deg2 at 0 C and
-0.422 deg2 at 70 C, a sigma of 0.68 deg against the limit of 1.5 deg.
+9fb0b02, 2026-12-22). The mean square step error is 1.274 deg2 at 0 C and
+1.121 deg2 at 70 C, a sigma of 1.13 deg against the limit of 1.5 deg. The
+stretch limit of 1 deg is missed, because the buffers' first stage was
+halved to 3 um2 for the power row and adds about 1 deg2 at ss (the ring
+nodes alone read 0.13 to 0.68 deg2 on the samples read by hand).
 
 .. image:: phase_steps.png
    :alt: distribution of the phase-step error over the mismatch samples
@@ -386,20 +390,20 @@ doc/nonet_phase.md as a finding, not a limit.
 =======
 
 The power at tt (1.80 V, 27 C), locked at the trimmed code, is broken down
-below (power bench and the DAC alone at code 512, CI run of 2fc623d, 2026-12-21).
+below (power bench and the DAC alone at code 512, CI run of 9fb0b02, 2026-12-22).
 
 ================================== ============ ==========================
 Part                               Power (mW)   Source
 ================================== ============ ==========================
-Ring and phase network             1.10         vdda less the DAC
-DAC with its bias and replica      0.16         DAC alone, mean of 20 samples
-vdda in all                        1.25         power bench
-Phase buffers with their PA loads  0.85         power bench, vddb
-Total, row power                   2.105        power bench
+Ring and phase network             0.70         vdda less the DAC
+DAC with its bias and replica      0.19         DAC alone, mean of 20 samples
+vdda in all                        0.89         power bench
+Phase buffers with their PA loads  0.81         power bench, vddb
+Total, row power                   1.702        power bench
 ================================== ============ ==========================
 
 The PA slices run from their own supply and are not included. The stretch
-goal of 1.8 mW is missed.
+goal of 1.8 mW is met.
 
 8 Calibration and wake timing
 =============================
@@ -415,17 +419,23 @@ One count window                 4035 periods, 320 us     lo_ctrl
 Whole search, ten windows        3.22 ms                  model bench
 wake to inj_en                   8 periods, 0.63 us       lo_ctrl
 Tracking, each window            4035 periods, 320 us     lo_ctrl, only with track
-Lock within 2 deg of final       at most 0.68 us          lock bench, ff
+Lock within 2 deg of final       at most 0.357 us          lock bench, ff
 inj_en to ready                  32 periods, 2.54 us      lo_ctrl
 ================================ ======================== ====================
 
 The lock from 0.3 MHz off is shown below at tt, for the two codes just
 beyond 0.3 MHz above and below 403.52 MHz, each from an arbitrary start and
-from a start 180 deg away (lock bench, CI run of 2fc623d, 2026-12-21).
+from a start 180 deg away (lock bench, CI run of 9fb0b02, 2026-12-22).
 The phase is read once a reference period.
 
 .. image:: lock_transient.png
    :alt: lo0 phase against time after inj_en, four starts at tt
+
+In sleep the ring's bias lines rest at their rails, and at wake the DAC's
+overshoot recharges them, so a wake takes the same time after a sleep of
+any length. The ring oscillates at full swing at most 0.06 us after en in
+the start-up bench's wake case, and power-up with en high takes up to
+0.43 us (ss).
 
 Tracking repeats a count and a correction in proportion to the count error
 until a count lies within 2 of 4035 (0.2 MHz). After four windows without
@@ -438,26 +448,27 @@ after a tracking wake, at every corner.
 
 A held code stays locked while its free-running frequency stays inside the
 lock range. After calibration the frequency lies within about 0.2 MHz of
-403.52 MHz. The narrower edge of the lock range read 1.42 MHz at ss when
-this table was made, and the bench that reads the probes' drift after
-start-up now holds at least 1.88 MHz at ss and 1.59 MHz over the crossings
-(lock_range bench, CI run of 2fc623d, and doc/crossed_corners.md). The
-table keeps the margin of about 1.2 MHz, so it errs on the safe side. The supply and
-temperature that move the frequency by that much are listed below, from the
-model bench's runs at code 400. Beyond them, wake with track high.
+403.52 MHz, and the narrower edge of the lock range holds at least 1.88 MHz
+at ss (lock_range bench, CI run of 9fb0b02, 2026-12-22), so the table keeps a margin of 1.2 MHz.
+The supply and temperature that move the frequency by that much are listed
+below, from the model bench's sensitivities at code 400 (section 5).
 
 ======== ================ ================ ==================
 Corner   Supply drift     Temperature      Calibrated code
          held (mV)        drift held (C)
 ======== ================ ================ ==================
-tt       6                6.7              460
-ss       16               2.6              695
-ff       5                15               760
+tt       41               3.7              505
+ss       113              3.5              712
+ff       beyond the range 4.4              225
 ======== ================ ================ ==================
 
-Each figure is 1.2 MHz over the sensitivity of section 5. A part that
-must wake after a larger change of supply or temperature than these since
-its calibration is woken with track high.
+The L=3 ring moves by at most 0.03 MHz per mV of vdda, against 0.08 to
+0.23 MHz per mV on the former core, so a held code is now set by the
+temperature. At ff the supply slope is 0.002 MHz per mV, and no supply
+inside 1.62 to 1.98 V moves the frequency by 1.2 MHz. In the model bench a
+part calibrated at one supply and woken 20 mV higher stayed locked on a
+plain wake at every corner. A part that must wake after a larger change of
+temperature than these since its calibration is woken with track high.
 
 10 Phase noise
 ==============
@@ -472,13 +483,13 @@ ring is seen, estimated below.
 ====================== ================== ==================
 Offset                 Free-running, tt   Free-running, ss
 ====================== ================== ==================
-100 kHz                -87.0 dBc/Hz       -89.3 dBc/Hz
-1 MHz                  -107.0 dBc/Hz      -109.3 dBc/Hz
-10 MHz                 -127.0 dBc/Hz      -129.3 dBc/Hz
+100 kHz                -86.6 dBc/Hz       -88.6 dBc/Hz
+1 MHz                  -106.6 dBc/Hz      -108.6 dBc/Hz
+10 MHz                 -126.6 dBc/Hz      -128.6 dBc/Hz
 ====================== ================== ==================
 
 The estimate takes white noise only, with the slew of the locked ring.
-Taking the slew from the cell's DC current instead gives 15 dB (tt) to
+Taking the slew from the cell's DC current instead gives 18 dB (tt) to
 30 dB (ss) more at 1 MHz, and that spread is its main uncertainty.
 
 11 Control logic
@@ -486,7 +497,7 @@ Taking the slew from the cell's DC current instead gives 15 dB (tt) to
 
 lo_ctrl is placed and routed on sky130hd by the stock OpenROAD flow
 (`make flow`, flow/run.sh). The figures below come from the flow bench
-in the CI run of 2fc623d, 2026-12-21, which ran the flow once and timed
+in the CI run of 9fb0b02, 2026-12-22, which ran the flow once and timed
 its own slow and fast corners.
 
 =============================================== ===============================
@@ -512,7 +523,7 @@ wires, grounded shields between phases, dummies at every row end, and each
 complementary pair of network resistors on a common centroid. It measures
 59.8 um by 130.9 um (7,830 um2), passes DRC in the kit's KLayout deck and in
 Magic, matches its schematic in LVS, and its largest phase-step error on
-the extraction is 0.271 deg at ss (phase_symmetry, at most 0.5 deg).
+the extraction is 0.280 deg at tt (phase_symmetry, at most 0.5 deg).
 
 .. image:: ring_core_layout.png
    :alt: ring_core layout

@@ -484,9 +484,10 @@ as open.
        DAC's overshoot at wake recharges them.
      - startup, lock and top at ss before the redraw, then every corner
        on the extraction.
-     - Met: see the README's results (CI run); at ss before the redraw
-       startup 0.475 us (power-up), lock 0.596 us, lock_err 0.93 ppm,
-       phase_drift 1.06 deg
+     - Met in the CI run of 9fb0b02: startup 0.426 us (ss, power-up),
+       lock_settle at most 0.357 us, function at most 0.74 ppm (ss) and
+       phase_drift at most 0.235 deg (ff); at ss before the redraw startup
+       0.475 us, lock 0.596 us, lock_err 0.93 ppm, phase_drift 1.06 deg
    * - H2
      - Drawing the front end before the core is final draws it twice, and
        a lighter buffer speeds every code.
@@ -518,7 +519,8 @@ as open.
        seed sets beside the sign-off seed.
      - The sigma rows, and the two further seed sets (Frequency sigma of
        revision B in the starve_dac design notes).
-     - Met: see the README's results (CI run) and the seed sets
+     - Met: 0.47 to 0.61 % on the sign-off seed (CI run of 9fb0b02),
+       0.39 to 0.92 % on the two further seed sets
    * - H5
      - The wider code bus of 5+5 segmentation breaks the top bench's
        budget, and 6+4 would need W=1 units against the W=2 replica.

@@ -34,104 +34,102 @@ doc/datasheet.rst.
 ## 1 Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-2fc623d, 2026-12-21, with an empty HOME (exit 0 after 32 minutes, ilro8
-SIGNOFF OPEN and ring_core SIGNOFF PASS). The ring core (four
-delay cells and phase_net) is simulated from the capacitance extraction of
-its drawing in every bench. The DAC, slimmer, buffers, prescaler and the
-kit cells of the logic interface are schematics with estimated wire loads.
-The model rows come from the real-number model, fitted at each corner in
-the same run, and the logic rows from Icarus and the OpenROAD flow. Worst
-values are over the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high
-passives) and ff (1.98 V, 70 C, low passives). The last column gives the
-figure of the same row on the schematic core (CI run of 33e51d7, before the
-drawing).
+9fb0b02, 2026-12-22, with an empty HOME (exit 0 after 39 minutes, ilro8
+SIGNOFF OPEN and ring_core SIGNOFF PASS). This is revision B's ring core:
+its starve devices and the ring bias diodes share one length (L=3) at four
+times the former area, each cell cuts its current in sleep at its starved
+rails, the buffers' first stage is halved, and the core is redrawn at the
+same cell pitch and phase pins. The ring core (four delay cells and
+phase_net) is simulated from the capacitance extraction of its drawing in
+every bench. The DAC, slimmer, buffers, prescaler and the kit cells of the
+logic interface are schematics with estimated wire loads. The model rows
+come from the real-number model, fitted at each corner in the same run, and
+the logic rows from Icarus and the OpenROAD flow. Worst values are over the
+corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and ff (1.98 V,
+70 C, low passives). The last column gives the figure of the same row on
+the former core (CI run of 2fc623d).
 
-| Row | Limit | Worst figure | Corner | Source | State | Schematic core |
+| Row | Limit | Worst figure | Corner | Source | State | Former core |
 |---|---|---|---|---|---|---|
-| phase_sigma | at most 2.25 deg2, mean of 20 samples | 0.461 deg2 | ss, 0 C | extracted | met | 0.598 |
-| phase_sigma_stretch | at most 1.0 deg2 | 0.461 deg2 | ss, 0 C | extracted | met (stretch) | 0.598 |
-| range_low | f(0) at most 395 MHz | 336.5 MHz | tt | extracted | met | 350.5 |
-| range_high | f(1023) at least 412 MHz | 433.0 MHz | ss | extracted | met | 432.9 |
-| monotonic | smallest carry step at least 0 | 0.151 MHz | ss | extracted | met | 0.126 |
-| carry_step | largest carry step at most 0.3 MHz | 0.198 MHz | tt | extracted | met | 0.160 |
-| lock_settle | at most 2.0 us | 0.676 us | ff | extracted | met | 0.516 |
-| startup | at most 0.5 us | 0.292 us | ss | extracted | met | 0.254 |
-| stability | phase margin at least 45 deg | 51.7 deg | ff | extracted | met | 51.7 |
-| function_tt | lock error at most 20 ppm | 1.21 ppm | tt | extracted | met | 1.49 |
-| function | lock error at most 20 ppm, every corner | 1.21 ppm | tt | extracted | met | 9.66 (ss) |
-| power | at most 3.0 mW | 2.105 mW | tt | extracted | met | 1.625 |
-| power_stretch | at most 1.8 mW | 2.105 mW | tt | extracted | missed (stretch) | 1.625 |
-| model_agree | model within 1 % of transistors at codes 0, 512, 1023 | 0.013 % | ff | model and extracted | met | |
-| cal_error | at most 0.3 MHz after the search | 0.072 MHz | tt | model | met | |
-| cal_time | at most 3.5 ms | 3.219 ms | ss | model | met | |
-| logic_bench | no failed check | 0 failures | behavioural | Icarus | met | |
-| logic_reset | no unknown output after reset | 0 unknown bits | behavioural | Icarus | met | |
-| flow_slack | no negative slack, slow and fast, 5 % derate | 0.095 ns | fast, hold | OpenROAD flow | met | |
-| flow_clean | no routing or antenna violation | 0 | | OpenROAD flow | met | |
-| model_monotonic | model's DAC steps at least 0 over all codes | 0.990 LSB | ff | model | met | |
-| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 32.010 | tt | extracted | met | 31.996 to 32.011 |
+| phase_sigma | at most 2.25 deg2, mean of 20 samples | 1.274 deg2 | ss, 0 C | extracted | met | 0.461 |
+| phase_sigma_stretch | at most 1.0 deg2 | 1.274 deg2 | ss, 0 C | extracted | missed (stretch) | 0.461 |
+| range_low | f(0) at most 395 MHz | 368.7 MHz | ff | extracted | met | 336.5 (tt) |
+| range_high | f(1023) at least 412 MHz | 439.7 MHz | ss | extracted | met | 433.0 |
+| monotonic | smallest carry step at least 0 | 0.187 MHz | ss | extracted | met | 0.151 |
+| carry_step | largest carry step at most 0.3 MHz | 0.202 MHz | ff | extracted | met | 0.198 (tt) |
+| lock_settle | at most 2.0 us | 0.357 us | ff | extracted | met | 0.676 (ff) |
+| startup | at most 0.5 us | 0.426 us | ss | extracted | met | 0.292 |
+| stability | phase margin at least 45 deg | 49.6 deg | ff | schematic DAC | met | 51.7 |
+| function_tt | lock error at most 20 ppm | 0.015 ppm | tt | extracted | met | 1.21 |
+| function | lock error at most 20 ppm, every corner | 0.74 ppm | ss | extracted | met | 1.21 (tt) |
+| power | at most 3.0 mW | 1.702 mW | tt | extracted | met | 2.105 |
+| power_stretch | at most 1.8 mW | 1.702 mW | tt | extracted | met (stretch) | 2.105 |
+| model_agree | model within 1 % of transistors at codes 0, 512, 1023 | 0.016 % | ff | model and extracted | met | 0.013 |
+| cal_error | at most 0.3 MHz after the search | 0.027 MHz | ss | model | met | 0.072 (tt) |
+| cal_time | at most 3.5 ms | 3.219 ms | tt | model | met | 3.219 (ss) |
+| logic_bench | no failed check | 0 failures | behavioural | Icarus | met | 0 |
+| logic_reset | no unknown output after reset | 0 unknown bits | behavioural | Icarus | met | 0 |
+| flow_slack | no negative slack, slow and fast, 5 % derate | 0.095 ns | fast, hold | OpenROAD flow | met | 0.095 |
+| flow_clean | no routing or antenna violation | 0 | | OpenROAD flow | met | 0 |
+| model_monotonic | model's DAC steps at least 0 over all codes | 0.990 LSB | ff | model | met | 0.990 |
+| prescaler_ratio | 31.75 to 32.25 lo[0] cycles a div period | 31.990 | ss | extracted | met | 32.010 (tt) |
 | prescaler_margin | divides by 32 from 230 to 800 MHz, both start states | div_ok = 1 | tt, ss, ff | schematic | met | 1 |
-| carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.050 MHz | ss | schematic DAC | met | 0.042 |
-| carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.356 MHz | ss | schematic DAC | missed, out of reach | 0.297 |
-| phase_drift | lo0 drift at most 2 deg over 16 periods from 0.65 us after inj_en | 0.786 deg | tt | extracted | met | 0.95 (ss) |
-| startup_mismatch | at most 0.5 us, 5 samples | 0.296 us | ss | extracted | met | 0.257 |
-| range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 422.7 MHz | ss | extracted | met | 423.3 (ff) |
-| range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 351.4 MHz | tt | extracted | met | 359.8 |
-| range_high_sigma | sigma of f(1023) at most 1 % | 1.17 % | ff | extracted | missed, out of reach | 0.85 |
-| range_low_sigma | sigma of f(0) at most 1 % | 1.42 % | tt | extracted | missed, out of reach | 0.88 |
-| lock_range | narrower lock-range edge at least 1.0 MHz | 1.88 MHz (held offset, a lower bound) | ss | extracted | met | 1.92 |
-| phase_symmetry (ring_core) | largest step error at most 0.5 deg | 0.268 deg | ss | extracted | met | not drawn |
+| carry_mismatch_monotonic | at least 0 MHz, 20 samples | 0.029 MHz | ss | schematic DAC | met | 0.050 |
+| carry_mismatch_step | at most 0.3 MHz, 20 samples | 0.382 MHz | ss | schematic DAC | missed, out of reach | 0.356 |
+| phase_drift | lo0 drift at most 2 deg over 16 periods from 0.65 us after inj_en | 0.235 deg | ff | extracted | met | 0.786 (tt) |
+| startup_mismatch | at most 0.5 us, 5 samples | 0.433 us | ss | extracted | met | 0.296 |
+| range_high_mismatch | f(1023) mean less 3 sigma at least 412 MHz, 8 samples | 433.5 MHz | ss | extracted | met | 422.7 |
+| range_low_mismatch | f(0) mean plus 3 sigma at most 395 MHz, 8 samples | 374.8 MHz | ff | extracted | met | 351.4 (tt) |
+| range_high_sigma | sigma of f(1023) at most 1 % | 0.53 % | tt | extracted | met | 1.17 (ff) |
+| range_low_sigma | sigma of f(0) at most 1 % | 0.61 % | tt | extracted | met | 1.42 |
+| lock_range | narrower lock-range edge at least 1.0 MHz | 1.88 MHz (held offset, a lower bound) | ss | extracted | met | 1.88 |
+| phase_symmetry (ring_core) | largest step error at most 0.5 deg | 0.280 deg | tt | extracted | met | 0.268 (ss) |
 
-The three rows missed are listed in `signoff/pending` with their figures,
-and `make test` prints that list. Each carries three recorded attempts in
-its `out_of_reach` records (doc/attempts), so a release may stand with them
-printed as unmet. The frequency sigma is set mostly by the vbn diode pair
-and the vbn-to-vbp mirror. Four times their area meets both sigma rows, but
-only at the starve devices' length of 1.5 um, which the drawn core and the
-DAC's output current would have to follow (DAC design notes, Frequency
-sigma on the extracted core). The carry step under mismatch needs four
-times the source area, and every way of adding it tried so far slows the
-DAC's wake (DAC design notes, Attempts on the carry step).
+The range rows under mismatch now run at the corners nearest their limits
+on the L=3 ring (code 0 at ff and tt, code 1023 at ss and tt). Both sigma
+rows also met on two further seed sets (0.39 to 0.92 %, starve_dac design
+notes, Frequency sigma of revision B), and the free-running range holds at
+the five crossings of doc/crossed_corners.md. The only row missed is
+carry_mismatch_step, listed in `signoff/pending` with its figure and
+recorded as out of reach by its three attempts (doc/attempts), so a
+release may stand with it printed as unmet. It is the subject of the DAC
+work that follows.
 
-function is met at every corner (1.21, 0.67 and 0.35 ppm at tt, ss and
-ff). The whole-circuit bench fits lo0 over 16 reference periods from the
-first reference edge 0.65 us after inj_en. Seven windows shifted across one
-locked run at ss read 0.10 to 3.21 ppm, so the numerical floor of the read
-is 3.21 ppm, under a third of the limit, where the former four-period read
-scattered from 3.1 to 34.6 ppm (whole-macro design notes, section 3). The
-lock range bench now reads the probes' free-running drift from 200 ns,
-after the ring has started, and both edges hold at least 1.59 MHz at every
-crossing of the corners (doc/crossed_corners.md).
+The power stretch limit is met. phase_sigma_stretch is missed by
+0.27 deg2: the buffers' first stage, halved for the power, adds about
+1 deg2 at ss, and a stage of 4.5 or 6 um2 read no better on four samples
+(Ring core design notes, section 13). The bias held through sleep that the
+revision planned was tried and set aside (starve_dac design notes, Held
+ring bias through sleep): the lines rest at their rails in sleep, and the
+DAC's overshoot at wake recharges them.
+
+The lock and whole-macro benches read their lock transients at a 20 ps
+step limit and each period's phase as the mean of its 32 lo0 rises, and
+they start the starved rails at their running level (doc/bench_changes.md,
+Starved rails of revision B and what follows it). At 50 ps the locked phase
+of this core at ss scattered by about 2 deg from one period to the next,
+against 0.007 deg at 10 ps.
 
 The planted faults prescaler_extra_stage (prescaler_margin),
 dac_unit_swapped_drain (model_monotonic), sar_clear_at_window (logic_bench)
 and layout_missing_via (LVS of the ring core) were caught in the same run.
 
-That run used 3.42 CPU hours of ngspice for ilro8 (12,303 s), 237 s more
-for the ring core's own bench, and 32 minutes in all, inside the project's
-ceiling of 6 CPU hours and 60 minutes (doc/cpu_time.md, `make cpu-record`
-on its logs). The whole-circuit bench took 2,768 s against its budget of
-3,000 s. Its trims had chosen their drive through 22 kit multiplexers,
-which took more device evaluation than the macro in every run and are now
-behavioural sources (doc/bench_changes.md). The record counts the elapsed
-time that ngspice reports, so it includes the machine's contention, and
-benches left unchanged took 22 to 44 % less than in the CI run of d4e387c
-(22,771 s in 68 minutes). A machine with fewer than 8 cores cannot finish
-these runs within CI's limit.
+That run used 4.27 CPU hours of ngspice for ilro8 (15,373 s), 222 s more
+for the ring core's own bench, and 39 minutes in all, inside the
+project's ceiling of 6 CPU hours and 60 minutes (doc/cpu_time.md, `make
+cpu-record` on its logs). The whole-circuit bench took 3,823 s against its
+budget of 3,000 s and the lock bench 2,920 s against 2,700 s. The record
+counts the elapsed time that ngspice reports, so it includes the machine's
+contention. A machine with fewer than 8 cores cannot finish these runs
+within CI's limit.
 
-An earlier CI run, of c3ca739, failed on phase_sigma, because a cut to the
-phase bench left 6 of its 40 samples without a value. The cut was withdrawn
-in d4e387c (doc/bench_changes.md).
+An earlier CI run of this core, on 8f69bf3, failed lock_settle (99 us at
+ss) and phase_drift (3.36 deg at tt) on that scatter, and the one before,
+on d2a3705, failed phase_sigma at 70 C, where the phase trims read rails
+that had not settled (doc/bench_changes.md).
 
-`signoff run signoff/ilro8.toml --release` was run once on 2fc623d, in the
-same clone after its CI run, 2026-12-21. It ended SIGNOFF OPEN (exit 0,
-29 minutes), so ilro8 is not signed off. Its reasons are the spec check's
-three failed rows, carry_mismatch_step (0.356 MHz at ss, sample 15),
-range_high_sigma (1.17 % at ff) and range_low_sigma (1.42 % at tt), each
-printed as unmet with the pending list's reason and recorded as out of
-reach by its three attempt records under doc/attempts. Every other check
-passed or had nothing to judge, the faults check caught its three faults,
-and every figure was the same as in the CI run.
+`signoff run signoff/ilro8.toml --release` was last run on 2fc623d and was
+not run on this core.
 
 ## 2 Use
 
@@ -144,13 +142,12 @@ make test
 ```
 
 `make top` builds the Verilator model of lo_ctrl and the ring-core GDS in
-about 20 s and then runs the bench, one ngspice process, for about 16
-minutes (942 s of ngspice at tt, 16 minutes in all through `make top` on
-e86b05b beside five other ngspice runs). While it runs it prints each run
+about 20 s and then runs the bench, one ngspice process, for about 22
+minutes (1,314 s of ngspice at tt in the CI run of 9fb0b02). While it runs it prints each run
 of the bench as it is reached, with the minutes since the start (the two
 trim runs and their codes, the main run at the trimmed code, and the read
 of 16 reference periods), then lock_err_ppm, phase_drift_deg and the
-bench's verdict. `make test` takes about 32 minutes on 8 cores, as long as
+bench's verdict. `make test` takes about 39 minutes on 8 cores, as long as
 a CI run. It prints the unit tests as they run, the open items, and then
 signoff's lines for each configuration as its checks end. The spec check
 of ilro8 takes most of that time and prints nothing until it ends, while

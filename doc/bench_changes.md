@@ -294,29 +294,44 @@ before, `signoff sim signoff/ilro8.toml BENCH --corner C` on the levels of
 | top, ff, lock_err_ppm and phase_drift_deg | no value, as lock | 0.15, 0.37 |
 | lock_range, ss (MHz) | 0, upper probe 2.06 deg from its mean, past the 2 deg of a hold | 1.88 |
 
+## Lock reads of revision B at a 20 ps step limit
+
+In the CI run of 8f69bf3 the lock bench read 99 us at ss, because one of
+its runs never came within 2 deg of the final phase, and phase_drift read
+3.36 deg at tt and 2.10 deg at ss. The locked phase of the L=3 core at ss,
+read once a reference period, scattered by about 2 deg from one period to
+the next. A copy of the lock bench at ss and code 714 read its last eight
+samples within 0.007 deg at a 10 ps step limit and within 2.1 deg at
+50 ps, so the scatter is numerical. The mean of the 32 rises of each
+period scattered as much as one rise (2.2 and 2.8 deg at ss), so it moves
+whole periods. At 10 ps the start placed 180 deg from the final phase, the
+unstable point, stayed there for all twelve samples, since the cleaner run
+has too little numerical noise to leave it in that time.
+
+The lock transients of the lock bench and the main run of the whole-macro
+bench now run at a 20 ps step limit, the trims stay at 50 ps, and each
+period's phase is read as the mean of its 32 rises, which needs one more
+reference period a run (the main run ends at 3.04 us). In the CI run of
+9fb0b02 the lock bench read at most 0.357 us and phase_drift at most
+0.235 deg.
+
 ## Record against the ceiling
 
-The CI run of 2fc623d used 12,303 CPU seconds (3.42 CPU hours) for ilro8
-and 237 s for the ring core's own bench, and took 32 minutes, inside the
-project's ceiling of 21,600 s and 60 minutes. The CI run of d4e387c had
-used 22,771 s in 68 minutes. The four largest benches are listed below
-with their share of both runs.
+The CI run of 9fb0b02 used 15,373 CPU seconds (4.27 CPU hours) for
+ilro8 and took 39 minutes, inside the project's ceiling of 21,600 s and
+60 minutes. The CI run of 2fc623d, on the former core, had used 12,303 s in
+32 minutes. The four largest benches are listed below with their share of
+both runs.
 
-| Bench | d4e387c (s) | 2fc623d (s) | Budget (s) | What it runs |
+| Bench | 2fc623d (s) | 9fb0b02 (s) | Budget (s) | What it runs |
 |---|---:|---:|---:|---|
-| top | 6,857 | 2,768 | 3,000 | three runs of 3.48 us of the whole macro with its prescaler and lo_ctrl |
-| phase | 6,018 | 3,355 | 8,000 | 40 mismatch samples by the row, each two trims and a locked run |
-| lock | 3,067 | 1,935 | 2,700 | four lock transients a corner, each from its worst start to its final phase |
-| model | 1,424 | 903 | 1,500 | ring runs at four codes and two supply and temperature runs a corner |
+| top | 2,768 | 3,823 | 3,000 | three runs of 3.56 us of the whole macro with its prescaler and lo_ctrl |
+| phase | 3,355 | 4,058 | 8,000 | 40 mismatch samples by the row, each two trims and a locked run |
+| lock | 1,935 | 2,920 | 2,700 | four lock transients a corner, each from its worst start to its final phase |
+| model | 903 | 969 | 1,500 | ring runs at four codes and two supply and temperature runs a corner |
 
-Most of the drop is the whole-macro bench without its kit multiplexers
-and the phase trims from the running rails (sections above). The record
-counts the elapsed time that ngspice reports for each run, which includes
-the machine's contention, and the benches left unchanged took 22 to 44 %
-less than in the run of d4e387c. The longest whole-macro run took 1,047 s
-(ff).
-
-The starved-rail start was not taken into the trims of the top, lock and
-lock range benches. There the same start would also set the state of the
-lock transients and of the main run, which the figures read, and the
-record is inside its ceiling without it.
+The L=3 core costs more a run, because its starve devices, switches and
+their nodes add to every step, and the lock transients now run at 20 ps.
+The longest whole-macro run took 1,314 s (tt). The record counts the
+elapsed time that ngspice reports for each run, which includes the
+machine's contention.
