@@ -118,7 +118,8 @@ That run used 4.27 CPU hours of ngspice for ilro8 (15,373 s), 222 s more
 for the ring core's own bench, and 39 minutes in all, inside the
 project's ceiling of 6 CPU hours and 60 minutes (doc/cpu_time.md, `make
 cpu-record` on its logs). The whole-circuit bench took 3,823 s against its
-budget of 3,000 s and the lock bench 2,920 s against 2,700 s. The record
+budget of 3,000 s and the lock bench 2,920 s against 2,700 s, both over
+their budgets because their lock transients run at a 20 ps step limit. The record
 counts the elapsed time that ngspice reports, so it includes the machine's
 contention. A machine with fewer than 8 cores cannot finish these runs
 within CI's limit.
