@@ -34,16 +34,15 @@
 * ----------------------------------------------------------------------------
 * Phase is the mean delay of the 32 lo0 rises after each reference edge, in
 * degrees of the locked period, less the whole ring cycles, so the sawtooth
-* of sub-harmonic locking is the same in every sample, and the edge-time
-* scatter of the 50 ps step limit, about 2 deg on one rise of the L=3 core
-* at ss, averages down.
+* of sub-harmonic locking is the same in every sample.
 * Each code runs twice, from an arbitrary start and from a start whose first
 * injected edge lies 180 deg from the final phase of the first run. Both runs
 * end at the same final phase, so it is taken from the run whose last four
 * samples lie closer together. The phase closes on its final value by a factor of
 * about 0.6 a reference period, so samples are taken up to 0.9 us after inj_en,
 * where the mean of the last four is within about 0.5 deg of it.
-* The samples carry about 1 deg of numerical scatter. Injection starts half
+* At the 20 ps step limit the last four samples of every run lay within
+* 0.73 deg of their mean at tt, ss and ff. Injection starts half
 * a reference period after the first reference edge, so sample 0 gives the
 * free-running phase. Each run stops three ring periods after its last
 * sample's 32 rises, which leaves room for the start shift.

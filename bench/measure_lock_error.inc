@@ -11,8 +11,7 @@
 * sawtooth of sub-harmonic locking, which repeats every period, cannot bias
 * it. lock_err_ppm is that period's distance from the reference period. The
 * phase drift is read once per reference period as the mean phase of the 32
-* rises that follow its edge, so the sawtooth repeats in every sample while
-* the edge-time scatter of a 50 ps step limit averages down, and
+* rises that follow its edge, so the sawtooth repeats in every sample, and
 * phase_drift_deg is the largest distance of a sample from the first in
 * degrees of the locked period. The last sample needs a reference period
 * after the window.
