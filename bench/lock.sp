@@ -93,9 +93,15 @@ foreach code_now $code_hi $code_lo
     while index <= $last
       let tsample = $tfirst + index * $tref
       let sum = 0
+      let latest = tsample
       let rise = 1
       while rise <= 32
         meas tran edge when v(lo0)=0.9 rise=$&rise td=$&tsample
+        if edge le latest
+          echo "Error: lo0 rise $&rise after the sample at $&tsample s is missing"
+          quit 1
+        end
+        let latest = edge
         let sum = sum + edge - (rise - 1)*$tring
         let rise = rise + 1
       end
