@@ -96,16 +96,30 @@ The macro is specified over the conditions below. The sign-off corners are
 tt (1.80 V, 27 C, typical passives), ss (1.62 V, 0 C, high resistance and
 capacitance) and ff (1.98 V, 70 C, low resistance and capacitance).
 
-=============================== ================================
+=============================== ================================================
 Condition                       Value
-=============================== ================================
-Supply vdda, vddb, vddd         1.62 to 1.98 V
+=============================== ================================================
+Supply vdda, vddb, vddd         1.62 to 1.98 V, the three at one voltage
 Temperature                     0 to 70 C
-Reference current iref          10 uA
+Reference current iref          10 uA, flowing and settled before the
+                                supplies ramp
 Reference clock ref             12.61 MHz, CMOS levels
 Output load                     one PA slice a phase, about 40 fF
 Output frequency, locked        403.52 MHz (32 x ref)
-=============================== ================================
+=============================== ================================================
+
+vdda, vddb and vddd are one voltage, not separate regulators. en and injn
+come from kit cells on vddd and drive devices on vdda: the ring's NMOS sleep
+switches, and cell 0's injection PMOS, whose gate idles at vddd with its
+source at vdda.
+
+iref alone charges the gates on the iref node (the eight reference stacks,
+the replica stack and the follower pull-down). Until they pass threshold the
+replica mirror is off and the DAC gives the ring no current. The start-up
+figures of sections 4 and 8 hold with iref flowing and settled before the
+supplies ramp. With iref starting together with the supplies, power-up with
+en high fails the start-up row's 0.5 us at ss and ff. Sleep is not
+affected, since iref keeps flowing through the reference diode in sleep.
 
 4 Results
 =========
@@ -435,13 +449,14 @@ In sleep the ring's bias lines rest at their rails, and at wake the DAC's
 overshoot recharges them, so a wake takes the same time after a sleep of
 any length. The ring oscillates at full swing at most 0.06 us after en in
 the start-up bench's wake case, and power-up with en high takes up to
-0.43 us (ss).
+0.43 us (ss) with iref flowing and settled before the supplies ramp. With
+iref starting together with the supplies it fails the start-up row's
+0.5 us at ss and ff, because iref alone charges the reference diode's gate
+(section 3).
 
 Tracking repeats a count and a correction in proportion to the count error
 until a count lies within 2 of 4035 (0.2 MHz). After four windows without
-that, a full search is run. In the model bench a part calibrated at one
-supply and woken 20 mV higher stayed unlocked on a plain wake and locked
-after a tracking wake, at every corner.
+that, a full search is run.
 
 9 Drift that a held code tolerates
 ==================================
@@ -451,7 +466,10 @@ lock range. After calibration the frequency lies within about 0.2 MHz of
 403.52 MHz, and the narrower edge of the lock range holds at least 1.88 MHz
 at ss (lock_range bench, CI run of 9fb0b02, 2026-12-22), so the table keeps a margin of 1.2 MHz.
 The supply and temperature that move the frequency by that much are listed
-below, from the model bench's sensitivities at code 400 (section 5).
+below, from the model bench's sensitivities at code 400 (section 5). The
+supply figures are for vdda, vddb and vddd moving together. vddd moving
+alone moves the frequency and the phase steps through en and injn
+(section 3), and the table does not cover it.
 
 ======== ================ ================ ==================
 Corner   Supply drift     Temperature      Calibrated code
@@ -462,13 +480,15 @@ ss       113              3.5              712
 ff       beyond the range 4.4              225
 ======== ================ ================ ==================
 
-The L=3 ring moves by at most 0.03 MHz per mV of vdda, against 0.08 to
+The L=3 ring moves by at most 0.03 MHz per mV of supply, against 0.08 to
 0.23 MHz per mV on the former core, so a held code is now set by the
 temperature. At ff the supply slope is 0.002 MHz per mV, and no supply
 inside 1.62 to 1.98 V moves the frequency by 1.2 MHz. In the model bench a
 part calibrated at one supply and woken 20 mV higher stayed locked on a
-plain wake at every corner. A part that must wake after a larger change of
-temperature than these since its calibration is woken with track high.
+plain wake at every corner, and locked again after a tracking wake (model
+bench at tt, ss and ff on c91d055, 2026-12-22). A part that must wake after
+a larger change of temperature than these since its calibration is woken
+with track high.
 
 10 Phase noise
 ==============

@@ -544,3 +544,10 @@ as open.
        loop margin or the wake.
      - The drawn DAC's own row.
      - Open: part of the DAC work that follows
+   * - H8
+     - Datasheet and README allowed iref to rise with the supplies, and
+       separate supply voltages.
+     - Moderate
+     - Both now require iref flowing first and one supply voltage.
+     - Power-up case of the start-up bench, iref ramped, ss and ff.
+     - Fixed

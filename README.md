@@ -199,11 +199,11 @@ cells on vddd.
 
 | Port | Direction | Description |
 |---|---|---|
-| vdda | supply | Ring, network and DAC, 1.62 to 1.98 V |
-| vddb | supply | Phase buffers |
-| vddd | supply | Slimmer and prescaler |
+| vdda | supply | Ring, network and DAC, 1.62 to 1.98 V; vdda, vddb and vddd at one voltage |
+| vddb | supply | Phase buffers, at the voltage of vdda |
+| vddd | supply | Slimmer and prescaler, at the voltage of vdda |
 | vss | ground | Common ground |
-| iref | input | Reference current, 10 uA into the macro |
+| iref | input | Reference current, 10 uA into the macro; flowing and settled before the supplies ramp, or power-up misses the start-up row at ss and ff (datasheet, section 3) |
 | ref | input | 12.61 MHz reference clock |
 | en | input | Ring and DAC enable, low in sleep |
 | inj_en | input | Injection enable, low during calibration |
@@ -212,10 +212,11 @@ cells on vddd.
 | lo[7:0] | output | Buffered phases, lo[k] at k x 45 deg |
 | div | output | Prescaler output to lo_ctrl |
 
-lo_ctrl has the ports below. Tracking on wake is needed whenever vdda or the
-temperature may have moved since calibration by more than the drift that a
-held code tolerates, 5 to 16 mV of supply or 2.6 to 15 C over the corners
-(datasheet, section 9).
+lo_ctrl has the ports below. Tracking on wake is needed whenever the
+supplies or the temperature may have moved since calibration by more than
+the drift that a held code tolerates: 41 mV (tt) or 113 mV (ss) of the three
+supplies together (at ff the whole supply range), or 3.7 C (tt), 3.5 C (ss)
+and 4.4 C (ff) (datasheet, section 9).
 ready tells the transmitter that the LO is locked.
 
 | Port | Direction | Description |
