@@ -545,9 +545,10 @@ as open.
      - The drawn DAC's own row.
      - Open: part of the DAC work that follows
    * - H8
-     - Datasheet and README allowed iref to rise with the supplies, and
-       separate supply voltages.
+     - Datasheet and README allowed iref rising with the supplies, and
+       split supplies.
      - Moderate
-     - Both now require iref flowing first and one supply voltage.
-     - Power-up case of the start-up bench, iref ramped, ss and ff.
+     - Both require iref flowing first and one supply voltage.
+     - Uncommitted start-up bench copies, power-up with iref ramped, ss
+       and ff; no split-supply run.
      - Fixed
