@@ -50,8 +50,12 @@ $(BUILD)/lo_ctrl_cosim.so: rtl/lo_ctrl_cosim.v $(RTL)
 # ----------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The implant rule of diffusion and tap is held by the project's own check,
+# since neither of the decks that signoff runs on a drawn cell reports a
+# diffusion or tap outside both implants.
 check: all
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; $(PYTHON_EXE) tools/implant_check.py $(GDS) || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: all
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -521,7 +521,7 @@ def draw_implants():
         for k in range(CELLS + 1):
             x = k * CELL_W
             box("tap", x - 250, y0, x + 250, y1)
-            box(tap_implant, x - 375, y0 + 125, x + 375, y1 - 125)
+            box(tap_implant, x - 375, y0 - 125, x + 375, y1 + 125)   # encloses the tap by 0.125 at both ends
             box("li", x - 165, y0, x + 165, y1)
             yc = y + 250
             while yc + 250 <= y + width:

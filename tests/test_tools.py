@@ -1,5 +1,6 @@
 # ============================================================================
-# test_tools.py  Tests of the record, stimulus and picture generators
+# test_tools.py  Tests of the record, stimulus and picture generators and
+#                the implant check
 # ============================================================================
 
 import os
@@ -19,6 +20,9 @@ import plot_layout  # noqa: E402
 import sweep_record  # noqa: E402
 
 PLOT_SCRIPT = Path(__file__).resolve().parents[1] / "tools" / "plot_layout.py"
+IMPLANT_SCRIPT = Path(__file__).resolve().parents[1] / "tools" / "implant_check.py"
+LAYOUT_SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "ring_core.py"
+TAP_IMPLANT_FAULT = Path(__file__).resolve().parents[1] / "tests" / "faults" / "layout_tap_implant.patch"
 
 
 class SweepRecordTest(unittest.TestCase):
@@ -214,14 +218,22 @@ class PngTest(unittest.TestCase):
         self.assertEqual(zlib.decompress(chunks[b"IDAT"])[:7], bytes([0, 0, 0, 0, 0, 0, 1]))
 
 
-class PlotLayoutTest(unittest.TestCase):
-    """Runs tools/plot_layout.py under PYTHON_EXE, or this interpreter if it is unset."""
+class KlayoutScript(unittest.TestCase):
+    """Base of the tests that run a script under PYTHON_EXE, or this interpreter if it is unset."""
+
+    MODULES = "klayout.db"
 
     @classmethod
     def setUpClass(cls):
         cls.python = os.environ.get("PYTHON_EXE") or sys.executable
-        probe = subprocess.run([cls.python, "-c", "import klayout.db, klayout.lay"], capture_output=True)
+        probe = subprocess.run([cls.python, "-c", f"import {cls.MODULES}"], capture_output=True)
         cls.has_klayout = probe.returncode == 0
+
+
+class PlotLayoutTest(KlayoutScript):
+    """Runs tools/plot_layout.py."""
+
+    MODULES = "klayout.db, klayout.lay"
 
     # A named interpreter without klayout is a broken setup, not a missing
     # option, so it fails rather than skips.
@@ -259,6 +271,84 @@ class PlotLayoutTest(unittest.TestCase):
             self.assertFalse(png.exists())
             self.assertEqual(self.plot(gds, png, "--cell", "second").returncode, 0)
             self.assertIn(b"cell second", png.read_bytes())
+
+
+# A ptap of 0.5 um by 2 um, its psdm given in um by the arguments after the
+# file name (left bottom right top), or none.
+TAP_GDS = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("tap")
+cell.shapes(layout.layer(65, 44)).insert(db.Box(0, 0, 500, 2000))
+if len(sys.argv) > 2:
+    cell.shapes(layout.layer(94, 20)).insert(db.DBox(*map(float, sys.argv[2:])).to_itype(layout.dbu))
+layout.write(sys.argv[1])
+"""
+
+
+class ImplantCheckTest(KlayoutScript):
+    """Runs tools/implant_check.py."""
+
+    # The check gates CI, so an interpreter without klayout fails here too.
+    def setUp(self):
+        if not self.has_klayout:
+            self.fail(f"{self.python} has no klayout module, so the implant check cannot run")
+
+    def check(self, folder, *implant):
+        gds = Path(folder, "tap.gds")
+        subprocess.run([self.python, "-c", TAP_GDS, str(gds), *map(str, implant)], check=True)
+        return subprocess.run([self.python, str(IMPLANT_SCRIPT), str(gds)], capture_output=True, text=True)
+
+    def test_tap_enclosed_by_its_implant_passes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.check(folder, -0.125, -0.125, 0.625, 2.125)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertIn("0 of ", result.stdout)
+
+    def test_tap_past_its_implant_fails_with_the_piece(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.check(folder, -0.125, -0.125, 0.625, 1.875)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("(0.000, 1.875) to (0.500, 2.000)", result.stdout)
+        self.assertIn("1 of ", result.stdout)
+
+    def test_tap_without_implant_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(self.check(folder).returncode, 1)
+
+    def test_missing_gds_or_nothing_to_check_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            missing = subprocess.run([self.python, str(IMPLANT_SCRIPT), str(Path(folder, "none.gds"))],
+                                     capture_output=True, text=True)
+            empty = Path(folder, "empty.gds")
+            subprocess.run([self.python, "-c", TINY_GDS.replace("(65, 20)", "(68, 20)"), str(empty), "bare"],
+                           check=True)
+            bare = subprocess.run([self.python, str(IMPLANT_SCRIPT), str(empty)], capture_output=True, text=True)
+        self.assertNotEqual(missing.returncode, 0)
+        self.assertNotEqual(bare.returncode, 0)
+        self.assertIn("no diffusion or tap", bare.stderr)
+
+    # The planted fault is applied to a copy of the layout script, whose GDS
+    # must then fail at the ten tap-column ends; the copy without it passes.
+    def test_ring_core_passes_and_its_planted_tap_implant_fault_fails(self):
+        results = {}
+        with tempfile.TemporaryDirectory() as folder:
+            for planted in (False, True):
+                copy = Path(folder, str(planted), "layout", "ring_core.py")
+                copy.parent.mkdir(parents=True)
+                copy.write_text(LAYOUT_SCRIPT.read_text())
+                if planted:
+                    subprocess.run(["patch", "-p1", "-s", "-i", str(TAP_IMPLANT_FAULT)],
+                                   cwd=copy.parents[1], check=True)
+                gds = copy.with_suffix(".gds")
+                subprocess.run([self.python, str(copy), str(gds)], check=True, capture_output=True)
+                results[planted] = subprocess.run([self.python, str(IMPLANT_SCRIPT), str(gds)],
+                                                  capture_output=True, text=True)
+        self.assertEqual(results[False].returncode, 0, results[False].stdout)
+        self.assertEqual(results[True].returncode, 1)
+        self.assertIn("ring_core: 10 of ", results[True].stdout)
 
 
 if __name__ == "__main__":

@@ -158,11 +158,12 @@ The project needs the `signoff` command of this machine as its sign-off
 tool, ngspice 45 with XSPICE d_cosim, Verilator (lo_ctrl in the
 whole-circuit bench), Icarus Verilog, Magic and Netgen (signoff's DRC, LVS
 and extraction), a Python with the klayout module (named by `PYTHON_EXE`,
-default `python3`) for the layout script, and the sky130A PDK under
+default `python3`) for the layout script and the implant check, and the sky130A PDK under
 `$PDK_ROOT`. `make test` builds lo_ctrl for d_cosim and the ring-core GDS
 (`make gds`, build/gds/ring_core.gds, never committed), runs the unit tests of the record
 generators and the known-answer tests of the bench measures (phase steps,
-carry steps, settling, trim and lock error), prints the open items, and then
+carry steps, settling, trim and lock error), prints the open items, holds
+the GDS to the implant rule (tools/implant_check.py, section 5), and then
 runs `signoff run` on every configuration in `signoff/`. The last line of signoff
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the list of open items in
@@ -270,14 +271,20 @@ rule is explained in the lo_ctrl design notes, section 1.
 | signoff/ | Sign-off configuration, locked limits and open items |
 | doc/ | Datasheet, design review, design notes and records |
 | tests/ | Unit tests, the logic bench of lo_ctrl, test cases and planted faults |
-| tools/ | Generators of records and of the layout picture |
+| tools/ | Generators of records and of the layout picture, and the implant check of the layout |
 
 ## 5 Layout
 
 The ring core, with its four delay cells and phase network, is drawn by
 layout/ring_core.py and signed off by signoff/ring_core.toml (zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, LVS match, and
-the phase_symmetry row on its extraction). Every bench of the macro
+the phase_symmetry row on its extraction). Neither deck reports a diffusion
+or tap outside both implants, so `make check` also runs
+tools/implant_check.py, which holds every diffusion and tap of the GDS under
+nsdm or psdm and fails on any piece left out. The unit tests apply the
+planted fault layout_tap_implant, which stops each tap column's implant
+short of its ends, to a copy of the layout script, and the check must fail
+on the ten column ends of its GDS. Every bench of the macro
 simulates that extraction; the DAC, slimmer, buffers and prescaler are
 still schematics with estimated wire loads. The picture is made by
 `make layout-plot`; the floor plan, the matching and the dummies are

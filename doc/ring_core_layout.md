@@ -9,7 +9,9 @@ build/gds/ring_core.gds. The picture above is made from that GDS by
 130.9 um (7,829.9 um2 as signoff reports it) and is signed off by
 signoff/ring_core.toml: zero errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match against ip/ring_core.sp and its children, and a
-capacitance-only extraction that every bench of the macro simulates.
+capacitance-only extraction that every bench of the macro simulates. The
+rule that diffusion and tap lie under nsdm or psdm, which neither deck
+reports, is held by tools/implant_check.py in `make check` (section 6).
 
 ## 1 Floor plan
 
@@ -143,7 +145,10 @@ dropped in LVS as shorted devices.
 
 The starve rows are taller than the 15 um that a diffusion may lie from a
 tap of the other type, so a tap column stands in each gap between the starve
-rows of two cells and joins the tap under the rail. The n logic row lies
+rows of two cells and joins the tap under the rail. Its implant, psdm in the
+n starve row and nsdm in the p starve row, is 0.75 um wide and encloses the
+column by 0.125 um at both ends, filling the gap that the row's own implant
+leaves around it. The n logic row lies
 within 6 um of the tap under the vss rail, and the p logic row within
 11 um of the tap columns of the p starve row.
 
