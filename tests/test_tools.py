@@ -296,10 +296,13 @@ class ImplantCheckTest(KlayoutScript):
         if not self.has_klayout:
             self.fail(f"{self.python} has no klayout module, so the implant check cannot run")
 
+    def run_check(self, gds):
+        return subprocess.run([self.python, str(IMPLANT_SCRIPT), str(gds)], capture_output=True, text=True)
+
     def check(self, folder, *implant):
         gds = Path(folder, "tap.gds")
         subprocess.run([self.python, "-c", TAP_GDS, str(gds), *map(str, implant)], check=True)
-        return subprocess.run([self.python, str(IMPLANT_SCRIPT), str(gds)], capture_output=True, text=True)
+        return self.run_check(gds)
 
     def test_tap_enclosed_by_its_implant_passes(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -320,12 +323,11 @@ class ImplantCheckTest(KlayoutScript):
 
     def test_missing_gds_or_nothing_to_check_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            missing = subprocess.run([self.python, str(IMPLANT_SCRIPT), str(Path(folder, "none.gds"))],
-                                     capture_output=True, text=True)
+            missing = self.run_check(Path(folder, "none.gds"))
             empty = Path(folder, "empty.gds")
             subprocess.run([self.python, "-c", TINY_GDS.replace("(65, 20)", "(68, 20)"), str(empty), "bare"],
                            check=True)
-            bare = subprocess.run([self.python, str(IMPLANT_SCRIPT), str(empty)], capture_output=True, text=True)
+            bare = self.run_check(empty)
         self.assertNotEqual(missing.returncode, 0)
         self.assertNotEqual(bare.returncode, 0)
         self.assertIn("no diffusion or tap", bare.stderr)
@@ -344,8 +346,7 @@ class ImplantCheckTest(KlayoutScript):
                                    cwd=copy.parents[1], check=True)
                 gds = copy.with_suffix(".gds")
                 subprocess.run([self.python, str(copy), str(gds)], check=True, capture_output=True)
-                results[planted] = subprocess.run([self.python, str(IMPLANT_SCRIPT), str(gds)],
-                                                  capture_output=True, text=True)
+                results[planted] = self.run_check(gds)
         self.assertEqual(results[False].returncode, 0, results[False].stdout)
         self.assertEqual(results[True].returncode, 1)
         self.assertIn("ring_core: 10 of ", results[True].stdout)

@@ -9,9 +9,9 @@ Usage: implant_check.py GDS [--cell NAME]
 The rule is the kit's: diffusion and tap must lie under nsdm or psdm. The
 kit's KLayout deck and Magic's rules, as the sign-off command runs them on a
 drawn cell, do not report a diffusion or tap outside both implants, so the
-project runs this check beside them. It
-flattens the cell, subtracts the merged nsdm and psdm from the merged
-diffusion and tap, and prints each piece left with its box in um. Exit 0
+project runs this check beside them. It flattens the cell, subtracts the
+merged nsdm and psdm from the merged diffusion and tap, and prints each
+piece left with its box in um. Exit 0
 when nothing is left, 1 on any piece, on a GDS that can't be read, or on a
 cell with no diffusion or tap to check.
 
@@ -35,7 +35,7 @@ RULE = "diffusion and tap must lie under nsdm or psdm"
 def uncovered(layout, cell):
     """Returns the number of diffusion and tap shapes and the boxes (um) left outside both implants."""
     def region(pair):
-        return db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
+        return db.Region(cell.begin_shapes_rec(layout.layer(*pair)))
 
     active = (region(DIFF) + region(TAP)).merged()
     implant = (region(NSDM) + region(PSDM)).merged()
